@@ -1,0 +1,1 @@
+"""huedisc: the project's own Python code (test patterns, channel stimulus and slot comparison)."""
