@@ -10,8 +10,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := tia gain comparator dac bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-PATTERN := tests/cases/pattern64.txt
-STIM := build/stim/pattern64.inc
+STIM := build/stim/pattern64.inc build/stim/single.inc
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/model
 BENCH ?= channel
@@ -28,9 +27,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1 || { cat build/netlist/$*.log; exit 1; }
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit $* in the netlist"; exit 1; }
 
-$(STIM): $(PATTERN) model/huedisc/pattern.py benches/stimulus.py
+# Pattern sources: the 64-slot pattern (channel) and one event with 14 slots of tail (pulse).
+STIM_DEPS := model/huedisc/pattern.py model/huedisc/channel.py benches/stimulus.py
+build/stim/pattern64.inc: tests/cases/pattern64.txt $(STIM_DEPS)
 	@mkdir -p build/stim
-	$(PYTHON) benches/stimulus.py $(PATTERN) $@
+	$(PYTHON) benches/stimulus.py $< $@
+build/stim/single.inc: tests/cases/single.txt $(STIM_DEPS)
+	@mkdir -p build/stim
+	$(PYTHON) benches/stimulus.py $< $@ 14
 
 sim: netlists
 	signoff sim signoff/huedisc.toml $(BENCH) --corner $(CORNER) -j $(JOBS)

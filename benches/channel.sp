@@ -16,51 +16,7 @@ huedisc channel: the 64-slot pattern through the whole channel, from the detecto
 .include spice/discriminator.spice
 .include spice/huedisc.spice
 .include build/stim/pattern64.inc
-.param det=1
-.param vcm_v=0.9
-* Source impedance of the threshold and vcm sources: the gain stage's output impedance, so the
-* threshold pair sees what the signal pair sees.
-.param rsrc=4.5k
-
-* The IP's supply (its current is the power figure) and the bench's own, for its kit buffers.
-Vdd_ip vdd 0 PWL(0 0 1n 0 21n {vdd})
-Vdd_tb vtb 0 PWL(0 0 1n 0 21n {vdd})
-* Bias currents from the bench, ramped with the supply.
-Iibias vtb ibias PWL(0 0 1n 0 21n 10u)
-Iib_dac vtb ib_dac PWL(0 0 1n 0 21n 90n)
-* Detector model: Idet (in the stimulus file) in parallel with 0.5 pF; both scale with det.
-Cdet det_in 0 {max(det*0.5p, 1e-18)}
-* Clock, strobe, self-test level and test_en through kit buffers on the bench's supply (real edges).
-xbclk clk_src 0 0 vtb vtb clk sky130_fd_sc_hd__clkbuf_4
-xbstr strobe_src 0 0 vtb vtb strobe sky130_fd_sc_hd__buf_2
-xblvl level_src 0 0 vtb vtb level sky130_fd_sc_hd__buf_2
-Vten_src ten_src 0 {vdd*(1-det)}
-xbten ten_src 0 0 vtb vtb test_en sky130_fd_sc_hd__buf_2
-* Trim selects from the trim table, through 1 kOhm.
-Vrf0 rf0_src 0 {vdd*trim_rf_sel0}
-Rrf0 rf0_src rf_sel0 1k
-Vrf1 rf1_src 0 {vdd*trim_rf_sel1}
-Rrf1 rf1_src rf_sel1 1k
-Vcf cf_src 0 {vdd*trim_cf_sel}
-Rcf cf_src cf_sel 1k
-* vcm and the thresholds vcm +- VTH/2 through the source impedance.
-Vvcm vcm_src 0 {vcm_v}
-Rvcm vcm_src vcm 1k
-Vth1p th1p_src 0 {vcm_v + trim_vth1/2}
-Rth1p th1p_src vth1p {rsrc}
-Vth1n th1n_src 0 {vcm_v - trim_vth1/2}
-Rth1n th1n_src vth1n {rsrc}
-Vth2p th2p_src 0 {vcm_v + trim_vth2/2}
-Rth2p th2p_src vth2p {rsrc}
-Vth2n th2n_src 0 {vcm_v - trim_vth2/2}
-Rth2n th2n_src vth2n {rsrc}
-
-xdut det_in ibias ib_dac clk level strobe test_en rf_sel0 rf_sel1 cf_sel vcm vth1p vth1n vth2p vth2n
-+ hit c1 c2 vdd 0 huedisc
-* Loads: hit drives the self-test logic's flip-flop (a kit inverter stands for its input); c1, c2 a test pad's wire.
-xlhit hit 0 0 vtb vtb hit_b sky130_fd_sc_hd__inv_1
-Cl_c1 c1 0 5f
-Cl_c2 c2 0 5f
+.include benches/rig.inc
 
 .control
 set wr_singlescale
@@ -78,7 +34,8 @@ save v(hit) v(vdd) i(vdd_ip)
 tran 20p $&tstop
 wrdata hit_dac.txt v(hit)
 meas tran i_ip_dac avg i(vdd_ip) from=$&tfirst to=$&twend
-let power_test_mw = -1000 * i_ip_dac * v_ip
+meas tran v_ip_dac avg v(vdd) from=$&tfirst to=$&twend
+let power_test_mw = -1000 * i_ip_dac * v_ip_dac
 print power_test_mw
 .endc
 .end

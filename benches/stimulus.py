@@ -1,4 +1,4 @@
-"""Writes the channel bench's pattern sources: python3 benches/stimulus.py PATTERN OUT.inc
+"""Writes the channel bench's pattern sources: python3 benches/stimulus.py PATTERN OUT.inc [GUARD_POST]
 
 The timing is model/huedisc/channel.py's Timing; channel_check.py reads the result with the same one.
 """
@@ -11,10 +11,11 @@ from huedisc import channel, pattern  # noqa: E402
 
 
 def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: stimulus.py PATTERN OUT.inc")
+    if len(argv) not in (3, 4):
+        sys.exit("usage: stimulus.py PATTERN OUT.inc [GUARD_POST_SLOTS]")
     found = pattern.read(argv[1])
-    text = channel.stimulus(found, channel.Timing(), argv[1])
+    timing = channel.Timing() if len(argv) == 3 else channel.Timing(guard_post=int(argv[3]))
+    text = channel.stimulus(found, timing, argv[1])
     with open(argv[2], "w", encoding="ascii") as handle:
         handle.write(text)
 

@@ -95,10 +95,12 @@ def stimulus(pattern, timing, source="pattern"):
         f"* {len(pattern.bits)} of the pattern, {timing.guard_post} empty. Events start {timing.phase * 1e9:g} ns after",
         f"* their slot's rising clock edge; hit is read {timing.read_at * 1e9:g} ns into a slot, latency {timing.latency} slot.",
         f".param t_stop={timing.t_stop(pattern) * 1e9:.4f}n t_first={timing.t_first * 1e9:.4f}n t_slot={period * 1e9:g}n",
-        f".param t_window_end={timing.start(timing.compared(pattern)) * 1e9:.4f}n",
+        f".param t_window_end={timing.start(timing.compared(pattern)) * 1e9:.4f}n "
+        f"t_event1={timing.start(timing.injected(pattern).index(1)) * 1e9 + timing.phase * 1e9:.4f}n",
         ".csparam tstop={t_stop}",
         ".csparam tfirst={t_first}",
         ".csparam twend={t_window_end}",
+        ".csparam tev1={t_event1}",
         "* Clock source: 50% duty, rising edges (half-way up) on every t_k.",
         f"Vclk_src clk_src 0 PULSE(0 {{vdd}} {(first_rise - timing.edge / 2) * 1e9:.4f}n {timing.edge * 1e9:g}n "
         f"{timing.edge * 1e9:g}n {(half - timing.edge) * 1e9:.4f}n {period * 1e9:g}n)",

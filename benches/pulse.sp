@@ -1,0 +1,53 @@
+huedisc pulse: one 160 aC event through bias, tia, gain and the discriminator, then the DAC's event
+* The whole channel (spice/huedisc.spice) with the bench front of the channel deck (benches/rig.inc).
+* Pass 1 (det = 1): one detector event (90 nA x 1.8 ns, 0.5 pF) at t_event1 = 440.2 ns, test_en low.
+* Pass 2 (det = 0): the bench detector removed, test_en high, one DAC event at the same time.
+* The differential pulse is vd = v(outp) - v(outn) at the gain stage's output, loaded by both comparators.
+* Figures (pass 1): peak_mv (peak of vd above its level in the 20 ns before the event), t_peak_ns (from the
+*   event's start), width_vth1_ns (time vd stays above the trim table's VTH1, R3), undershoot_pct (how far
+*   vd falls below its pre-event level after the peak, in % of the peak, 0 where it never does, R2);
+*   (pass 2) dac_peak_ratio = the DAC event's peak over the detector event's (R5, R7).
+.include spice/trim.spice
+.include spice/discriminator.spice
+.include spice/huedisc.spice
+.include build/stim/single.inc
+.include benches/rig.inc
+
+.control
+save v(xdut.outp) v(xdut.outn) v(hit)
+tran 10p $&tstop
+let vd = v(xdut.outp) - v(xdut.outn)
+let t_pre = tev1 - 20e-9
+let t_end = tev1 + 60e-9
+set t_pre = "$&t_pre"
+set t_end = "$&t_end"
+meas tran p_base avg vd from=$&t_pre to=$&tev1
+meas tran p_max max vd from=$&tev1 to=$&t_end
+meas tran p_tmax max_at vd from=$&tev1 to=$&t_end
+meas tran p_min min vd from=$&p_tmax to=$&t_end
+let peak_mv = 1000 * (p_max - p_base)
+let t_peak_ns = 1e9 * (p_tmax - tev1)
+let vth1_level = trim_vth1_cs
+meas tran p_up when vd=vth1_level rise=1 from=$&tev1
+meas tran p_down when vd=vth1_level fall=1 from=$&p_tmax
+let width_vth1_ns = 1e9 * (p_down - p_up)
+let under = 100 * (p_base - p_min) / (p_max - p_base)
+let undershoot_pct = under * (under > 0)
+print peak_mv
+print t_peak_ns
+print width_vth1_ns
+print undershoot_pct
+set det_peak_mv = "$&peak_mv"
+alterparam det=0
+reset
+save v(xdut.outp) v(xdut.outn) v(hit)
+tran 10p $&tstop
+let vd = v(xdut.outp) - v(xdut.outn)
+meas tran q_base avg vd from=$t_pre to=$&tev1
+meas tran q_max max vd from=$&tev1 to=$t_end
+let dac_peak_mv = 1000 * (q_max - q_base)
+let dac_peak_ratio = dac_peak_mv / $det_peak_mv
+print dac_peak_mv
+print dac_peak_ratio
+.endc
+.end
