@@ -8,8 +8,10 @@
 * t_decision: from the 50% crossing of the comparators' clock pin (xd.clkc) to c1 crossing vdd/2.
 * kick_mv: largest change of the shared differential inp-inn (comparator 2's signal pins)
 * within 1.5 ns of the edges where comparator 1 decides, against its value at the edge.
+.include spice/trim.spice
 .include spice/discriminator.spice
-.param vcm=0.9 vt1=0.06 vt2=0.12
+* thresholds from the trim table of this corner's process
+.param vcm=0.9 vt1={trim_vth1} vt2={trim_vth2}
 vdd vdd 0 {vdd}
 * clock: 60 ps edges, through clkbuf_4 (bench) and the discriminator's own clkbuf_4
 vck ck0 0 pulse(0 {vdd} 5n 60p 60p 2.44n 25n)

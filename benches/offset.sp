@@ -2,14 +2,16 @@
 * The whole discriminator (both comparators clocked at 200 MHz) is driven as in the channel: the
 * signal and both thresholds from the gain stage's output impedance, 4.5 kOhm with ~40 fF per node
 * (pfet_01v8_lvt drains, res_high_po load and CMFB sense; estimate), common mode vcm = 0.9 V,
-* VTH1 = 60 mV, VTH2 = 120 mV. The clock comes through a kit buffer with 60 ps edges.
+* VTH1 and VTH2 from the trim table (spice/trim.spice). The clock comes through a kit buffer with 60 ps edges.
 * The trip point is found by bisection on the signal differential vd: each step re-runs three
 * clock cycles from the operating point (alterparam + reset; the mismatch draw is kept) and reads
 * c1 just before the third falling edge. 12 steps over vt1 +- 20 mV: resolution 0.01 mV.
 * offset_mv = trip point - VTH1, signed, in mV; a search whose ends do not bracket the trip
 * point prints no figure.
+.include spice/trim.spice
 .include spice/discriminator.spice
-.param vcm=0.9 vt1=0.06 vt2=0.12 vd=0.06
+* thresholds from the trim table of this corner's process
+.param vcm=0.9 vt1={trim_vth1} vt2={trim_vth2} vd={trim_vth1}
 vdd vdd 0 {vdd}
 vck ck0 0 pulse(0 {vdd} 2n 60p 60p 2.44n 5n)
 xck ck0 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4

@@ -1,11 +1,12 @@
 huedisc pulse: one 160 aC event through bias, tia, gain and the discriminator, then the DAC's event
 * The whole channel (spice/huedisc.spice) with the bench front of the channel deck (benches/rig.inc).
-* Pass 1 (det = 1): one detector event (90 nA x 1.8 ns, 0.5 pF) at t_event1 = 440.2 ns, test_en low.
+* Pass 1 (det = 1): one detector event (90 nA x 1.8 ns, 0.5 pF) at t_event1 = 1040.2 ns, test_en low.
 * Pass 2 (det = 0): the bench detector removed, test_en high, one DAC event at the same time.
 * The differential pulse is vd = v(outp) - v(outn) at the gain stage's output, loaded by both comparators.
 * Figures (pass 1): peak_mv (peak of vd above its level in the 20 ns before the event), t_peak_ns (from the
 *   event's start), width_vth1_ns (time vd stays above the trim table's VTH1, R3), undershoot_pct (how far
-*   vd falls below its pre-event level after the peak, in % of the peak, 0 where it never does, R2);
+*   vd falls below its pre-event level after the peak, in % of the peak, 0 where it never does, R2),
+*   kick_mv (R6, defined below);
 *   (pass 2) dac_peak_ratio = the DAC event's peak over the detector event's (R5, R7).
 .include spice/trim.spice
 .include spice/discriminator.spice
@@ -32,11 +33,28 @@ meas tran p_up when vd=vth1_level rise=1 from=$&tev1
 meas tran p_down when vd=vth1_level fall=1 from=$&p_tmax
 let width_vth1_ns = 1e9 * (p_down - p_up)
 let under = 100 * (p_base - p_min) / (p_max - p_base)
-let undershoot_pct = under * (under > 0)
+let undershoot_pct = under * (under gt 0)
 print peak_mv
 print t_peak_ns
 print width_vth1_ns
 print undershoot_pct
+* kick_mv (R6): the disturbance that the comparators' decisions put on the shared gain-stage outputs,
+* i.e. on comparator 2's signal pins, at the four clock edges before the event, where the signal is
+* flat: the largest excursion of vd within 1.5 ns after each slot start against its value 0.1 ns
+* before it. (The decision bench prints the same figure with comparator 1 flipping on each edge.)
+let kick_mv = 0
+foreach j 1 2 3 4
+  let k_t0 = tev1 - 0.2e-9 - $j * 5e-9 - 0.1e-9
+  let k_t1 = k_t0 + 1.6e-9
+  meas tran k_base find vd at=$&k_t0
+  meas tran k_max max vd from=$&k_t0 to=$&k_t1
+  meas tran k_min min vd from=$&k_t0 to=$&k_t1
+  let k_up = 1000 * (k_max - k_base)
+  let k_down = 1000 * (k_base - k_min)
+  let k_edge = k_up * (k_up ge k_down) + k_down * (k_down gt k_up)
+  let kick_mv = kick_mv * (kick_mv ge k_edge) + k_edge * (k_edge gt kick_mv)
+end
+print kick_mv
 set det_peak_mv = "$&peak_mv"
 alterparam det=0
 reset

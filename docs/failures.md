@@ -1,0 +1,70 @@
+# Design failures
+
+Each failure met while designing, with its cause and its fix. Figures are schematic simulations
+through `signoff sim` (bench and corner named); a fix that is still open says so.
+
+## Front end (bias, tia, gain)
+
+- **pfet_01v8_lvt would not simulate at short length.** Cause: the kit has no lvt PMOS model bin
+  below L = 0.35 um ('could not find a valid modelname'). Fix: every pfet_01v8_lvt at L >= 0.35 um.
+- **TIA open-loop gain A0 only about 130.** Cause: short-channel cascodes with little output
+  resistance. Fix: longer cascode and load devices; A0 is now 334-610 over the corners, still short
+  of the 1400 the architecture asks (listed in `signoff/pending`).
+- **Bias tree diodes in triode.** Cause: stacked diode references left too little drain voltage
+  at ss_cold. Fix: separate references for the cascode gates, sized for 1.71 V.
+- **Gain stage gave 3.6 instead of 10-12.** Cause: short, low-resistance loads and too little
+  gm. Fix: L = 0.5 um input pair, current sinks beside the load resistors, and a cross-coupled pair
+  that adds negative conductance at the outputs.
+- **Replica current off by a bin.** Cause: the replica used a different finger width than the
+  core, so the two fell in different model bins and did not scale. Fix: the same finger width in
+  core and replica, scaled by finger count.
+- **Gain-stage tail in triode at ss_cold.** Cause: too narrow a tail for 1.71 V. Fix: a wider tail.
+- **Bias tree added 28 e- of noise.** Cause: unfiltered load and cascode gates. Fix: kit poly and
+  MIM RC filters of about 76 ns on those gates (R1); they make the supply-ramp settle about 0.4 us,
+  which sets the channel bench's 400 ns start of compared slots.
+- **Undershoot after the peak.** Cause: RF's distributed capacitance to its body terminal.
+  Fix: body of the RF segments split between `in`'s and `out`'s side (R2).
+- **`alterparam` with two parameters on one line changed only one.** Cause: ngspice takes one
+  `alterparam` a line. Fix: one a line, then `reset`.
+- **Loop gain read with the wrong sign.** Cause: the Middlebrook probe's two injections were
+  combined with swapped signs. Fix: the combination in `benches/loopgain.py` corrected and a test
+  in `tests/test_loopgain.py` with a known one-pole loop catches the swap.
+
+## Comparator and discriminator
+
+- **Input isolation by R+C let 11 mV of kickback through.** Cause: an RC isolation is too slow
+  against the latch's edge. Fix: a cascoded, resistor-loaded preamp ahead of the StrongARM (R6).
+- **Preamp without a cascode still kicked 3.4 mV.** Cause: the Miller path of the preamp's input
+  devices. Fix: cascodes on the preamp; kick now 0.07-0.30 mV (decision bench, schematic).
+- **The NAND SR latch showed hysteresis.** Cause: the StrongARM's outputs loaded unevenly by the
+  latch. Fix: inverter buffers between the StrongARM and the latch.
+- **Glitches on `c1`/`c2`.** Cause: the latch's inputs crossing their switching threshold together
+  while the StrongARM resets. Fix: skewed inverters between the StrongARM and the latch.
+- **First-cut offset sigma 4.9 mV.** Cause: input devices under the 7 um2 the budget asks. Fix:
+  larger input devices; 2.78 mV over 30 samples (offset bench, tt, schematic).
+- **ngspice control-block syntax slips in the first bench decks.** Fix: the decks rewritten and
+  each run at tt until every figure printed.
+
+## Channel assembly
+
+- **The front end took over 1 us to start from the supply ramp, and drew 0.8 mA instead of 2.1 mA
+  at 400 ns.** Cause: the bias-gate filters were sized as 190 kOhm x 0.4 pF = 76 ns, but the filtered
+  gates also carry the load's and cascodes' gate capacitance (M4 alone 1.9 pF by .op at tt), so the
+  real poles were near 0.5 us. Seen in the first pulse run (channel at tt, schematic): a 345 mV
+  differential offset at the gain stage before the event. Fix: filter resistors 28, 77 and 100 kOhm
+  for 70 ns with the gate capacitance counted; the same pole, so the same filtering of bias-tree
+  noise. What remains is `in` charging through RF from the rail (about 0.4 us), so the channel
+  bench compares slots from 1 us.
+- **Every lone event counted twice at tt (14 of 64 slots wrong, channel bench, tt, schematic).**
+  Cause: the trim table's first thresholds (VTH1 55 mV, VTH2 100 mV, about 0.4 and 0.75 of the peak)
+  assumed a pulse that peaks before the first sample; the transistor pulse peaks 6-7 ns after the
+  event's start (TIA rise plus the gain stage's lag), so one slot later it still stood above VTH2,
+  and with tau_F at 7 ns a pair's tail stood above VTH1 two slots on. Fix: thresholds placed from the
+  sampled pulse of each corner by the double-threshold conditions for a lone event, a pair and a
+  triple (written in `spice/trim.spice`), and RF one step lower (tt rf 0, ff rf 1). The slow rise is
+  still there and leaves ss_hot with no window (pending).
+- **Isolated events missed at ss_cold after the thresholds were placed.** Cause: the windows were
+  computed on the pulse above its level, but the die carries a static differential offset at the
+  gain stage's output (-19 mV at ss_cold, +13 mV at ff_cold, pulse bench) which shifts them. Fix:
+  the offset taken into the thresholds set at test, as a per-die trim does; a systematic offset that
+  moves with process is still a design item of the replica and gain stage.

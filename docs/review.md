@@ -1,0 +1,33 @@
+# Review table
+
+The project's own table of the design review of the plan (findings R1-R12) and of the second review
+(cases 1-3): for each, the bench or test that shows it and its result now. Figures are schematic
+simulations (there is no layout yet); each names its bench and corner. Figures marked CI are from
+the signoff table of the CI run on this commit (README, Results); the others from the run named.
+
+## Design review of the plan
+
+| # | finding | shown by | result now |
+|---|---|---|---|
+| R1 | bias-tree noise reaches the TIA's load | `noise` bench with the real `bias` cell (no ideal bias source), contributions per device group (`enc_bias_e`) | R1_RESULT |
+| R2 | RF's distributed capacitance hidden by a lumped model | RF as 8-14 series res_high_po segments, half of each setting over an n-well driven by `out`; `pulse` prints `undershoot_pct` and `width_vth1_ns` | R2_RESULT |
+| R3 | tau_F spreads 2:1 and nothing set rf_sel/cf_sel | `spice/trim.spice` maps trim_proc to rf_sel, cf_sel, VTH1, VTH2 for every bench; `pulse.width_vth1_ns` at every corner | R3_RESULT |
+| R4 | thresholds' CM not tied to the gain stage's CM | CMFB in `gain` holds its output CM at `vcm`; thresholds are vcm +- VTH/2; `stability` includes the CMFB loop | R4_RESULT |
+| R5 | DAC switch edges and window asymmetry | `dac` prints `charge_ac` and `edge_ac`, `trig` made by the kit and2 from the level and the strobe; `pulse.dac_peak_ratio` | R5_RESULT |
+| R6 | the two comparators kick each other | cascoded preamp per comparator, threshold inputs through the signal's source impedance; `pulse.kick_mv` (idle edges), `decision.kick_mv` (comparator 1 flipping) | R6_RESULT |
+| R7 | production test without a detector never simulated | `cdet` 0.5 pF MIM in `dac`, switched by `test_en`; `channel` pass 2 with the bench detector removed (`mismatches_dac`) | R7_RESULT |
+| R8 | stability misses its worst case and loops | `stability` (benches/loopgain.py): TIA at all 8 rf_sel/cf_sel settings with 0.5 pF and without, the replica, the CMFB; `pm_deg` is the worst | R8_RESULT |
+| R9 | gain stage can't reach 100 mV at ss_hot | pfet_01v8_lvt pair, CMFB; `pulse` and `noise` peak at every corner; `make record-peak` (res low, cap high) | R9_RESULT |
+| R10 | counting rule can pass on nothing | `tests/test_pattern.py`, `tests/test_channel.py` (known and garbled patterns, zero events, bad checksum, a waveform that ends early); `channel` compares 8 guard slots before and 6 after the pattern, from a supply ramp, 1 us settle | R10_RESULT |
+| R11 | DAC mirror mismatch at 90 nA | mirror in strong inversion; `make record-charge` (30 mismatch samples at tt) | R11_RESULT |
+| R12 | decision held only at ss_cold and 10 mV | `decision` row at ss_cold; `make record-decision` at every corner, 10 mV and 1 mV (docs/records/decision.txt) | R12_RESULT |
+
+## Second review of the plan (cases 1-3)
+
+Each case held for the plan as it was written.
+
+| case | what it found | what is done | result now |
+|---|---|---|---|
+| 1 | the self-test's slot-long level would drive the DAC's window: 450 aC instead of 160, and one 10 ns pulse for two adjacent events | `huedisc` takes a tester's 1.8 ns `strobe` and the sequencer's level `inj_level`; one kit and2 (sky130_fd_sc_hd__and2_1) makes `trig` on chip. The `dac` bench and the channel's DAC pass drive a slot-long level (held high across adjacent events) through that gate | CASE1_RESULT |
+| 2 | a model that re-places the thresholds at each corner hides their drift over temperature | rule written into the model's description (`model/README.md`): thresholds swept only at room temperature per process and stored in the trim table, `error_rate_pct` at every corner with the stored values, gain drift budgeted. The thresholds now in `spice/trim.spice` already hold one pair per process over both temperatures, and that shows: no pair serves ss_hot (function row) | not built yet (model): listed in `signoff/pending` |
+| 3 | only the comparator would be drawn, not the discriminator | rule written into the layout's description (`layout/README.md`): draw `discriminator` from two `comparator` layouts and the kit cells, DRC and LVS, its extracted netlist in the offset, decision and channel benches | not built yet (layout): listed in `signoff/pending` |
