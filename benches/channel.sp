@@ -4,12 +4,14 @@ huedisc channel: the 64-slot pattern through the whole channel, from the detecto
 * Pass 2 (det = 0, alterparam): the bench detector removed, test_en high (the DAC connects its own
 *   0.5 pF detector model), the same pattern from the self-test level ANDed on chip with the strobe.
 * Each pass starts from a supply ramp (0 to vdd from 1 ns to 21 ns), so no operating point is assumed.
-* Settle time: compared slots start at 1000 ns (build/stim/pattern64.inc). Basis: after the ramp the
-*   TIA's output sits at the rail until `in` has charged through RF (about 1.2 uA into 0.6 pF: `in`
-*   reaches 0.74 V near 0.4 us), its bias-gate filters settle with 70 ns poles, and out - vref is
-*   within 1 mV of its level by 0.8 us (front end from a supply ramp, tt, schematic); the DAC's mirror
-*   and the discriminator's `prev` settle within that. The first 8 compared slots are empty guard
-*   slots, and so are the last 6, so any slow settling or stray hit counts as a mismatch.
+* Settle time: compared slots start at 1600 ns (build/stim/pattern64.inc). Basis (tt, schematic):
+*   after the ramp the TIA's output sits at the rail until `in` has charged through RF (about 1.2 uA
+*   into 0.6 pF: `in` reaches 0.74 V near 0.4 us), its bias-gate filters settle with 70 ns poles, and
+*   out - vref is within 1 mV of its level by 0.8 us (front end from a supply ramp); the DAC's 22 nA
+*   keep-alive charges its own mirror gates and is settled only by about 1.4 us (channel, DAC pass),
+*   so 1.6 us, as in the dac bench. The discriminator's `prev` settles within that. The first 8
+*   compared slots are empty guard slots, and so are the last 6, so any slow settling or stray hit
+*   counts as a mismatch.
 * Figures: power_mw (pass 1, IP supply only, over the compared slots), and, from the post script
 *   benches/channel_check.py, mismatches_detector, mismatches_dac and mismatches (their sum): slots
 *   whose hit, read 4.5 ns into the slot, differs from the injected bit one slot earlier (latency 1

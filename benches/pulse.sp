@@ -1,6 +1,6 @@
 huedisc pulse: one 160 aC event through bias, tia, gain and the discriminator, then the DAC's event
 * The whole channel (spice/huedisc.spice) with the bench front of the channel deck (benches/rig.inc).
-* Pass 1 (det = 1): one detector event (90 nA x 1.8 ns, 0.5 pF) at t_event1 = 1040.2 ns, test_en low.
+* Pass 1 (det = 1): one detector event (90 nA x 1.8 ns, 0.5 pF) at t_event1 = 1640.2 ns, test_en low.
 * Pass 2 (det = 0): the bench detector removed, test_en high, one DAC event at the same time.
 * The differential pulse is vd = v(outp) - v(outn) at the gain stage's output, loaded by both comparators.
 * Figures (pass 1): peak_mv (peak of vd above its level in the 20 ns before the event), t_peak_ns (from the
@@ -29,9 +29,12 @@ meas tran p_min min vd from=$&p_tmax to=$&t_end
 let peak_mv = 1000 * (p_max - p_base)
 let t_peak_ns = 1e9 * (p_tmax - tev1)
 let vth1_level = trim_vth1_cs
+* a pulse that never reaches VTH1 has width 0 (p_up and p_down may fail: signoff/huedisc.toml)
+let p_up = 0
+let p_down = 0
 meas tran p_up when vd=vth1_level rise=1 from=$&tev1
 meas tran p_down when vd=vth1_level fall=1 from=$&p_tmax
-let width_vth1_ns = 1e9 * (p_down - p_up)
+let width_vth1_ns = 1e9 * (p_down - p_up) * (p_up gt 0) * (p_down gt 0)
 let under = 100 * (p_base - p_min) / (p_max - p_base)
 let undershoot_pct = under * (under gt 0)
 print peak_mv

@@ -15,24 +15,29 @@
 * one slot later a lone event still stood above any VTH2 that a pair could pass. Now tt rf 0 (5.55 ns),
 * ss rf 0 (the lowest), ff rf 1 (5.47 ns).
 * Basis of the thresholds: the differential pulse P(t) of one 160 aC event at the gain stage's output
-* (pulse bench deck, detector pass, schematic), sampled at the bench's phase (event 0.2 ns after its
-* slot's edge, so samples at t = 4.8, 9.8, 14.8, 19.8, 24.8 ns). With the counting rule, a lone event,
-* a pair and a triple are each counted once a event when
-*   max(P14.8, P14.8+P19.8, P14.8+P19.8+P24.8) < VTH1 < P4.8               (falls below VTH1 in time)
-*   max(P9.8, P9.8+P14.8, P9.8+P14.8+P19.8) < VTH2 < min(P4.8+P9.8, P4.8+P9.8+P14.8)
+* (pulse bench deck, detector pass, schematic, with the second-cut comparator as load), sampled where
+* the comparators really sample. The event starts 0.2 ns after its slot's clock edge (the benches'
+* phase); the comparators decide on their input as it was about 0.8 ns before the edge (the 4.5 kOhm
+* gain-stage output into their input capacitance; a ramp test of the discriminator), so the samples
+* fall at t = 4.0, 9.0, 14.0, 19.0, 24.0 ns after the event's start. With the counting rule, a lone
+* event, a pair and a triple are each counted once a event when
+*   max(P3, P3+P4, P3+P4+P5) < VTH1 < P1               (Pk: the k-th sample)
+*   max(P2, P2+P3, P2+P3+P4) < VTH2 < min(P1+P2, P1+P2+P3)
 * The windows hold for the pulse above its level before the event; the die's static offset at the gain
 * stage's output (replica and gain-stage systematic mismatch; pulse bench, 20 ns before the event) adds
-* to them, and the thresholds set at test take it in. Samples, offset and windows with the offset (mV):
-*   tt rf 0       112 100 45 12 -1   offset  -0.6   VTH1 57..111  VTH2 157..211  -> 85, 185 (centres)
-*   ff_cold rf 1  122 101 45 12 -1   offset +12.9   VTH1 70..135  VTH2 171..236  -> 102, 203
-*   ss_cold rf 0  131 126 67 25  5   offset -19.2   VTH1 78..112  VTH2 199..238  -> 95, 218
-*   ss_hot rf 0    83  89 56 29 12   offset -13.2   no window: VTH1 needs > 96 and < 83 above the offset
-* One slow die keeps one pair over temperature, so ss takes ss_cold's centres, and ss_hot stays open
-* (signoff/pending: function at ss_hot). These are placed by hand from the corner runs; the model
-* (phase 3) places them at room temperature per process and writes this table.
+* to them, and the thresholds set at test take it in. Samples (mV), offset and windows with the offset:
+*   tt rf 0       89 103 51 15  0   offset  +1.1   VTH1 67..91   VTH2 170..193  -> 79, 181 (centres)
+*   ff_cold rf 1 105 111 53 16  0   offset +14.6   VTH1 83..119  VTH2 194..230  -> 101, 212
+*   ss_cold rf 0 109 134 77 31  7   offset -17.9   VTH1 97..91   VTH2 224..226  (no window)
+*   ss_hot rf 0   68  93 61 32 14   offset -12.2   VTH1 96..56   VTH2 175..149  (no window)
+* The slow die has no pair that passes all three cases at either temperature (signoff/pending:
+* function); ss takes the centres of ss_cold's windows for samples 0.5 ns before the edge (VTH1
+* 91..100, VTH2 216..231): 95, 224. One slow die keeps one pair over temperature. These are placed by
+* hand from the corner runs; the model (phase 3) places them at room temperature per process and writes
+* this table.
 .param trim_rf_sel1 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 0 : 0)}
 .param trim_rf_sel0 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 0)}
 .param trim_cf_sel  = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 0 : 0)}
-.param trim_vth1    = {trim_proc < -0.5 ? 0.095 : (trim_proc > 0.5 ? 0.102 : 0.085)}
-.param trim_vth2    = {trim_proc < -0.5 ? 0.218 : (trim_proc > 0.5 ? 0.203 : 0.185)}
+.param trim_vth1    = {trim_proc < -0.5 ? 0.095 : (trim_proc > 0.5 ? 0.101 : 0.079)}
+.param trim_vth2    = {trim_proc < -0.5 ? 0.224 : (trim_proc > 0.5 ? 0.212 : 0.181)}
 .csparam trim_vth1_cs={trim_vth1}

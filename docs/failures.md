@@ -68,3 +68,57 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   gain stage's output (-19 mV at ss_cold, +13 mV at ff_cold, pulse bench) which shifts them. Fix:
   the offset taken into the thresholds set at test, as a per-die trim does; a systematic offset that
   moves with process is still a design item of the replica and gain stage.
+
+## DAC
+
+- **The mirror loop relaxation-oscillated during the supply ramp.** Cause: the node between mirror
+  and cascode floated and was coupled up to 4 V. Fix: 9.5 fF MIMs on that node and its output twin,
+  5.6 fF on `ib`.
+- **No headroom for the cascodes.** Cause: their gate bias (the `ib` node) put their sources at
+  0.66 V, leaving 0.08 V across the mirror. Fix: a wide, short lvt follower (8/0.15) drives the
+  mirror gates and lowers that point to 0.55 V.
+- **A slow tail after each window.** Cause: with no standing current the cascode into `inj` shut off
+  between windows and gave its charge back on a logarithmically slow tail (0.25 fC still missing
+  after 35 ns). Fix: a 22 nA keep-alive through both cascodes, returned to `inj` by a PMOS copy
+  (0.2 nA left on `in` at tt), off while test_en is low.
+- **The keep-alive ratio came out 32 nA instead of 5.6 nA.** Cause: a 16-finger diode against
+  one-finger outputs. Fix: ratios from identical unit instances.
+- **The keep-alive took over 1.3 us to start.** Cause: a pull-up to vdd and large gates. Fix: pull-up
+  removed, 0.84/4 units.
+- **The switch edges turned into extra charge (209-305 aC for a 162 aC window).** Cause: the cascode's
+  source passes downward kicks at once and upward kicks slowly, so the edges rectify. Tried: gd as
+  NOT gi with a 0.15 um dummy (209-220 aC), a transmission-gate complement (244 aC), no dummies
+  (233-305 aC). Fix so far: make-before-break gd = NAND(gi, trig) with a 0.25 um dummy, 160 aC at tt
+  (dac bench, schematic); still corner-sensitive, 144-185 aC over the corners (pending).
+- **No operating point for nfet_01v8 at W = 0.42, L = 20 at ss and -20 C** (NaN even with all
+  terminals at 0 V), which failed the ss runs. Fix: W = 0.5.
+- **Mirror sigma 2.2% against the 2% aim.** Cause: the kit's mismatch model gives about 1.6 times the
+  4.75 mV um of the budget. Tried: four times the area as two L = 20 devices in series (an internal
+  pole made the loop oscillate) and as one 1.68/20 device (no headroom for the lvt cascode, never
+  settled). Kept 0.5/20 (pending).
+- **`.option klu` in a scratch deck left the bias cell dead** (`ibias` stuck at 0 V). Not used in
+  the benches.
+
+## Comparator, second cut
+
+- **Comparator 2 decided high at 179 mV against VTH2 = 218 mV, right after a 283 mV sample
+  (channel, detector pass, ss_cold, schematic); comparator 1 missed 107 mV against 95 mV after a
+  -25 mV sample.** Cause: once the thresholds were placed on the transistor pulse (VTH2 185-218 mV),
+  the first cut's resistor-loaded preamp was far outside its linear range: its gain fell from 6.05 at
+  0 to 1.71 at 275 mV (DC sweep, ss_cold) and its output common mode moved 0.14 V, so the signal and
+  threshold preamps were both nearly fully steered; and the StrongARM kicked the 22 kOhm preamp loads,
+  which recovered slowly and left memory of the last decision. Fix: the threshold is subtracted in a
+  differential-difference preamp (inp and thn sum on one load, inn and thp on the other), degenerated
+  input devices 14/1.4 with 4 kOhm source resistors (gain 1.2, 1.17 at 275 mV, 1.1 at 400 mV at every
+  corner), 9 kOhm loads that settle in 0.45 ns, and one StrongARM pair 12/0.5 that sees a small input
+  near balance. No wrong decision over previous samples of -100..400 mV and thresholds of 40..260 mV
+  with 10 mV overdrive, at every corner (step inputs, a scratch deck of the whole discriminator).
+- **The first version of that preamp decided in 1.61 ns at ss_hot.** Cause: a long-L StrongARM pair
+  (6/1) at 0.98 V gate common mode. Fix: 12/0.5 and a smaller load, 1.07 ns.
+- **Offset sigma 4.53 mV with the new preamp.** Cause: the kit's poly resistor mismatch (about 2.5 mV
+  at the input from 2 x 24 um source resistors, 2.3 mV from the loads), which the budget left out.
+  Fix: four times the resistor area and 19.6 um2 input devices: 2.84 mV (offset, tt, 30 samples).
+- **The comparator decides on the input as it was about 0.8-0.9 ns before the clock edge** (a
+  50 mV/ns ramp, tt and ss_cold): the 4.5 kOhm source into about 160 fF a signal pin. Not fixed; the
+  thresholds are placed on the pulse sampled at that earlier instant (spice/trim.spice), and a
+  fast ramp of 62 mV/ns across a threshold still gives one wrong decision (pending).
