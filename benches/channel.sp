@@ -4,12 +4,12 @@ huedisc channel: the 64-slot pattern through the whole channel, from the detecto
 * Pass 2 (det = 0, alterparam): the bench detector removed, test_en high (the DAC connects its own
 *   0.5 pF detector model), the same pattern from the self-test level ANDed on chip with the strobe.
 * Each pass starts from a supply ramp (0 to vdd from 1 ns to 21 ns), so no operating point is assumed.
-* Settle time: compared slots start at 1600 ns (build/stim/pattern64.inc). Basis (tt, schematic):
+* Settle time: compared slots start at 2400 ns (build/stim/pattern64.inc). Basis (tt, schematic):
 *   after the ramp the TIA's output sits at the rail until `in` has charged through RF (about 1.2 uA
-*   into 0.6 pF: `in` reaches 0.74 V near 0.4 us), its bias-gate filters settle with 70 ns poles, and
-*   out - vref is within 1 mV of its level by 0.8 us (front end from a supply ramp); the DAC's 22 nA
-*   keep-alive charges its own mirror gates and is settled only by about 1.4 us (channel, DAC pass),
-*   so 1.6 us, as in the dac bench. The discriminator's `prev` settles within that. The first 8
+*   into 0.6 pF: `in` reaches 0.74 V near 0.4 us); the TIA's bias-gate filters (300 ns poles, sized
+*   for the bias tree's noise, R1) then bring out - vref within 2.7 mV of its level by 1.6 us, 0.75 mV
+*   by 2.0 us and 0.2 mV by 2.4 us (front end from a supply ramp); the DAC's 22 nA keep-alive settles
+*   by about 1.4 us (channel, DAC pass). The discriminator's `prev` settles within that. The first 8
 *   compared slots are empty guard slots, and so are the last 6, so any slow settling or stray hit
 *   counts as a mismatch.
 * Figures: power_mw (pass 1, IP supply only, over the compared slots), and, from the post script

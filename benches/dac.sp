@@ -7,10 +7,12 @@ huedisc dac: charge the DAC injects into the real TIA input in one 1.8 ns window
 * trig is made as on the chip: a kit and2 of the self-test level (one 5 ns slot, changing on the
 * falling clock edges) and the tester's 1.8 ns strobe (every slot), both through kit buffers; test_en
 * through a kit buffer; ib_dac 90 nA from the bench, ramped with the supply.
-* Settle: the window opens at t_win = 1.6 us after the supply ramp (0 to vdd over 1..21 ns). Basis
-* (schematic): the DAC's ib loop settles within 0.4 us of the ramp at tt and at ss_cold (DAC alone),
-* its keep-alive within ~0.3 us; the front end's vref (the DC level of in) is printed as vref_v at the
-* window (0.737 V at tt). Any drift left on in is removed by the baseline run, identical but for trig.
+* Settle: the window opens at t_win = 2.4 us after the supply ramp (0 to vdd over 1..21 ns), as the
+* channel's first compared slot. Basis (schematic): the DAC's ib loop settles within 0.4 us of the ramp
+* at tt and at ss_cold (DAC alone), its keep-alive by about 1.4 us (channel, DAC pass, tt); the TIA's
+* bias filters by 2.4 us (benches/channel.sp); the front end's vref (the DC level of in) is printed as
+* vref_v at the window (0.737 V at tt). Any drift left on in is removed by the baseline run, identical
+* but for trig.
 * Figures:
 *   charge_ac  charge pulled out of in (the event's polarity) from 1 ns before the window to 35 ns after
 *              its end (5 tau_F, tau_F ~7 ns): the integral of the current through Vinj over
@@ -32,7 +34,7 @@ huedisc dac: charge the DAC injects into the real TIA input in one 1.8 ns window
 .include spice/trim.spice
 
 .param ib_on=1 lvl_on=1 t_strobe=1.8n
-.param t_win=1600n
+.param t_win=2400n
 .csparam twin={t_win}
 
 * Supplies: the IP's (TIA, gain, bias, and the and2 that makes trig on the chip), the DAC's own (same
@@ -95,10 +97,15 @@ set t3 = "$&t3v"
 set t4 = "$&t4v"
 set t5 = "$&t5v"
 set t6 = "$&t6v"
+* run lengths: 40 ns past the window for the charge, 80 ns for the 40 ns edge test
+let tsv1 = twin + 40n
+let tsv2 = twin + 80n
+set ts1 = "$&tsv1"
+set ts2 = "$&tsv2"
 
 * 1: one window
 save i(vinj) i(vdd_dac) v(vref)
-tran 10p 1640n
+tran 10p $ts1
 meas tran q_win integ i(vinj) from=$t1 to=$t2
 meas tran i_dac avg i(vdd_dac) from=$t5 to=$t6
 meas tran v_ref avg v(vref) from=$t5 to=$t6
@@ -110,7 +117,7 @@ set v_ref_s = "$&v_ref"
 alterparam lvl_on=0
 reset
 save i(vinj)
-tran 10p 1640n
+tran 10p $ts1
 meas tran q_base integ i(vinj) from=$t1 to=$t2
 set q_base_s = "$&q_base"
 
@@ -120,7 +127,7 @@ alterparam ib_on=0
 alterparam t_strobe=40n
 reset
 save i(vinj)
-tran 10p 1680n
+tran 10p $ts2
 meas tran q_er integ i(vinj) from=$t1 to=$t2
 meas tran q_ef integ i(vinj) from=$t3 to=$t4
 set q_er_s = "$&q_er"
@@ -130,7 +137,7 @@ set q_ef_s = "$&q_ef"
 alterparam lvl_on=0
 reset
 save i(vinj)
-tran 10p 1680n
+tran 10p $ts2
 meas tran q_er0 integ i(vinj) from=$t1 to=$t2
 meas tran q_ef0 integ i(vinj) from=$t3 to=$t4
 

@@ -1,6 +1,6 @@
 huedisc pulse: one 160 aC event through bias, tia, gain and the discriminator, then the DAC's event
 * The whole channel (spice/huedisc.spice) with the bench front of the channel deck (benches/rig.inc).
-* Pass 1 (det = 1): one detector event (90 nA x 1.8 ns, 0.5 pF) at t_event1 = 1640.2 ns, test_en low.
+* Pass 1 (det = 1): one detector event (90 nA x 1.8 ns, 0.5 pF) at t_event1 = 2440.2 ns, test_en low.
 * Pass 2 (det = 0): the bench detector removed, test_en high, one DAC event at the same time.
 * The differential pulse is vd = v(outp) - v(outn) at the gain stage's output, loaded by both comparators.
 * Figures (pass 1): peak_mv (peak of vd above its level in the 20 ns before the event), t_peak_ns (from the

@@ -12,7 +12,8 @@ kit=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/rescap
 IFS=, read -ra list <<<"$corners"
 for corner in "${list[@]}"; do
   out=build/records/rescap_${bench}_${corner}
-  signoff sim signoff/huedisc.toml "$bench" --corner "$corner" -j 1 --out "$out"
+  # signoff sim exits non-zero when a row is missed at this corner; the deck it wrote is what counts here
+  signoff sim signoff/huedisc.toml "$bench" --corner "$corner" -j 1 --out "$out" || true
   dir=$out/spec/$bench/$corner
   [ -f "$dir/run.sp" ] || { echo "rescap.sh: signoff wrote no deck in $dir"; exit 1; }
   grep -q '/rescap/res_[a-z]*__cap_[a-z]*\.spice' "$dir/run.sp" || { echo "rescap.sh: no rescap include in $dir/run.sp"; exit 1; }

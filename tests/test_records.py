@@ -24,6 +24,7 @@ bench=$3 corner=$5 out=$9
 mkdir -p "$out/spec/$bench/$corner"
 cat "$FAKE_DECK" >"$out/spec/$bench/$corner/run.sp"
 echo "x" >"$out/spec/$bench/$corner/cells.spice"
+exit "${FAKE_SIGNOFF_RC:-0}"
 """
 
 # prints "charge_ac = VALUE" where VALUE is looked up by the deck's seed (samples) or by its rescap
@@ -61,8 +62,9 @@ def tools(tmp_path):
     env = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}", FAKE_DECK=str(deck),
                FAKE_VALUES=str(values), PDK_ROOT=str(tmp_path / "pdk"))
 
-    def run(script, *args, values_text="", deck_text=None):
+    def run(script, *args, values_text="", deck_text=None, signoff_rc=0):
         values.write_text(values_text)
+        env["FAKE_SIGNOFF_RC"] = str(signoff_rc)
         if deck_text is not None:
             deck.write_text(deck_text)
         return subprocess.run(["bash", os.path.join(ROOT, "benches", script), *args], cwd=work,
@@ -116,3 +118,17 @@ def test_rescap_fails_on_an_unknown_model(tools):
 def test_rescap_fails_without_figures(tools):
     done = tools("rescap.sh", "dac", "res_low__cap_high", "tt", values_text="1:res_high__cap_high:0=160\n")
     assert done.returncode != 0 and "no figures" in done.stdout
+
+
+def test_samples_run_on_when_signoff_reports_a_missed_row(tools):
+    # signoff sim exits 1 when a row is missed; the deck it wrote is still run, here two at a time
+    text = "".join(f"{seed}:res_high__cap_high:1={150 + seed}\n" for seed in (1, 2, 3))
+    done = tools("samples.sh", "dac", "tt", "3", "charge_ac", "2", values_text=text, signoff_rc=1)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "min = 151" in done.stdout and "max = 153" in done.stdout
+
+
+def test_rescap_runs_on_when_signoff_reports_a_missed_row(tools):
+    done = tools("rescap.sh", "dac", "res_low__cap_high", "ss_hot", values_text="1:res_low__cap_high:0=97\n",
+                 signoff_rc=1)
+    assert done.returncode == 0 and "charge_ac = 97" in done.stdout

@@ -205,29 +205,29 @@ C {lab_pin.sym} 820 1200 0 0 {name=l88 lab=vss}
 C {lab_pin.sym} 820 1170 0 0 {name=l89 lab=cfx}
 C {lab_pin.sym} 820 1230 0 0 {name=l90 lab=in}
 T {cf_sel switch, small: its junction is in series with CF2 when off} 840 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RB1 W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RB1 W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1170 0 0 {name=l91 lab=vbp}
 C {lab_pin.sym} 1200 1230 0 0 {name=l92 lab=vbpf}
 C {lab_pin.sym} 1180 1200 0 0 {name=l93 lab=vss}
-T {vbp filter 28 kOhm: bias-tree noise (R1); with CB1 and M4's 1.9 pF gate (2.5 pF in all, .op at tt) a 70 ns pole, 2.3 MHz} 1240 1240 0 0 0.2 0.2 {}
+T {vbp filter 120 kOhm: bias-tree noise (R1); with CB1 and M4's 1.9 pF gate (2.5 pF in all, .op at tt) a 300 ns pole, 0.53 MHz: bias tree 17 e- of ENC (noise, tt); a 70 ns pole gave 62 e-} 1240 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=CB1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1170 0 0 {name=l94 lab=vbpf}
 C {lab_pin.sym} 1600 1230 0 0 {name=l95 lab=vdd}
-T {vbp filter 0.4 pF to vdd beside M4's gate; the filter settles within 0.4 us of the supply ramp} 1640 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=RB2 W=0.35 L=77 model=res_high_po spiceprefix=X mult=1}
+T {vbp filter 0.4 pF to vdd beside M4's gate; out - vref settles within 0.2 mV by 2.4 us after the supply ramp (front end, tt)} 1640 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=RB2 W=0.35 L=330 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1170 0 0 {name=l96 lab=vcasp}
 C {lab_pin.sym} 2000 1230 0 0 {name=l97 lab=vcaspf}
 C {lab_pin.sym} 1980 1200 0 0 {name=l98 lab=vss}
-T {vcasp filter 77 kOhm: with CB2 and M3's 0.48 pF gate (0.9 pF) a 70 ns pole} 2040 1240 0 0 0.2 0.2 {}
+T {vcasp filter 330 kOhm: with CB2 and M3's 0.48 pF gate (0.9 pF) a 300 ns pole} 2040 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CB2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l99 lab=vcaspf}
 C {lab_pin.sym} 0 1530 0 0 {name=l100 lab=vdd}
 T {vcasp filter 0.4 pF to vdd} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=RB3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=RB3 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1470 0 0 {name=l101 lab=vcasn}
 C {lab_pin.sym} 400 1530 0 0 {name=l102 lab=vcasnf}
 C {lab_pin.sym} 380 1500 0 0 {name=l103 lab=vss}
-T {vcasn filter 100 kOhm: cascode gate noise reaches out through the gds of M1; with CB3 and M2's 0.26 pF gate (0.67 pF) a 67 ns pole} 440 1540 0 0 0.2 0.2 {}
+T {vcasn filter 430 kOhm: cascode gate noise reaches out through the gds of M1; with CB3 and M2's 0.26 pF gate (0.67 pF) a 290 ns pole} 440 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1500 0 0 {name=CB3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 1470 0 0 {name=l104 lab=vcasnf}
 C {lab_pin.sym} 800 1530 0 0 {name=l105 lab=vss}

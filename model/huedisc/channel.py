@@ -18,8 +18,8 @@ from .pattern import Pattern
 @dataclasses.dataclass(frozen=True)
 class Timing:
     slot: float = 5e-9
-    t_first: float = 1600e-9  # start of the first compared slot: the settle time after the supply ramp
-    # (basis in benches/channel.sp: the front end settles by 0.8 us, the DAC's keep-alive by 1.4 us at tt)
+    t_first: float = 2400e-9  # start of the first compared slot: the settle time after the supply ramp
+    # (basis in benches/channel.sp: the front end's bias filters, 300 ns poles, settle by 2.4 us at tt)
     guard_pre: int = 8        # empty slots compared before the pattern
     guard_post: int = 6       # empty slots compared after it (more than latency + 1)
     phase: float = 0.2e-9     # event start after its slot's rising clock edge

@@ -51,10 +51,12 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   at 400 ns.** Cause: the bias-gate filters were sized as 190 kOhm x 0.4 pF = 76 ns, but the filtered
   gates also carry the load's and cascodes' gate capacitance (M4 alone 1.9 pF by .op at tt), so the
   real poles were near 0.5 us. Seen in the first pulse run (channel at tt, schematic): a 345 mV
-  differential offset at the gain stage before the event. Fix: filter resistors 28, 77 and 100 kOhm
-  for 70 ns with the gate capacitance counted; the same pole, so the same filtering of bias-tree
-  noise. What remains is `in` charging through RF from the rail (about 0.4 us), so the channel
-  bench compares slots from 1 us.
+  differential offset at the gain stage before the event. First fix: 28, 77 and 100 kOhm for 70 ns
+  poles with the gate capacitance counted. That undid R1: the bias tree then gave 62 e- of ENC at tt
+  (143 e- in all, noise bench in CI), as the 76 ns the first cut named had never been its real pole.
+  Fix: 120, 330 and 430 kOhm for 300 ns poles, 17 e- from the bias tree (125 e- in all, noise, tt),
+  and the benches wait 2.4 us for out - vref to settle within 0.2 mV. The 15 e- budget line is
+  still 2 e- away (pending).
 - **Every lone event counted twice at tt (14 of 64 slots wrong, channel bench, tt, schematic).**
   Cause: the trim table's first thresholds (VTH1 55 mV, VTH2 100 mV, about 0.4 and 0.75 of the peak)
   assumed a pulse that peaks before the first sample; the transistor pulse peaks 6-7 ns after the
