@@ -12,6 +12,8 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
 DECK = """* run at tt, 1.8 V, 27 C
 .param MC_MM_SWITCH=0
+.include /kit/combined/continuous/parameters_res_high.spice
+.include /kit/combined/continuous/parameters_cap_high.spice
 .include /kit/combined/rescap/res_high__cap_high.spice
 .include /kit/combined/rescap/res_high__cap_high__lin.spice
 .option seed=1
@@ -32,9 +34,13 @@ exit "${FAKE_SIGNOFF_RC:-0}"
 FAKE_NGSPICE = """#!/usr/bin/env bash
 deck=$2
 seed=$(sed -n 's/^\\.option seed=//p' "$deck")
-# the rescap models of both includes, joined by + when they differ
-model=$(sed -n -e 's#.*/rescap/\\(res_[a-z]*__cap_[a-z]*\\)\\.spice#\\1#p' \\
-               -e 's#.*/rescap/\\(res_[a-z]*__cap_[a-z]*\\)__lin\\.spice#\\1#p' "$deck" | sort -u | paste -sd+)
+# the resistor and capacitor corners of all four includes, joined by + when they differ
+model=$( { sed -n 's#.*/parameters_res_\\([a-z]*\\)\\.spice#res_\\1#p' "$deck"; \\
+           sed -n 's#.*/rescap/res_\\([a-z]*\\)__cap_[a-z]*\\.spice#res_\\1#p' "$deck"; \\
+           sed -n 's#.*/rescap/res_\\([a-z]*\\)__cap_[a-z]*__lin\\.spice#res_\\1#p' "$deck"; } | sort -u | paste -sd+)
+model=$model:$( { sed -n 's#.*/parameters_cap_\\([a-z]*\\)\\.spice#cap_\\1#p' "$deck"; \\
+           sed -n 's#.*/rescap/res_[a-z]*__cap_\\([a-z]*\\)\\.spice#cap_\\1#p' "$deck"; \\
+           sed -n 's#.*/rescap/res_[a-z]*__cap_\\([a-z]*\\)__lin\\.spice#cap_\\1#p' "$deck"; } | sort -u | paste -sd+)
 mm=$(sed -n 's/^\\.param MC_MM_SWITCH=//p' "$deck" | head -1)
 value=$(sed -n "s/^$seed:$model:$mm=//p" "$FAKE_VALUES")
 [ "$value" = crash ] && exit 1
@@ -74,7 +80,7 @@ def tools(tmp_path):
 
 def test_samples_min_max_in_both_orders(tools):
     for order in (("150", "170", "140"), ("140", "170", "150")):
-        text = "".join(f"{seed}:res_high__cap_high:1={v}\n" for seed, v in zip((1, 2, 3), order))
+        text = "".join(f"{seed}:res_high:cap_high:1={v}\n" for seed, v in zip((1, 2, 3), order))
         done = tools("samples.sh", "dac", "tt", "3", "charge_ac", values_text=text)
         assert done.returncode == 0, done.stdout + done.stderr
         assert "min = 140" in done.stdout and "max = 170" in done.stdout
@@ -82,53 +88,59 @@ def test_samples_min_max_in_both_orders(tools):
 
 def test_samples_turn_mismatch_on_with_each_seed(tools):
     # values are given only for the mismatch switch at 1; the nominal deck (0) would print nothing
-    text = "1:res_high__cap_high:1=160\n2:res_high__cap_high:1=161\n"
+    text = "1:res_high:cap_high:1=160\n2:res_high:cap_high:1=161\n"
     done = tools("samples.sh", "dac", "tt", "2", "charge_ac", values_text=text)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "seed 1: charge_ac = 160" in done.stdout and "seed 2: charge_ac = 161" in done.stdout
 
 
 def test_samples_fail_on_a_missing_figure(tools):
-    done = tools("samples.sh", "dac", "tt", "2", "charge_ac", values_text="1:res_high__cap_high:1=160\n")
+    done = tools("samples.sh", "dac", "tt", "2", "charge_ac", values_text="1:res_high:cap_high:1=160\n")
     assert done.returncode != 0 and "no charge_ac" in done.stdout
 
 
 def test_samples_fail_on_a_crash(tools):
-    done = tools("samples.sh", "dac", "tt", "1", "charge_ac", values_text="1:res_high__cap_high:1=crash\n")
+    done = tools("samples.sh", "dac", "tt", "1", "charge_ac", values_text="1:res_high:cap_high:1=crash\n")
     assert done.returncode != 0
 
 
 def test_samples_fail_on_a_deck_without_mismatch_switch(tools):
-    done = tools("samples.sh", "dac", "tt", "1", "charge_ac", values_text="1:res_high__cap_high:1=160\n",
+    done = tools("samples.sh", "dac", "tt", "1", "charge_ac", values_text="1:res_high:cap_high:1=160\n",
                  deck_text=DECK.replace(".param MC_MM_SWITCH=0\n", ""))
     assert done.returncode != 0 and "no mismatch switch" in done.stdout
 
 
 def test_rescap_swaps_both_includes(tools):
-    done = tools("rescap.sh", "dac", "res_low__cap_high", "ss_hot", values_text="1:res_low__cap_high:0=99.5\n")
+    done = tools("rescap.sh", "dac", "low", "high", "ss_hot", values_text="1:res_low:cap_high:0=99.5\n")
     assert done.returncode == 0, done.stdout + done.stderr
     assert "charge_ac = 99.5" in done.stdout
 
 
-def test_rescap_fails_on_an_unknown_model(tools):
-    done = tools("rescap.sh", "dac", "res_odd__cap_odd", "tt", values_text="")
-    assert done.returncode != 0 and "no model" in done.stdout
+def test_rescap_fails_on_an_unknown_corner(tools):
+    done = tools("rescap.sh", "dac", "odd", "high", "tt", values_text="")
+    assert done.returncode != 0 and "low or high" in done.stdout
+
+
+def test_rescap_fails_on_a_deck_without_a_parameter_include(tools):
+    done = tools("rescap.sh", "dac", "low", "high", "tt", values_text="1:res_low:cap_high:0=97\n",
+                 deck_text=DECK.replace(".include /kit/combined/continuous/parameters_cap_high.spice\n", ""))
+    assert done.returncode != 0 and "no include" in done.stdout
 
 
 def test_rescap_fails_without_figures(tools):
-    done = tools("rescap.sh", "dac", "res_low__cap_high", "tt", values_text="1:res_high__cap_high:0=160\n")
+    done = tools("rescap.sh", "dac", "low", "high", "tt", values_text="1:res_high:cap_high:0=160\n")
     assert done.returncode != 0 and "no figures" in done.stdout
 
 
 def test_samples_run_on_when_signoff_reports_a_missed_row(tools):
     # signoff sim exits 1 when a row is missed; the deck it wrote is still run, here two at a time
-    text = "".join(f"{seed}:res_high__cap_high:1={150 + seed}\n" for seed in (1, 2, 3))
+    text = "".join(f"{seed}:res_high:cap_high:1={150 + seed}\n" for seed in (1, 2, 3))
     done = tools("samples.sh", "dac", "tt", "3", "charge_ac", "2", values_text=text, signoff_rc=1)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "min = 151" in done.stdout and "max = 153" in done.stdout
 
 
 def test_rescap_runs_on_when_signoff_reports_a_missed_row(tools):
-    done = tools("rescap.sh", "dac", "res_low__cap_high", "ss_hot", values_text="1:res_low__cap_high:0=97\n",
+    done = tools("rescap.sh", "dac", "low", "high", "ss_hot", values_text="1:res_low:cap_high:0=97\n",
                  signoff_rc=1)
     assert done.returncode == 0 and "charge_ac = 97" in done.stdout

@@ -124,3 +124,11 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   50 mV/ns ramp, tt and ss_cold): the 4.5 kOhm source into about 160 fF a signal pin. Not fixed; the
   thresholds are placed on the pulse sampled at that earlier instant (spice/trim.spice), and a
   fast ramp of 62 mV/ns across a threshold still gives one wrong decision (pending).
+
+## Recorded runs
+
+- **The res-low, cap-high rerun (R9) first gave the same peak to the last digit as the corner it
+  came from.** Cause: `benches/rescap.sh` swapped only the kit's rescap includes, while the devices
+  in use take their resistor and capacitor corner from the continuous models' parameter files.
+  Fix: the script swaps both, fails if any of the four includes is missing, and its test checks
+  that all four are swapped.

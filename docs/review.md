@@ -9,18 +9,18 @@ the signoff table of the CI run on this commit (README, Results); the others fro
 
 | # | finding | shown by | result now |
 |---|---|---|---|
-| R1 | bias-tree noise reaches the TIA's load | `noise` bench with the real `bias` cell (no ideal bias source), contributions per device group (`enc_bias_e`) | bias tree ENC_BIAS_TT e- of ENC_TT e- at tt (noise, CI); the budget line is 15 e- (pending `bias_noise`). The filters had first been sized without the gates' capacitance (docs/failures.md) |
-| R2 | RF's distributed capacitance hidden by a lumped model | RF as 8-14 series res_high_po segments, half of each setting over an n-well driven by `out`; `pulse` prints `undershoot_pct` and `width_vth1_ns` | undershoot UNDER_RANGE % of the peak over the corners (pulse, CI), within 5%; width above VTH1 in the README table |
+| R1 | bias-tree noise reaches the TIA's load | `noise` bench with the real `bias` cell (no ideal bias source), contributions per device group (`enc_bias_e`) | bias tree 17.4 e- of 125.4 e- at tt (noise, CI); the budget line is 15 e- (pending `bias_noise`). The filters had first been sized without the gates' capacitance (docs/failures.md) |
+| R2 | RF's distributed capacitance hidden by a lumped model | RF as 8-14 series res_high_po segments, half of each setting over an n-well driven by `out`; `pulse` prints `undershoot_pct` and `width_vth1_ns` | undershoot 2.4-3.6 % of the peak over the corners (pulse, CI), within 5%; width above VTH1 in the README table |
 | R3 | tau_F spreads 2:1 and nothing set rf_sel/cf_sel | `spice/trim.spice` maps trim_proc to rf_sel, cf_sel, VTH1, VTH2 for every bench; `pulse.width_vth1_ns` at every corner | trim table in use by every bench; tt and ff_cold pass the pattern, the slow process has no threshold window at either temperature (function pending, `front_end_rise`); tau_F outside 7 +- 0.75 ns at tt and ff (`tau_f_window`) |
-| R4 | thresholds' CM not tied to the gain stage's CM | CMFB in `gain` holds its output CM at `vcm`; thresholds are vcm +- VTH/2; `stability` includes the CMFB loop | CMFB loop phase margin in the stability figure (worst of all loops STAB_MIN deg, CI); offset and decision run at vcm = 0.9 V, the level the CMFB holds |
-| R5 | DAC switch edges and window asymmetry | `dac` prints `charge_ac` and `edge_ac`, `trig` made by the kit and2 from the level and the strobe; `pulse.dac_peak_ratio` | charge CHARGE_RANGE aC over the corners (dac, CI), missed at ss_hot; edge_ac EDGE_RANGE aC only with the mirror off; while the current runs each edge is about 100 aC and the two cancel through the dummy size (pending `dac_edge_charge`, `huedisc:spec:charge`); dac_peak_ratio RATIO_RANGE (pulse, CI) |
-| R6 | the two comparators kick each other | cascoded preamp per comparator, threshold inputs through the signal's source impedance; `pulse.kick_mv` (idle edges), `decision.kick_mv` (comparator 1 flipping) | pulse.kick_mv KICK_RANGE mV (CI); decision.kick_mv 0.09-0.18 mV with comparator 1 flipping (docs/records/decision.txt, every corner); within 2 mV |
+| R4 | thresholds' CM not tied to the gain stage's CM | CMFB in `gain` holds its output CM at `vcm`; thresholds are vcm +- VTH/2; `stability` includes the CMFB loop | CMFB loop phase margin in the stability figure (worst of all loops 75.4 deg, CI); offset and decision run at vcm = 0.9 V, the level the CMFB holds |
+| R5 | DAC switch edges and window asymmetry | `dac` prints `charge_ac` and `edge_ac`, `trig` made by the kit and2 from the level and the strobe; `pulse.dac_peak_ratio` | charge 142.3-181.9 aC over the corners (dac, CI), within 136-184; edge_ac 0.6-4.0 aC only with the mirror off; while the current runs each edge is about 100 aC and the two cancel through the dummy size (pending `dac_edge_charge`); dac_peak_ratio 0.89-1.22 (pulse, CI) |
+| R6 | the two comparators kick each other | cascoded preamp per comparator, threshold inputs through the signal's source impedance; `pulse.kick_mv` (idle edges), `decision.kick_mv` (comparator 1 flipping) | pulse.kick_mv 0.12-0.23 mV (CI); decision.kick_mv 0.09-0.18 mV with comparator 1 flipping (docs/records/decision.txt, every corner); within 2 mV |
 | R7 | production test without a detector never simulated | `cdet` 0.5 pF MIM in `dac`, switched by `test_en`; `channel` pass 2 with the bench detector removed (`mismatches_dac`) | DAC pass of the channel: 0 mismatched slots at tt and ff_cold, missed at ss (CI; function pending) |
-| R8 | stability misses its worst case and loops | `stability` (benches/loopgain.py): TIA at all 8 rf_sel/cf_sel settings with 0.5 pF and without, the replica, the CMFB; `pm_deg` is the worst | worst of 18 loop cases STAB_MIN deg over the corners (stability, CI), at least 45 |
-| R9 | gain stage can't reach 100 mV at ss_hot | pfet_01v8_lvt pair, CMFB; `pulse` and `noise` peak at every corner; `make record-peak` (res low, cap high) | peak PEAK_RANGE mV over the corners (pulse, CI), missed at ss_hot (pending); res low with cap high: RESCAP_RESULT |
+| R8 | stability misses its worst case and loops | `stability` (benches/loopgain.py): TIA at all 8 rf_sel/cf_sel settings with 0.5 pF and without, the replica, the CMFB; `pm_deg` is the worst | worst of 20 loop cases 75.4 deg over the corners (stability, CI), at least 45 |
+| R9 | gain stage can't reach 100 mV at ss_hot | pfet_01v8_lvt pair, CMFB; `pulse` and `noise` peak at every corner; `make record-peak` (res low, cap high) | peak 97.0-144.8 mV over the corners (pulse, CI), missed at ss_hot (pending); res low with cap high: see docs/records/peak_res_low_cap_high.txt |
 | R10 | counting rule can pass on nothing | `tests/test_pattern.py`, `tests/test_channel.py` (known and garbled patterns, zero events, bad checksum, a waveform that ends early); `channel` compares 8 guard slots before and 6 after the pattern, from a supply ramp, 1 us settle | tests pass (make test); the channel compares 78 slots a pass with a 2.4 us settle |
-| R11 | DAC mirror mismatch at 90 nA | mirror in strong inversion; `make record-charge` (30 mismatch samples at tt) | CHARGE_SAMPLES_RESULT |
-| R12 | decision held only at ss_cold and 10 mV | `decision` row at ss_cold; `make record-decision` at every corner, 10 mV and 1 mV (docs/records/decision.txt) | decision DEC_SS_COLD ns at ss_cold (CI); at every corner 0.56-1.07 ns with 10 mV and 0.69-1.49 ns with 1 mV (docs/records/decision.txt) |
+| R11 | DAC mirror mismatch at 90 nA | mirror in strong inversion; `make record-charge` (30 mismatch samples at tt) | see docs/records/charge_samples.txt |
+| R12 | decision held only at ss_cold and 10 mV | `decision` row at ss_cold; `make record-decision` at every corner, 10 mV and 1 mV (docs/records/decision.txt) | decision 0.928 ns at ss_cold (CI); at every corner 0.56-1.07 ns with 10 mV and 0.69-1.49 ns with 1 mV (docs/records/decision.txt) |
 
 ## Second review of the plan (cases 1-3)
 
