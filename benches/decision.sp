@@ -7,7 +7,8 @@
 * every measured edge starts from the opposite decision (q must flip).
 * t_decision: from the 50% crossing of the comparators' clock pin (xd.clkc) to c1 crossing vdd/2.
 * kick_mv: largest change of the shared differential inp-inn (comparator 2's signal pins)
-* within 1.5 ns of the edges where comparator 1 decides, against its value at the edge.
+* within 1.8 ns of the clock source's edges where comparator 1 decides (about 1.6 ns from the
+* pins' clock edge), against its value at the source's edge.
 .include spice/trim.spice
 .include spice/discriminator.spice
 * thresholds from the trim table of this corner's process

@@ -31,3 +31,21 @@ Each case held for the plan as it was written.
 | 1 | the self-test's slot-long level would drive the DAC's window: 450 aC instead of 160, and one 10 ns pulse for two adjacent events | `huedisc` takes a tester's 1.8 ns `strobe` and the sequencer's level `inj_level`; one kit and2 (sky130_fd_sc_hd__and2_1) makes `trig` on chip. The `dac` bench and the channel's DAC pass drive a slot-long level (held high across adjacent events) through that gate | fixed: the dac bench's charge and the channel's DAC pass (0 mismatched slots at tt, pairs and the triple driven by one continuous level) run through the gate |
 | 2 | a model that re-places the thresholds at each corner hides their drift over temperature | rule written into the model's description (`model/README.md`): thresholds swept only at room temperature per process and stored in the trim table, `error_rate_pct` at every corner with the stored values, gain drift budgeted. The thresholds now in `spice/trim.spice` already hold one pair per process over both temperatures, and that shows: no pair serves ss_hot (function row) | not built yet (model): listed in `signoff/pending` |
 | 3 | only the comparator would be drawn, not the discriminator | rule written into the layout's description (`layout/README.md`): draw `discriminator` from two `comparator` layouts and the kit cells, DRC and LVS, its extracted netlist in the offset, decision and channel benches | not built yet (layout): listed in `signoff/pending` |
+
+## Where the design now differs from the plan
+
+- `comparator`: the plan's cell weighs a signal pair and a threshold pair on one StrongARM tail.
+  With the thresholds the transistor pulse needs (VTH2 up to 224 mV), that preamp-and-pair
+  arrangement compressed and kept memory of the last decision (docs/failures.md). The cell now
+  subtracts the threshold in a differential-difference preamp (signal and threshold input pairs
+  summed on shared loads) ahead of a StrongARM with one pair; it still decides
+  `(inp-inn) > (thp-thn)` on the same ports. Its layout plan (layout/README.md) follows: four
+  preamp input devices and one StrongARM pair in common centroid.
+- Offset budget: the kit's mismatch model gives about 5.9 mV um per pair of input devices (four
+  10 um2 devices measured 2.65 mV), not the 4.75 mV um the budget uses, and it gives the 90 nA DAC
+  mirror about 1.6 times the hand estimate; the kit's poly resistor mismatch, which the budget
+  leaves out, was a large part of the comparator's offset until the resistors were made larger.
+- Power: the discriminator now takes about 0.76 mW at tt against the 0.2 mW budget line; the
+  channel is at 4.43 mW against the 8 mW row (channel, tt, CI).
+- Start-up: the benches wait 2.4 us after the supply ramp (bias filters sized for R1, and the
+  DAC's keep-alive), not the plan's few hundred ns.
