@@ -17,9 +17,9 @@ the signoff table of the CI run on this commit (README, Results); the others fro
 | R6 | the two comparators kick each other | cascoded preamp per comparator, threshold inputs through the signal's source impedance; `pulse.kick_mv` (idle edges), `decision.kick_mv` (comparator 1 flipping) | pulse.kick_mv 0.12-0.23 mV (CI); decision.kick_mv 0.09-0.18 mV with comparator 1 flipping (docs/records/decision.txt, every corner); within 2 mV |
 | R7 | production test without a detector never simulated | `cdet` 0.5 pF MIM in `dac`, switched by `test_en`; `channel` pass 2 with the bench detector removed (`mismatches_dac`) | DAC pass of the channel: 0 mismatched slots at tt and ff_cold, missed at ss (CI; function pending) |
 | R8 | stability misses its worst case and loops | `stability` (benches/loopgain.py): TIA at all 8 rf_sel/cf_sel settings with 0.5 pF and without, the replica, the CMFB; `pm_deg` is the worst | worst of 20 loop cases 75.4 deg over the corners (stability, CI), at least 45 |
-| R9 | gain stage can't reach 100 mV at ss_hot | pfet_01v8_lvt pair, CMFB; `pulse` and `noise` peak at every corner; `make record-peak` (res low, cap high) | peak 97.0-144.8 mV over the corners (pulse, CI), missed at ss_hot (pending); res low with cap high: see docs/records/peak_res_low_cap_high.txt |
+| R9 | gain stage can't reach 100 mV at ss_hot | pfet_01v8_lvt pair, CMFB; `pulse` and `noise` peak at every corner; `make record-peak` (res low, cap high) | peak 97.0-144.8 mV over the corners (pulse, CI), missed at ss_hot (pending); res low with cap high (make record-peak, pulse deck, schematic): 76.5 mV at ss_hot, 107.9 ss_cold, 115.6 ff_cold (docs/records/peak_res_low_cap_high.txt): missed at ss_hot (pending) |
 | R10 | counting rule can pass on nothing | `tests/test_pattern.py`, `tests/test_channel.py` (known and garbled patterns, zero events, bad checksum, a waveform that ends early); `channel` compares 8 guard slots before and 6 after the pattern, from a supply ramp, 1 us settle | tests pass (make test); the channel compares 78 slots a pass with a 2.4 us settle |
-| R11 | DAC mirror mismatch at 90 nA | mirror in strong inversion; `make record-charge` (30 mismatch samples at tt) | see docs/records/charge_samples.txt |
+| R11 | DAC mirror mismatch at 90 nA | mirror in strong inversion; `make record-charge` (30 mismatch samples at tt) | 30 mismatch samples at tt (make record-charge, dac deck, schematic): 81-257 aC, 10 of 30 within 136-184 (docs/records/charge_samples.txt): missed; the mirror's own sigma is 2.2%, the spread comes from the switch edges' charge, which cancels through the dummy size only (pending `dac_charge_mismatch`) |
 | R12 | decision held only at ss_cold and 10 mV | `decision` row at ss_cold; `make record-decision` at every corner, 10 mV and 1 mV (docs/records/decision.txt) | decision 0.928 ns at ss_cold (CI); at every corner 0.56-1.07 ns with 10 mV and 0.69-1.49 ns with 1 mV (docs/records/decision.txt) |
 
 ## Second review of the plan (cases 1-3)
