@@ -17,7 +17,6 @@ huedisc channel: the 64-slot pattern through the whole channel, from the detecto
 *   whose hit, read 4.5 ns into the slot, differs from the injected bit one slot earlier (latency 1
 *   at this phase: events start 0.2 ns after their slot's rising clock edge).
 .include spice/trim.spice
-.include spice/discriminator.spice
 .include spice/huedisc.spice
 .include build/stim/pattern64.inc
 .include benches/rig.inc

@@ -10,7 +10,6 @@
 * within 1.8 ns of the clock source's edges where comparator 1 decides (about 1.6 ns from the
 * pins' clock edge), against its value at the source's edge.
 .include spice/trim.spice
-.include spice/discriminator.spice
 * thresholds from the trim table of this corner's process
 .param vcm=0.9 vt1={trim_vth1} vt2={trim_vth2}
 vdd vdd 0 {vdd}

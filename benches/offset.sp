@@ -1,4 +1,4 @@
-* offset: comparator 1's trip point against its threshold, with mismatch (signoff draws it)
+* offset: each comparator's trip point against its threshold, with mismatch (signoff draws it)
 * The whole discriminator (both comparators clocked at 200 MHz) is driven as in the channel: the
 * signal and both thresholds from the gain stage's output impedance, 4.5 kOhm with ~40 fF per node
 * (pfet_01v8_lvt drains, res_high_po load and CMFB sense; estimate), common mode vcm = 0.9 V,
@@ -6,10 +6,9 @@
 * The trip point is found by bisection on the signal differential vd: each step re-runs three
 * clock cycles from the operating point (alterparam + reset; the mismatch draw is kept) and reads
 * c1 just before the third falling edge. 12 steps over vt1 +- 20 mV: resolution 0.01 mV.
-* offset_mv = trip point - VTH1, signed, in mV; a search whose ends do not bracket the trip
-* point prints no figure.
+* offset_mv = trip point - VTH1 (comparator 1), offset2_mv = trip point - VTH2 (comparator 2), signed,
+* in mV; a search whose ends do not bracket the trip point prints no figure.
 .include spice/trim.spice
-.include spice/discriminator.spice
 * thresholds from the trim table of this corner's process
 .param vcm=0.9 vt1={trim_vth1} vt2={trim_vth2} vd={trim_vth1}
 vdd vdd 0 {vdd}
@@ -37,66 +36,81 @@ xd clk inp inn vth1p vth1n vth2p vth2n hit c1 c2 vdd 0 discriminator
 cl1 c1 0 5f
 cl2 c2 0 5f
 clh hit 0 5f
-.save v(c1) v(vdd) v(vth1p) v(vth1n)
+.save v(c1) v(c2) v(vdd) v(vth1p) v(vth1n) v(vth2p) v(vth2n)
 .control
-* VTH1 as the comparator's pins see it; the search runs over VTH1 +- 20 mV
-tran 5p 1n 0 20p
-meas tran t1p find v(vth1p) at=1n
-meas tran t1n find v(vth1n) at=1n
-let vth1 = t1p - t1n
-let vlo = vth1 - 0.02
-let vhi = vth1 + 0.02
-set vth1 = $&vth1
-set lo = $&vlo
-set hi = $&vhi
-destroy all
-* the ends must bracket the trip point: c1 low at lo, high at hi
-alterparam vd = $lo
-reset
-tran 5p 14.5n 0 20p
-meas tran qlo find v(c1) at=14.3n
-meas tran vh find v(vdd) at=14.3n
-set blo = 0
-if qlo < vh/2
-  set blo = 1
-end
-destroy all
-alterparam vd = $hi
-reset
-tran 5p 14.5n 0 20p
-meas tran qhi find v(c1) at=14.3n
-meas tran vh find v(vdd) at=14.3n
-set bhi = 0
-if qhi > vh/2
-  set bhi = 1
-end
-destroy all
-set k = 0
-while $k < 12
-  let mid = ($lo + $hi)/2
-  set mid = $&mid
-  alterparam vd = $mid
+* each comparator in turn: its threshold as its pins see it, then a bisection over it +- 20 mV
+foreach n 1 2
+  set thp = vth1p
+  set thn = vth1n
+  set cq = c1
+  if $n = 2
+    set thp = vth2p
+    set thn = vth2n
+    set cq = c2
+  end
+  tran 5p 1n 0 20p
+  meas tran tp find v($thp) at=1n
+  meas tran tn find v($thn) at=1n
+  let vth = tp - tn
+  let vlo = vth - 0.02
+  let vhi = vth + 0.02
+  set vth = $&vth
+  set lo = $&vlo
+  set hi = $&vhi
+  destroy all
+* the ends must bracket the trip point: c low at lo, high at hi
+  alterparam vd = $lo
   reset
   tran 5p 14.5n 0 20p
-  meas tran qm find v(c1) at=14.3n
+  meas tran qlo find v($cq) at=14.3n
   meas tran vh find v(vdd) at=14.3n
-  if qm > vh/2
-    set hi = $mid
-  else
-    set lo = $mid
+  set blo = 0
+  if qlo < vh/2
+    set blo = 1
   end
-  let kk = $k + 1
-  set k = $&kk
   destroy all
-end
-let trip = ($lo + $hi)/2
-let tripmv = 1000*trip
-let off = 1000*(trip - $vth1)
-echo "search ends bracket the trip point: $blo $bhi"
-if $blo = 1
-  if $bhi = 1
-    echo "trip_mv = $&tripmv"
-    echo "offset_mv = $&off"
+  alterparam vd = $hi
+  reset
+  tran 5p 14.5n 0 20p
+  meas tran qhi find v($cq) at=14.3n
+  meas tran vh find v(vdd) at=14.3n
+  set bhi = 0
+  if qhi > vh/2
+    set bhi = 1
+  end
+  destroy all
+  set k = 0
+  while $k < 12
+    let mid = ($lo + $hi)/2
+    set mid = $&mid
+    alterparam vd = $mid
+    reset
+    tran 5p 14.5n 0 20p
+    meas tran qm find v($cq) at=14.3n
+    meas tran vh find v(vdd) at=14.3n
+    if qm > vh/2
+      set hi = $mid
+    else
+      set lo = $mid
+    end
+    let kk = $k + 1
+    set k = $&kk
+    destroy all
+  end
+  let trip = ($lo + $hi)/2
+  let tripmv = 1000*trip
+  let off = 1000*(trip - $vth)
+  echo "comparator $n: search ends bracket the trip point: $blo $bhi"
+  if $blo = 1
+    if $bhi = 1
+      if $n = 1
+        echo "trip_mv = $&tripmv"
+        echo "offset_mv = $&off"
+      else
+        echo "trip2_mv = $&tripmv"
+        echo "offset2_mv = $&off"
+      end
+    end
   end
 end
 .endc

@@ -9,7 +9,6 @@ huedisc pulse: one 160 aC event through bias, tia, gain and the discriminator, t
 *   kick_mv (R6, defined below);
 *   (pass 2) dac_peak_ratio = the DAC event's peak over the detector event's (R5, R7).
 .include spice/trim.spice
-.include spice/discriminator.spice
 .include spice/huedisc.spice
 .include build/stim/single.inc
 .include benches/rig.inc

@@ -3,7 +3,7 @@
 * Comparator 1 weighs (inp-inn) against VTH1 (vth1p-vth1n), comparator 2 against VTH2.
 * Both sample on the rising edge of clk and decide while clk is high; their SR latches hold
 * c1 and c2 through the low phase, when the DFF (clocked by the inverted clock) takes d.
-* The comparator cell comes from build/netlist/comparator.spice (xschem), not included here.
+* The comparator cell is the xschem netlist; make netlists puts both into build/netlist/discriminator.spice.
 .subckt discriminator clk inp inn vth1p vth1n vth2p vth2n hit c1 c2 vdd vss
 * clock tree: clkbuf_4 drives both comparators' clock pins (tail + 4 reset gates each, ~30 fF
 * a pin) with one edge; clkinv_1 makes the DFF's clock, so the DFF takes d on the falling edge.
