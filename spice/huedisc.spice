@@ -19,14 +19,15 @@ xgain out vref outp outn vcm vbtail vdd vss gain
 xdisc clk outp outn vth1p vth1n vth2p vth2n hit c1 c2 vdd vss discriminator
 * trig: one kit AND gate; its output edges both follow the strobe while the level is steady.
 xtrig inj_level strobe vss vss vdd vdd trig sky130_fd_sc_hd__and2_1
-xdac trig test_en ib_dac in vref vdd vss dac
+* dump: the DAC's own buffer holds it at the level of `in`; no other block connects to it.
+xdac trig test_en ib_dac in dump vdd vss dac
 * Estimated wire loads between the blocks (removed when the level above is drawn):
 * Cw_in: 60 um of met2 from the pad/DAC to the TIA gate at ~0.12 fF/um, plus the pad's own ~5 fF
 Cw_in in vss 12f
 * Cw_out: 30 um of met1 from the TIA to the gain stage at ~0.1 fF/um
 Cw_out out vss 3f
-* Cw_vref: 60 um of met1 from the replica to the gain stage and the DAC's dump at ~0.1 fF/um
-Cw_vref vref vss 6f
+* Cw_vref: 30 um of met1 from the replica to the gain stage at ~0.1 fF/um
+Cw_vref vref vss 3f
 * Cw_outp, Cw_outn: 80 um of met1 from the gain stage to both comparators at ~0.1 fF/um
 Cw_outp outp vss 8f
 Cw_outn outn vss 8f
