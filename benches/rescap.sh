@@ -30,6 +30,12 @@ for corner in "${list[@]}"; do
   # the same ngspice settings as signoff's runs (their logs show hs a compatibility, one thread)
   printf 'set ngbehavior=hsa\nset num_threads=1\n' >"$dir/.spiceinit"
   (cd "$dir" && ngspice -b rescap.sp >rescap.log 2>&1) || { echo "rescap.sh: ngspice failed, see $dir/rescap.log"; exit 1; }
+  # the bench's post script, if it has one, on the rerun's files
+  post=$(python3 -c 'import sys, tomllib; b = [b for b in tomllib.load(open("signoff/huedisc.toml", "rb"))["bench"] if b["name"] == sys.argv[1]]; print(b[0].get("post", "") if b else "")' "$bench")
+  if [ -n "$post" ]; then
+    vdd=$(sed -n -E 's/^\.param vdd=([0-9.]+).*/\1/p' "$dir/run.sp" | head -1)
+    SIGNOFF_DIR=$dir SIGNOFF_VDD=$vdd $post >>"$dir/rescap.log" 2>&1 || { echo "rescap.sh: $post failed, see $dir/rescap.log"; exit 1; }
+  fi
   figures=$(grep -E '^[a-z_0-9]+ = [-+0-9.eE]+$' "$dir/rescap.log" || true)
   [ -n "$figures" ] || { echo "rescap.sh: no figures in $dir/rescap.log"; exit 1; }
   echo "== $bench, $corner with res $res, cap $cap (schematic):"

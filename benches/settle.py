@@ -1,0 +1,102 @@
+"""Post script of the startup bench: settling time of every bias net after a supply ramp.
+
+Reads startup_fast.txt and startup_slow.txt (wrdata, wr_singlescale and wr_vecnames: time, v(vdd), then
+the bias nets) from $SIGNOFF_DIR. For each ramp, the ramp ends when v(vdd) first comes within 0.1% of its
+final value; a net has settled once it stays within 1% of its final value (the last sample) to the end of
+the run. Prints t_settle_fast_us, t_settle_slow_us and t_settle_us, the later of the two.
+"""
+
+import math
+import os
+import sys
+
+FILES = {"fast": "startup_fast.txt", "slow": "startup_slow.txt"}
+BAND = 0.01
+RAMP_BAND = 0.001
+# A net still moving by more than a tenth of the band over the last TAIL of the run has no final value yet.
+TAIL = 2e-6
+
+
+def read_table(path):
+    """{name: [values]} with 'time' first, from a wrdata file with a header line of names."""
+    with open(path, encoding="ascii") as handle:
+        names = handle.readline().split()
+        if len(names) < 3 or len(set(names)) != len(names):
+            raise ValueError(f"{path}: expected a header of time, v(vdd) and the bias nets, got {names}")
+        columns = {name: [] for name in names}
+        for number, line in enumerate(handle, 2):
+            words = line.split()
+            if len(words) != len(names):
+                raise ValueError(f"{path}:{number}: can't read {line.strip()!r}")
+            row = [float(word) for word in words]
+            if not all(math.isfinite(x) for x in row):
+                raise ValueError(f"{path}:{number}: bad sample {line.strip()!r}")
+            if columns[names[0]] and row[0] < columns[names[0]][-1]:
+                raise ValueError(f"{path}:{number}: time runs back")
+            for name, x in zip(names, row):
+                columns[name].append(x)
+    if len(columns[names[0]]) < 10:
+        raise ValueError(f"{path}: no waveform")
+    return names, columns
+
+
+def ramp_end(times, supply):
+    final = supply[-1]
+    if final <= 0:
+        raise ValueError("the supply never rises")
+    for t, v in zip(times, supply):
+        if v >= final * (1 - RAMP_BAND):
+            return t
+    raise ValueError("the supply never reaches its final value")
+
+
+def settle_time(times, values, t_start):
+    """Time after t_start from which values stay within BAND of the last one."""
+    final = values[-1]
+    if abs(final) < 0.05:
+        raise ValueError(f"final value {final:.4g} V is no bias level")
+    band = BAND * abs(final)
+    t_end = times[-1]
+    for i in range(len(times) - 1, -1, -1):
+        t, v = times[i], values[i]
+        if t >= t_end - TAIL and abs(v - final) > band / 10:
+            raise ValueError(f"still moving {abs(v - final) * 1e3:.3g} mV in the run's last {TAIL * 1e6:g} us")
+        if abs(v - final) > band:
+            return max(times[i + 1] - t_start, 0.0)
+        if t <= t_start:
+            return 0.0
+    return 0.0
+
+
+def settle(path):
+    """(latest settling time in s, its net) over every bias net in one file."""
+    names, columns = read_table(path)
+    times = columns[names[0]]
+    start = ramp_end(times, columns[names[1]])
+    worst, worst_net = -1.0, None
+    for name in names[2:]:
+        try:
+            t = settle_time(times, columns[name], start)
+        except ValueError as error:
+            raise ValueError(f"{path}: {name}: {error}") from None
+        if t > worst:
+            worst, worst_net = t, name
+    return worst, worst_net
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("settle.py: SIGNOFF_DIR must be set (it runs as the startup bench's post)")
+    try:
+        results = {ramp: settle(os.path.join(folder, name)) for ramp, name in FILES.items()}
+    except (OSError, ValueError) as error:
+        sys.exit(f"settle.py: {error}")
+    for ramp, (t, net) in results.items():
+        print(f"{ramp} ramp: slowest net {net}")
+        print(f"t_settle_{ramp}_us = {t * 1e6:.4f}")
+    print(f"t_settle_us = {max(t for t, _ in results.values()) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    main()
