@@ -1,5 +1,7 @@
 # huedisc: build and run.
 #   make netlists            xschem leaf cells -> build/netlist/CELL.spice, pattern -> build/stim/
+#   make layout              the drawn discriminator -> build/layout/discriminator.gds (Magic)
+#   make plot                its picture, doc/discriminator_layout.png
 #   make sim BENCH=x CORNER=tt   one bench at one corner through signoff (while designing)
 #   make channel             the whole channel at tt: injected against detected slots, main figures
 #   make test                what CI runs besides signoff: the project's own tests
@@ -20,8 +22,24 @@ BENCH ?= channel
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: netlists sim channel test signoff records record-decision record-peak record-charge crossings clean
+.PHONY: netlists layout plot sim channel test signoff records record-decision record-peak record-charge crossings clean
 netlists: $(NETLISTS) $(STIM)
+
+# The drawn discriminator: Magic runs layout/discriminator.tcl in build/layout (GDS and .mag stay there).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/discriminator.gds
+build/layout/discriminator.gds: layout/discriminator.tcl
+	@mkdir -p build/layout
+	cd build/layout && rm -f *.mag *.gds && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/discriminator.tcl </dev/null >magic.log 2>&1
+	@! grep -q 'Error' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+
+# Layout picture for the documents (KLayout's Python module, from $PYTHON_EXE).
+PYTHON_EXE ?= python3
+plot: doc/discriminator_layout.png
+doc/discriminator_layout.png: build/layout/discriminator.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # xschem needs $HOME/.xschem, or some runs exit 1 with no netlist; one cell at a time.
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -45,18 +63,18 @@ build/stim/single.inc: tests/cases/single.txt $(STIM_DEPS)
 	@mkdir -p build/stim
 	$(PYTHON) benches/stimulus.py $< $@ 14
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/huedisc.toml $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 # the whole channel at tt; the slot check's own printout shows injected against detected slots
-channel: netlists
+channel: netlists layout
 	s=0; signoff sim signoff/huedisc.toml channel --corner tt -j $(JOBS) --out build/channel || s=$$?; \
 	cat build/channel/spec/channel/tt/post.log; exit $$s
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/huedisc.toml -j $(JOBS)
 
 # Recorded runs (not CI). R12: the decision bench at every corner, 10 mV and 1 mV.

@@ -16,18 +16,4 @@ xcmp2 clkc inp inn vth2p vth2n c2 c2b vdd vss comparator
 * pulse is above VTH2, so a pile-up tail above VTH1 is not counted twice
 xmux c1 c2 hit vss vss vdd vdd d sky130_fd_sc_hd__mux2_1
 xff clkn d vss vss vdd vdd hit sky130_fd_sc_hd__dfxtp_1
-* estimated wire loads
-* Cw_clkc: 60 um of met1 from the buffer to both comparators' clock pins at ~0.1 fF/um
-Cw_clkc clkc vss 6f
-* Cw_clkn: 15 um of met1 to the DFF's clock pin
-Cw_clkn clkn vss 1.5f
-* Cw_inp/inn: 40 um of met2 between the two comparators' input pins at ~0.1 fF/um
-Cw_inp inp vss 4f
-Cw_inn inn vss 4f
-* Cw_c1/c2: 15 um of met1 from each comparator's q to the mux
-Cw_c1 c1 vss 1.5f
-Cw_c2 c2 vss 1.5f
-* Cw_d: 5 um of met1 mux to DFF; Cw_hit: 20 um of met1, DFF to the mux select and the port
-Cw_d d vss 0.5f
-Cw_hit hit vss 2f
 .ends discriminator

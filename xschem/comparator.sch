@@ -232,8 +232,8 @@ C {lab_pin.sym} 2080 -700 0 0 {name=l100 lab=outa}
 C {lab_pin.sym} 2120 -700 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 2120 -730 0 0 {name=l102 lab=ia}
 C {lab_pin.sym} 2120 -670 0 0 {name=l103 lab=vss}
-T {buffer inverter 1/0.42 um (n/p): equal small load on outa and outb whatever the latch holds; switching point pulled low so the common droop of both outputs before regeneration does not flip it} 2140 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -900 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1
+T {buffer inverter 1/0.84 um (n/p): equal small load on outa and outb whatever the latch holds; switching point pulled low (about 0.75 V) so the common droop of both outputs before regeneration does not flip it. The pfet was 0.42 um until the layout put 5.5 fF of wire on ia: its rise then took 0.6 ns of the decision at ss_cold} 2140 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -900 0 0 {name=M30 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -251,7 +251,7 @@ C {lab_pin.sym} 2420 -700 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 2420 -730 0 0 {name=l110 lab=ib}
 C {lab_pin.sym} 2420 -670 0 0 {name=l111 lab=vss}
 T {same as M29} 2440 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -900 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -900 0 0 {name=M32 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -368,44 +368,4 @@ C {lab_pin.sym} 1520 100 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 1520 70 0 0 {name=l162 lab=nqb}
 C {lab_pin.sym} 1520 130 0 0 {name=l163 lab=vss}
 T {mirror of M16} 1540 80 0 0 0.2 0.2 {}
-C {capa.sym} 300 200 0 0 {name=Cw_outa m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 170 0 0 {name=l164 lab=outa}
-C {lab_pin.sym} 300 230 0 0 {name=l165 lab=vss}
-T {Cw_outa: 25 um of met1 at ~0.1 fF/um to the buffer inverter and the latch gates} 320 180 0 0 0.2 0.2 {}
-C {capa.sym} 600 200 0 0 {name=Cw_outb m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 170 0 0 {name=l166 lab=outb}
-C {lab_pin.sym} 600 230 0 0 {name=l167 lab=vss}
-T {Cw_outb: as Cw_outa} 620 180 0 0 0.2 0.2 {}
-C {capa.sym} 300 400 0 0 {name=Cw_xa m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 370 0 0 {name=l168 lab=xa}
-C {lab_pin.sym} 300 430 0 0 {name=l169 lab=vss}
-T {Cw_xa: 20 um of met1 across the common-centroid pairs} 320 380 0 0 0.2 0.2 {}
-C {capa.sym} 600 400 0 0 {name=Cw_xb m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 370 0 0 {name=l170 lab=xb}
-C {lab_pin.sym} 600 430 0 0 {name=l171 lab=vss}
-T {Cw_xb: as Cw_xa} 620 380 0 0 0.2 0.2 {}
-C {capa.sym} 900 400 0 0 {name=Cw_tail m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 370 0 0 {name=l172 lab=tail}
-C {lab_pin.sym} 900 430 0 0 {name=l173 lab=vss}
-T {Cw_tail: 30 um of met1 joining the pair's sources and the tail switch} 920 380 0 0 0.2 0.2 {}
-C {capa.sym} 1200 400 0 0 {name=Cw_clk m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1200 370 0 0 {name=l174 lab=clk}
-C {lab_pin.sym} 1200 430 0 0 {name=l175 lab=vss}
-T {Cw_clk: 50 um of met1 to the tail and four reset gates} 1220 380 0 0 0.2 0.2 {}
-C {capa.sym} 2100 200 0 0 {name=Cw_sp m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2100 170 0 0 {name=l176 lab=sp}
-C {lab_pin.sym} 2100 230 0 0 {name=l177 lab=vss}
-T {Cw_sp: 20 um of met1, preamp drain to the StrongARM gate} 2120 180 0 0 0.2 0.2 {}
-C {capa.sym} 2400 200 0 0 {name=Cw_sn m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 170 0 0 {name=l178 lab=sn}
-C {lab_pin.sym} 2400 230 0 0 {name=l179 lab=vss}
-T {Cw_sn: as Cw_sp} 2420 180 0 0 0.2 0.2 {}
-C {capa.sym} 1500 400 0 0 {name=Cw_q m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 370 0 0 {name=l180 lab=q}
-C {lab_pin.sym} 1500 430 0 0 {name=l181 lab=vss}
-T {Cw_q: 20 um of met1 inside the cell (the mux input is outside, in the level above)} 1520 380 0 0 0.2 0.2 {}
-C {capa.sym} 1800 400 0 0 {name=Cw_qb m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 370 0 0 {name=l182 lab=qb}
-C {lab_pin.sym} 1800 430 0 0 {name=l183 lab=vss}
-T {Cw_qb: as Cw_q} 1820 380 0 0 0.2 0.2 {}
 
