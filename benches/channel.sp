@@ -4,14 +4,14 @@ huedisc channel: the 64-slot pattern through the whole channel, from the detecto
 * Pass 2 (det = 0, alterparam): the bench detector removed, test_en high (the DAC connects its own
 *   0.5 pF detector model), the same pattern from the self-test level ANDed on chip with the strobe.
 * Each pass starts from a supply ramp (0 to vdd from 1 ns to 21 ns), so no operating point is assumed.
-* Settle time: compared slots start at 2400 ns (build/stim/pattern64.inc). Basis (tt, schematic):
-*   after the ramp the TIA's output sits at the rail until `in` has charged through RF (about 1.2 uA
-*   into 0.6 pF: `in` reaches 0.74 V near 0.4 us); the TIA's bias-gate filters (300 ns poles, sized
-*   for the bias tree's noise, R1) then bring out - vref within 2.7 mV of its level by 1.6 us, 0.75 mV
-*   by 2.0 us and 0.2 mV by 2.4 us (front end from a supply ramp); the DAC's 22 nA keep-alive settles
-*   by about 1.4 us (channel, DAC pass). The discriminator's `prev` settles within that. The first 8
-*   compared slots are empty guard slots, and so are the last 6, so any slow settling or stray hit
-*   counts as a mismatch.
+* Settle time: compared slots start at 800 ns (build/stim/pattern64.inc). Basis (bias, tia, gain and
+*   the discriminator from this supply ramp, every corner, schematic): the TIA's start-up timer holds
+*   its bias-gate filters bypassed and RF shorted until 0.21 us (ff_cold) to 0.42 us (ss_hot) after
+*   the ramp, so `in` and the filtered gates follow the bias tree at once; the bypass's release leaves
+*   outp - outn within 1.5 mV of its level by 0.5 us and within 1.0 mV by 0.8 us, decaying with the vbp
+*   filter's pole. The discriminator's `prev` settles within that. The DAC pass also needs the DAC's
+*   own start-up within 0.8 us. The first 8 compared slots are empty guard slots, and so are the
+*   last 6, so any slow settling or stray hit counts as a mismatch.
 * Figures: power_mw (pass 1, IP supply only, over the compared slots), and, from the post script
 *   benches/channel_check.py, mismatches_detector, mismatches_dac and mismatches (their sum): slots
 *   whose hit, read 4.5 ns into the slot, differs from the injected bit one slot earlier (latency 1

@@ -1,7 +1,7 @@
 * decision: comparator 1's decision time, 10 mV and 1 mV past VTH1, q flipping both ways
 * The whole discriminator (both comparators clocked) is driven as in the channel: the signal
-* and both thresholds from the gain stage's output impedance, 4.5 kOhm with ~40 fF per node
-* (pfet_01v8_lvt drains, res_high_po load and CMFB sense; estimate), common mode vcm = 0.9 V.
+* and both thresholds from the gain stage's output impedance: a follower, 0.7 kOhm, with ~40 fF per node
+* (the follower's source and the CMFB sense; estimate), common mode vcm = 0.9 V.
 * The clock is 2.5 ns high (the decision window) through a kit buffer; its period is 25 ns so
 * that each input step (made 10 ns after a decision) settles fully before the next edge, and
 * every measured edge starts from the opposite decision (q must flip).
@@ -25,8 +25,8 @@ vsp sp 0 pwl(0 {vcm+(vt1+od1)/2} 15n {vcm+(vt1+od1)/2} 15.1n {vcm+(vt1+od2)/2} 4
 vsn sn 0 pwl(0 {vcm-(vt1+od1)/2} 15n {vcm-(vt1+od1)/2} 15.1n {vcm-(vt1+od2)/2} 40n {vcm-(vt1+od2)/2}
 + 40.1n {vcm-(vt1+od3)/2} 65n {vcm-(vt1+od3)/2} 65.1n {vcm-(vt1+od4)/2} 90n {vcm-(vt1+od4)/2}
 + 90.1n {vcm-(vt1+od5)/2})
-rsp sp inp 4.5k
-rsn sn inn 4.5k
+rsp sp inp 0.7k
+rsn sn inn 0.7k
 cgp inp 0 40f
 cgn inn 0 40f
 * thresholds vcm +- VTH/2 through the same source impedance
@@ -34,10 +34,10 @@ v1p t1p 0 {vcm+vt1/2}
 v1n t1n 0 {vcm-vt1/2}
 v2p t2p 0 {vcm+vt2/2}
 v2n t2n 0 {vcm-vt2/2}
-r1p t1p vth1p 4.5k
-r1n t1n vth1n 4.5k
-r2p t2p vth2p 4.5k
-r2n t2n vth2n 4.5k
+r1p t1p vth1p 0.7k
+r1n t1n vth1n 0.7k
+r2p t2p vth2p 0.7k
+r2n t2n vth2n 0.7k
 c1p vth1p 0 40f
 c1n vth1n 0 40f
 c2p vth2p 0 40f

@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """stability: loop gain and phase margin of every feedback loop of the huedisc front end.
 
-Loops (architecture R8): the TIA at every rf_sel1:rf_sel0 and cf_sel setting, each with the 0.5 pF
-detector and without it (in's own capacitance and the DAC's 50 fF only); the replica (its output tied
-to its input); the gain stage's common-mode feedback.
+Loops (architecture R8, R16, R24) stand in LOOPS below, one row a loop: the TIA core at every
+rf_sel1:rf_sel0 and cf_sel setting, each with the 0.5 pF detector and without it (in's own
+capacitance and the DAC's 50 fF only); the replica (its output tied to its input); the TIA's two gain
+boosters; the gain stage's common-mode feedback; and the constant-gm reference of the bias cell, a
+positive-feedback loop with no crossover, shown by its largest loop gain over frequency. Another loop
+is one more row: the cell, the pins moved off the net, the probe's two sides and the cases.
 
 Method: Middlebrook's general double injection (the Tian probe). The loop is broken at one net inside a
 copy of the cell's netlist that signoff hands over ($SIGNOFF_NETLIST); the IP holds no probe. At the
@@ -15,13 +18,11 @@ a current source injects into y:
 T is positive at low frequency for negative feedback. The phase margin is 180 degrees plus the phase of
 T (unwrapped from the lowest frequency) where |T| first falls through 1; ugf is that frequency.
 
-Breaks, by instance and net of the schematics:
-    tia core     drains of XM2, XM3 (amplifier output) | net out (RF, CF, shield, gain stage input)
-    replica      drains of XM2R, XM3R                  | net vref (M1R gate, CREF, loads)
-    CMFB         gate of XMT2                          | net cmfb (CMFB amplifier output, CC)
+The gain stage is loaded by the discriminator itself, clock held low, thresholds through the
+followers' output impedance (R18).
 
-Prints pm_deg (worst of all loops), ugf_mhz (of that loop) and the worst of each group. Exits non-zero
-when a netlist is missing, ngspice fails, or a margin can't be read.
+Prints pm_deg (worst of all negative-feedback loops), ugf_mhz (of that loop), the worst of each group
+and cgm_loop_gain. Exits non-zero when a netlist is missing, ngspice fails, or a margin can't be read.
 """
 import cmath
 import math
@@ -171,6 +172,16 @@ def phase_margin(freq, t):
     raise LoopGainError('loop gain never falls through 1 up to %.3g Hz' % freq[-1])
 
 
+def peak_gain(freq, t):
+    """Largest |T| over frequency, for a loop that must stay below 1 everywhere."""
+    if len(freq) != len(t) or len(freq) < 3:
+        raise LoopGainError('too few loop gain points')
+    mag = [abs(v) for v in t]
+    if any(not math.isfinite(m) for m in mag):
+        raise LoopGainError('loop gain is not finite')
+    return max(mag)
+
+
 def read_wrdata(path):
     """(freq, complex T) from an ngspice wrdata file of one complex vector: f re im per line."""
     if not os.path.exists(path):
@@ -195,10 +206,10 @@ def read_wrdata(path):
 # ---------------------------------------------------------------- decks
 
 FRONT = """* bench around the front end, as in the noise bench: real bias cell fed 10 uA, selects through 1 kOhm,
-* vcm through 1 kOhm, both comparators' inputs (25 fF each + 2 fF wire) on each gain output
+* vcm through 1 kOhm, the discriminator as the gain stage's load
 vdd vdd 0 {vdd}
 Iibias vdd ibias 10u
-xbias ibias vbp vcasp vcasn vbtail vdd 0 bias
+xbias ibias vbp vcasp vcasn vbtail vdd 0 BIAS
 Vrf0 rf0_src 0 {vdd*lg_rf0}
 Rrf0 rf0_src rf_sel0 1k
 Vrf1 rf1_src 0 {vdd*lg_rf1}
@@ -212,14 +223,51 @@ xtia in out vref vbp vcasp vcasn rf_sel0 rf_sel1 cf_sel vdd 0 TIA
 Vvcm vcm_src 0 0.9
 Rvcm vcm_src vcm 1k
 xgain out vref outp outn vcm vbtail vdd 0 GAIN
-Ccmp_p outp 0 52f
-Ccmp_n outn 0 52f
+Cw_outp outp 0 8f
+Cw_outn outn 0 8f
+* clock held low through 1 kOhm: signoff hands a command bench no kit cells, and the extracted
+* discriminator brings its own
+Rclk clk 0 1k
+Vth1p th1p_src 0 0.94
+Rth1p th1p_src vth1p 0.7k
+Vth1n th1n_src 0 0.86
+Rth1n th1n_src vth1n 0.7k
+Vth2p th2p_src 0 1.0
+Rth2p th2p_src vth2p 0.7k
+Vth2n th2n_src 0 0.8
+Rth2n th2n_src vth2n 0.7k
+xdisc clk outp outn vth1p vth1n vth2p vth2n hit c1 c2 vdd 0 discriminator
 """
 
 
-# the top level's nets on each cell's ports, in port order (FRONT below)
-TOP = {'tia': ['in', 'out', 'vref', 'vbp', 'vcasp', 'vcasn', 'rf_sel0', 'rf_sel1', 'cf_sel', 'vdd', '0'],
+# the top level's nets on each cell's ports, in port order (FRONT above)
+TOP = {'bias': ['ibias', 'vbp', 'vcasp', 'vcasn', 'vbtail', 'vdd', '0'],
+       'tia': ['in', 'out', 'vref', 'vbp', 'vcasp', 'vcasn', 'rf_sel0', 'rf_sel1', 'cf_sel', 'vdd', '0'],
        'gain': ['out', 'vref', 'outp', 'outn', 'vcm', 'vbtail', 'vdd', '0']}
+INSTANCE = {'bias': 'xbias', 'tia': 'xtia', 'gain': 'xgain'}
+
+TIA_CASES = [('tia_%s_rf%d_cf%d' % ('det' if det else 'nodet', code, cf),
+              {'lg_rf0': code & 1, 'lg_rf1': code >> 1, 'lg_cf': cf, 'lg_det': det})
+             for det in (1, 0) for cf in (0, 1) for code in range(4)]
+
+
+def both(name):
+    """A loop's cases with the detector and without it."""
+    return [(name + '_det', {'lg_det': 1}), (name + '_nodet', {'lg_det': 0})]
+
+
+# One row a loop: (group, cell, {instance: {net: new net}}, amplifier side x, network side y, cases,
+# what it prints). 'pm' rows are negative feedback with a crossover; 'peak' rows must keep |T| < 1.
+LOOPS = [
+    ('tia', 'tia', {'xm2': {'out': 'out_amp'}, 'xm3': {'out': 'out_amp'}}, 'out_amp', 'out', TIA_CASES, 'pm'),
+    ('replica', 'tia', {'xm2r': {'vref': 'vref_amp'}, 'xm3r': {'vref': 'vref_amp'}}, 'vref_amp', 'vref',
+     both('replica'), 'pm'),
+    ('nboost', 'tia', {'xm2': {'vg2': 'vg2_in'}}, 'vg2', 'vg2_in', both('nboost'), 'pm'),
+    ('pboost', 'tia', {'xm3': {'vg3': 'vg3_in'}}, 'vg3', 'vg3_in', both('pboost'), 'pm'),
+    ('cmfb', 'gain', {'xmsp': {'cmfb': 'cmfb_in'}, 'xmsn': {'cmfb': 'cmfb_in'}}, 'cmfb', 'cmfb_in',
+     both('cmfb'), 'pm'),
+    ('cgm', 'bias', {'xmrnb': {'nb': 'nb_in'}}, 'nb', 'nb_in', both('cgm'), 'peak'),
+]
 
 
 def deck(header, netlist, copy, front, xref, yref, iref, cases, tag):
@@ -298,31 +346,18 @@ def main():
             raise LoopGainError('%s is missing (%r)' % (k, v))
     with open(netlist) as f:
         subckts = read_subckts(f.read())
-    for c in ('bias', 'tia', 'gain'):
+    for c in ('bias', 'tia', 'gain', 'discriminator'):
         if c not in subckts:
             raise LoopGainError('no subcircuit %s in %s' % (c, netlist))
     with open(os.path.join(workdir, '.spiceinit'), 'w') as f:
         f.write('set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n')
 
-    tia_cases = []
-    for det in (1, 0):
-        for cf in (0, 1):
-            for code in range(4):
-                tia_cases.append(('tia_%s_rf%d_cf%d' % ('det' if det else 'nodet', code, cf),
-                                  {'lg_rf0': code & 1, 'lg_rf1': code >> 1, 'lg_cf': cf, 'lg_det': det}))
-    loops = [
-        ('core', 'tia', {'xm2': {'out': 'out_amp'}, 'xm3': {'out': 'out_amp'}}, 'out_amp', 'out', tia_cases),
-        ('replica', 'tia', {'xm2r': {'vref': 'vref_amp'}, 'xm3r': {'vref': 'vref_amp'}}, 'vref_amp', 'vref',
-         [('replica_det', {'lg_det': 1}), ('replica_nodet', {'lg_det': 0})]),
-        ('cmfb', 'gain', {'xmt2': {'cmfb': 'cmfb_in'}}, 'cmfb', 'cmfb_in',
-         [('cmfb_det', {'lg_det': 1}), ('cmfb_nodet', {'lg_det': 0})]),
-    ]
-    results = {}
-    for tag, cell, breaks, x, y, cases in loops:
+    pm_results, peak_results = {}, {}
+    for group, cell, breaks, x, y, cases, kind in LOOPS:
         copy = splice(subckts[cell], cell + '_lg', breaks, (x, y))
-        tia = 'tia_lg' if cell == 'tia' else 'tia'
-        gain = 'gain_lg' if cell == 'gain' else 'gain'
-        inst = 'xtia' if cell == 'tia' else 'xgain'
+        names = {c: (c + '_lg' if c == cell else c) for c in INSTANCE}
+        front = FRONT.replace('BIAS', names['bias']).replace('TIA', names['tia']).replace('GAIN', names['gain'])
+        inst = INSTANCE[cell]
         ports = subckts[cell][0].split()[2:]
         conns = TOP[cell]
 
@@ -330,24 +365,38 @@ def main():
             if net in ports:
                 return conns[ports.index(net)]
             return '%s.%s' % (inst, net)
-        front = FRONT.replace('TIA', tia).replace('GAIN', gain)
-        text = deck(header, netlist, copy, front, ref(x), ref(y), 'i(v.%s.vlg_probe)' % inst, cases, tag)
-        log = run_deck(text, workdir, 'loop_' + tag)
-        results.update(margins(log, workdir, cases))
+        text = deck(header, netlist, copy, front, ref(x), ref(y), 'i(v.%s.vlg_probe)' % inst, cases, group)
+        log = run_deck(text, workdir, 'loop_' + group)
+        if kind == 'pm':
+            pm_results.update(margins(log, workdir, cases))
+        else:
+            for name, _ in cases:
+                if 'done_' + name not in log:
+                    raise LoopGainError('ngspice did not finish case %s' % name)
+                freq, t = read_wrdata(os.path.join(workdir, 'lg_%s.txt' % name))
+                peak_results[name] = peak_gain(freq, t)
 
-    for name in sorted(results):
-        pm, ugf = results[name]
+    for name in sorted(pm_results):
+        pm, ugf = pm_results[name]
         print('# %-24s pm %7.2f deg  ugf %9.3f MHz' % (name, pm, ugf / 1e6))
-    worst = worst_loop(results)
+    for name in sorted(peak_results):
+        print('# %-24s largest |T| %.4f' % (name, peak_results[name]))
+    worst = worst_loop(pm_results)
 
     def group_min(prefix):
-        return min(v[0] for k, v in results.items() if k.startswith(prefix))
+        found = [v[0] for k, v in pm_results.items() if k.startswith(prefix)]
+        if not found:
+            raise LoopGainError('no loop measured in group %s' % prefix)
+        return min(found)
     print('pm_tia_det_deg = %.3f' % group_min('tia_det'))
     print('pm_tia_nodet_deg = %.3f' % group_min('tia_nodet'))
-    print('pm_replica_deg = %.3f' % group_min('replica'))
-    print('pm_cmfb_deg = %.3f' % group_min('cmfb'))
-    print('pm_deg = %.3f' % results[worst][0])
-    print('ugf_mhz = %.3f' % (results[worst][1] / 1e6))
+    for group in ('replica', 'nboost', 'pboost', 'cmfb'):
+        print('pm_%s_deg = %.3f' % (group, group_min(group)))
+    if not peak_results:
+        raise LoopGainError('no constant-gm loop measured')
+    print('cgm_loop_gain = %.4f' % max(peak_results.values()))
+    print('pm_deg = %.3f' % pm_results[worst][0])
+    print('ugf_mhz = %.3f' % (pm_results[worst][1] / 1e6))
     print('# worst loop: %s' % worst)
 
 

@@ -1,19 +1,26 @@
-huedisc noise: ENC of bias + tia + gain from .noise, and the gain for 160 aC from a transient
+huedisc noise: ENC of bias + tia + gain from .noise, the gain for 160 aC from a transient, and the rise budgets from .ac
 * Front end alone: the real bias cell fed 10 uA (no ideal bias source), the TIA at the trim table's
-* setting for this corner, the gain stage loaded by both comparators' inputs.
+* setting for this corner, the gain stage loaded by the discriminator itself (R18): its clock held low
+* through the kit buffer the channel uses, its threshold pins at vcm +- VTH/2 from the trim table
+* through the followers' output impedance (0.7 kOhm), so each gain output sees both comparators' preamp
+* inputs as in the channel.
 * Detector model: 0.5 pF in parallel with the event current Idet (90 nA x 1.8 ns = 162 aC pulled out of in).
-* Comparator inputs: until the comparator's own input capacitance is extracted, 25 fF per comparator
-* input (two comparators on each output = 50 fF) plus 20 um of met1 to them (2 fF); the gain cell
-* already carries its own 15 fF wire estimate (Cw_outp, Cw_outn).
 * Figures:
 *   vn_out_mv  output noise of outp-outn, rms, integrated 10 kHz .. 10 GHz (.noise, default solver)
 *   peak_mv    peak of outp-outn above its pre-event level for the 160 aC event (transient)
 *   enc_e      vn_out_mv / (peak_mv / 1000 e-): output noise in electrons of signal
 *   enc_m1_e, enc_load_e, enc_bias_e, enc_gain_e, enc_res_e, enc_other_e  the same in electrons for
-*              device groups, whose squares add up to enc_e squared: TIA input device M1; TIA load and
-*              cascodes M2-M4; bias cell transistors (through the TIA's filters, R1); gain stage
-*              transistors; all resistors (RF, bias filters, gain loads; by difference, as ngspice lists
-*              no resistor contribution); replica and select switches
+*              device groups, whose squares add up to enc_e squared: TIA input device M1; TIA load,
+*              cascodes and their boosters; bias cell transistors (through the TIA's filters, R1); gain
+*              stage transistors; what the MOS groups leave (resistors, the discriminator's inputs and
+*              the bench's sources; ngspice lists no resistor contribution); replica, switches, timer
+*   tia_rise_ns, tau_f_ns  the TIA's two closed-loop time constants, from its transimpedance
+*              Z = v(out)/i(in) (.ac): their sum from the phase at 1 MHz, their product from the
+*              frequency where the phase reaches -90 degrees; tia_q = sqrt(product)/sum, the Q of the
+*              pole pair. Above 0.5 the poles are complex and both figures print 1/w0 = sqrt(product)
+*   chain_tau_ns  the gain chain's output time constant with both comparators as load: the sum of its
+*              poles, from the phase of (outp-outn)/(out-vref) at 10 MHz
+*   chain_gain  (outp-outn)/(out-vref) at 10 kHz
 .include spice/trim.spice
 
 vdd vdd 0 {vdd}
@@ -27,7 +34,7 @@ Vrf1 rf1_src 0 {vdd*trim_rf_sel1}
 Rrf1 rf1_src rf_sel1 1k
 Vcf cf_src 0 {vdd*trim_cf_sel}
 Rcf cf_src cf_sel 1k
-* detector model: 0.5 pF and the event current (AC 1 A for .noise's input-referred figure)
+* detector model: 0.5 pF and the event current (AC 1 A for .noise's input-referred figure and the .ac)
 Cdet in 0 0.5p
 Idet in 0 dc 0 ac 1 pulse(0 90n 20n 0.1n 0.1n 1.7n 1)
 xtia in out vref vbp vcasp vcasn rf_sel0 rf_sel1 cf_sel vdd 0 tia
@@ -35,9 +42,20 @@ xtia in out vref vbp vcasp vcasn rf_sel0 rf_sel1 cf_sel vdd 0 tia
 Vvcm vcm_src 0 0.9
 Rvcm vcm_src vcm 1k
 xgain out vref outp outn vcm vbtail vdd 0 gain
-* both comparators' inputs (25 fF each) and 20 um of met1 to them
-Ccmp_p outp 0 52f
-Ccmp_n outn 0 52f
+* the discriminator as load: 80 um of met1 to it, clock held low, thresholds from the trim table
+Cw_outp outp 0 8f
+Cw_outn outn 0 8f
+Vclk_src clk_src 0 0
+xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+Vth1p th1p_src 0 {0.9 + trim_vth1/2}
+Rth1p th1p_src vth1p 0.7k
+Vth1n th1n_src 0 {0.9 - trim_vth1/2}
+Rth1n th1n_src vth1n 0.7k
+Vth2p th2p_src 0 {0.9 + trim_vth2/2}
+Rth2p th2p_src vth2p 0.7k
+Vth2n th2n_src 0 {0.9 - trim_vth2/2}
+Rth2n th2n_src vth2n 0.7k
+xdisc clk outp outn vth1p vth1n vth2p vth2n hit c1 c2 vdd 0 discriminator
 
 .control
 * .noise from 10 kHz to 10 GHz on the default sparse solver (KLU breaks .noise); the last argument asks
@@ -49,38 +67,53 @@ let vn_out_v = onoise_total
 let p_m1 = 0
 let p_m1 = p_m1 + onoise_total.m.xtia.xm1.msky130_fd_pr__nfet_01v8_lvt^2
 let p_load = 0
-let p_load = p_load + onoise_total.m.xtia.xm2.msky130_fd_pr__nfet_01v8^2
+let p_load = p_load + onoise_total.m.xtia.xm2.msky130_fd_pr__nfet_01v8_lvt^2
 let p_load = p_load + onoise_total.m.xtia.xm3.msky130_fd_pr__pfet_01v8_lvt^2
 let p_load = p_load + onoise_total.m.xtia.xm4.msky130_fd_pr__pfet_01v8^2
+let p_load = p_load + onoise_total.m.xtia.xmqt.msky130_fd_pr__pfet_01v8^2
+let p_load = p_load + onoise_total.m.xtia.xmqa.msky130_fd_pr__pfet_01v8_lvt^2
+let p_load = p_load + onoise_total.m.xtia.xmqb.msky130_fd_pr__pfet_01v8_lvt^2
+let p_load = p_load + onoise_total.m.xtia.xmqm1.msky130_fd_pr__nfet_01v8_lvt^2
+let p_load = p_load + onoise_total.m.xtia.xmqm2.msky130_fd_pr__nfet_01v8_lvt^2
+let p_load = p_load + onoise_total.m.xtia.xmqf.msky130_fd_pr__pfet_01v8_lvt^2
+let p_load = p_load + onoise_total.m.xtia.xmqfs.msky130_fd_pr__pfet_01v8^2
+let p_load = p_load + onoise_total.m.xtia.xmap.msky130_fd_pr__pfet_01v8_lvt^2
+let p_load = p_load + onoise_total.m.xtia.xmapl.msky130_fd_pr__nfet_01v8^2
+let p_load = p_load + onoise_total.m.xtia.xmbsp.msky130_fd_pr__pfet_01v8^2
+let p_load = p_load + onoise_total.m.xtia.xmbsn.msky130_fd_pr__nfet_01v8^2
 let p_bias = 0
-let p_bias = p_bias + onoise_total.m.xbias.xmn0.msky130_fd_pr__nfet_01v8^2
-let p_bias = p_bias + onoise_total.m.xbias.xmn1.msky130_fd_pr__nfet_01v8^2
+let p_bias = p_bias + onoise_total.m.xbias.xmra.msky130_fd_pr__pfet_01v8_lvt^2
+let p_bias = p_bias + onoise_total.m.xbias.xmrb.msky130_fd_pr__pfet_01v8_lvt^2
+let p_bias = p_bias + onoise_total.m.xbias.xmrna.msky130_fd_pr__nfet_01v8^2
+let p_bias = p_bias + onoise_total.m.xbias.xmrnb.msky130_fd_pr__nfet_01v8^2
+let p_bias = p_bias + onoise_total.m.xbias.xms1.msky130_fd_pr__nfet_01v8^2
+let p_bias = p_bias + onoise_total.m.xbias.xms2.msky130_fd_pr__pfet_01v8^2
+let p_bias = p_bias + onoise_total.m.xbias.xms3.msky130_fd_pr__nfet_01v8^2
+let p_bias = p_bias + onoise_total.m.xbias.xmn1a.msky130_fd_pr__nfet_01v8^2
 let p_bias = p_bias + onoise_total.m.xbias.xmn1b.msky130_fd_pr__nfet_01v8^2
 let p_bias = p_bias + onoise_total.m.xbias.xmn1c.msky130_fd_pr__nfet_01v8^2
 let p_bias = p_bias + onoise_total.m.xbias.xmn1d.msky130_fd_pr__nfet_01v8^2
 let p_bias = p_bias + onoise_total.m.xbias.xmp1.msky130_fd_pr__pfet_01v8^2
+let p_bias = p_bias + onoise_total.m.xbias.xmn0.msky130_fd_pr__nfet_01v8^2
 let p_bias = p_bias + onoise_total.m.xbias.xmn2.msky130_fd_pr__nfet_01v8^2
 let p_bias = p_bias + onoise_total.m.xbias.xmn2b.msky130_fd_pr__nfet_01v8^2
 let p_bias = p_bias + onoise_total.m.xbias.xmp2a.msky130_fd_pr__pfet_01v8_lvt^2
-let p_bias = p_bias + onoise_total.m.xbias.xmp2b.msky130_fd_pr__pfet_01v8_lvt^2
-let p_bias = p_bias + onoise_total.m.xbias.xmp3.msky130_fd_pr__pfet_01v8^2
-let p_bias = p_bias + onoise_total.m.xbias.xmn3a.msky130_fd_pr__nfet_01v8^2
-let p_bias = p_bias + onoise_total.m.xbias.xmn3b.msky130_fd_pr__nfet_01v8^2
-let p_bias = p_bias + onoise_total.m.xbias.xmn4.msky130_fd_pr__nfet_01v8^2
-let p_bias = p_bias + onoise_total.m.xbias.xmn4b.msky130_fd_pr__nfet_01v8^2
-let p_bias = p_bias + onoise_total.m.xbias.xmp4.msky130_fd_pr__pfet_01v8^2
+let p_bias = p_bias + onoise_total.m.xbias.xmp2b.msky130_fd_pr__pfet_01v8^2
+let p_bias = p_bias + onoise_total.m.xbias.xmvn.msky130_fd_pr__pfet_01v8_lvt^2
 let p_gain = 0
-let p_gain = p_gain + onoise_total.m.xgain.xmt.msky130_fd_pr__pfet_01v8^2
-let p_gain = p_gain + onoise_total.m.xgain.xmt2.msky130_fd_pr__pfet_01v8^2
+let p_gain = p_gain + onoise_total.m.xgain.xmt.msky130_fd_pr__pfet_01v8_lvt^2
 let p_gain = p_gain + onoise_total.m.xgain.xmpa.msky130_fd_pr__pfet_01v8_lvt^2
+let p_gain = p_gain + onoise_total.m.xgain.xmcn.msky130_fd_pr__pfet_01v8_lvt^2
 let p_gain = p_gain + onoise_total.m.xgain.xmpb.msky130_fd_pr__pfet_01v8_lvt^2
+let p_gain = p_gain + onoise_total.m.xgain.xmcp.msky130_fd_pr__pfet_01v8_lvt^2
+let p_gain = p_gain + onoise_total.m.xgain.xmvcb.msky130_fd_pr__pfet_01v8_lvt^2
 let p_gain = p_gain + onoise_total.m.xgain.xmsp.msky130_fd_pr__nfet_01v8^2
 let p_gain = p_gain + onoise_total.m.xgain.xmsn.msky130_fd_pr__nfet_01v8^2
-let p_gain = p_gain + onoise_total.m.xgain.xmxp.msky130_fd_pr__nfet_01v8^2
-let p_gain = p_gain + onoise_total.m.xgain.xmxn.msky130_fd_pr__nfet_01v8^2
-let p_gain = p_gain + onoise_total.m.xgain.xmsb.msky130_fd_pr__pfet_01v8^2
-let p_gain = p_gain + onoise_total.m.xgain.xmsd.msky130_fd_pr__nfet_01v8^2
-let p_gain = p_gain + onoise_total.m.xgain.xmct.msky130_fd_pr__pfet_01v8^2
+let p_gain = p_gain + onoise_total.m.xgain.xmfp.msky130_fd_pr__pfet_01v8_lvt^2
+let p_gain = p_gain + onoise_total.m.xgain.xmfn.msky130_fd_pr__pfet_01v8_lvt^2
+let p_gain = p_gain + onoise_total.m.xgain.xmbp.msky130_fd_pr__pfet_01v8_lvt^2
+let p_gain = p_gain + onoise_total.m.xgain.xmbn.msky130_fd_pr__pfet_01v8_lvt^2
+let p_gain = p_gain + onoise_total.m.xgain.xmct.msky130_fd_pr__pfet_01v8_lvt^2
 let p_gain = p_gain + onoise_total.m.xgain.xmca.msky130_fd_pr__pfet_01v8_lvt^2
 let p_gain = p_gain + onoise_total.m.xgain.xmcb.msky130_fd_pr__pfet_01v8_lvt^2
 let p_gain = p_gain + onoise_total.m.xgain.xmcm1.msky130_fd_pr__nfet_01v8^2
@@ -93,12 +126,17 @@ let p_other = p_other + onoise_total.m.xtia.xmin1.msky130_fd_pr__nfet_01v8^2
 let p_other = p_other + onoise_total.m.xtia.xmip0.msky130_fd_pr__pfet_01v8^2
 let p_other = p_other + onoise_total.m.xtia.xmin0.msky130_fd_pr__nfet_01v8^2
 let p_other = p_other + onoise_total.m.xtia.xmswc.msky130_fd_pr__nfet_01v8^2
+let p_other = p_other + onoise_total.m.xtia.xmtu.msky130_fd_pr__pfet_01v8^2
+let p_other = p_other + onoise_total.m.xtia.xmtip.msky130_fd_pr__pfet_01v8^2
+let p_other = p_other + onoise_total.m.xtia.xmtin.msky130_fd_pr__nfet_01v8^2
+let p_other = p_other + onoise_total.m.xtia.xmby1.msky130_fd_pr__nfet_01v8^2
+let p_other = p_other + onoise_total.m.xtia.xmby2.msky130_fd_pr__nfet_01v8^2
+let p_other = p_other + onoise_total.m.xtia.xmby3.msky130_fd_pr__nfet_01v8^2
+let p_other = p_other + onoise_total.m.xtia.xmbyf.msky130_fd_pr__nfet_01v8^2
 let p_other = p_other + onoise_total.m.xtia.xm1r.msky130_fd_pr__nfet_01v8_lvt^2
-let p_other = p_other + onoise_total.m.xtia.xm2r.msky130_fd_pr__nfet_01v8^2
+let p_other = p_other + onoise_total.m.xtia.xm2r.msky130_fd_pr__nfet_01v8_lvt^2
 let p_other = p_other + onoise_total.m.xtia.xm3r.msky130_fd_pr__pfet_01v8_lvt^2
 let p_other = p_other + onoise_total.m.xtia.xm4r.msky130_fd_pr__pfet_01v8^2
-* resistors (RF, the bias filters, the gain stage's loads and CM sense, the bench's 1 kOhm sources)
-* list no contribution of their own: what the MOS groups leave of the total
 let p_mos = p_m1 + p_load + p_bias + p_gain + p_other
 let p_res = onoise_total^2 - p_mos
 let p_res = p_res * (p_res gt 0)
@@ -108,6 +146,34 @@ let vn_bias_v = sqrt(p_bias)
 let vn_gain_v = sqrt(p_gain)
 let vn_other_v = sqrt(p_other)
 let vn_res_v = sqrt(p_res)
+
+* rise budgets from the transimpedance and the chain's transfer
+ac dec 40 1e4 1e10
+let zph = ph(v(out))
+let zre = real(v(out))
+let zim = imag(v(out))
+let hch = v(outp,outn)/v(out,vref)
+let hre = real(hch)
+let him = imag(hch)
+meas ac z_re find zre at=1e6
+meas ac z_im find zim at=1e6
+meas ac f90 when zph=-1.5707963 cross=1
+meas ac h_re find hre at=1e7
+meas ac h_im find him at=1e7
+meas ac chain_gain find hre at=1e4
+let tsum = -atan(z_im/z_re)/(2*pi*1e6)
+let tprod = 1/(2*pi*f90)^2
+let disc = tsum^2 - 4*tprod
+let tau_f_ns = 1e9*((tsum + sqrt(disc*(disc gt 0)))/2*(disc ge 0) + sqrt(tprod)*(disc lt 0))
+let tia_rise_ns = 1e9*((tsum - sqrt(disc*(disc gt 0)))/2*(disc ge 0) + sqrt(tprod)*(disc lt 0))
+let tia_q = sqrt(tprod)/tsum
+let chain_tau_ns = 1e9*atan(-h_im/h_re)/(2*pi*1e7)
+print tia_rise_ns
+print tau_f_ns
+print tia_q
+print chain_tau_ns
+print chain_gain
+
 * 160 aC transient (devices are silent in transient), same circuit, same setting
 save outp outn
 tran 20p 60n

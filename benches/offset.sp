@@ -1,7 +1,7 @@
 * offset: each comparator's trip point against its threshold, with mismatch (signoff draws it)
 * The whole discriminator (both comparators clocked at 200 MHz) is driven as in the channel: the
-* signal and both thresholds from the gain stage's output impedance, 4.5 kOhm with ~40 fF per node
-* (pfet_01v8_lvt drains, res_high_po load and CMFB sense; estimate), common mode vcm = 0.9 V,
+* signal and both thresholds from the gain stage's output impedance: a follower, 0.7 kOhm, with ~40 fF per node
+* (the follower's source and the CMFB sense; estimate), common mode vcm = 0.9 V,
 * VTH1 and VTH2 from the trim table (spice/trim.spice). The clock comes through a kit buffer with 60 ps edges.
 * The trip point is found by bisection on the signal differential vd: each step re-runs three
 * clock cycles from the operating point (alterparam + reset; the mismatch draw is kept) and reads
@@ -16,18 +16,18 @@ vck ck0 0 pulse(0 {vdd} 2n 60p 60p 2.44n 5n)
 xck ck0 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 vsp sp 0 {vcm+vd/2}
 vsn sn 0 {vcm-vd/2}
-rsp sp inp 4.5k
-rsn sn inn 4.5k
+rsp sp inp 0.7k
+rsn sn inn 0.7k
 cgp inp 0 40f
 cgn inn 0 40f
 v1p t1p 0 {vcm+vt1/2}
 v1n t1n 0 {vcm-vt1/2}
 v2p t2p 0 {vcm+vt2/2}
 v2n t2n 0 {vcm-vt2/2}
-r1p t1p vth1p 4.5k
-r1n t1n vth1n 4.5k
-r2p t2p vth2p 4.5k
-r2n t2n vth2n 4.5k
+r1p t1p vth1p 0.7k
+r1n t1n vth1n 0.7k
+r2p t2p vth2p 0.7k
+r2n t2n vth2n 0.7k
 c1p vth1p 0 40f
 c1n vth1n 0 40f
 c2p vth2p 0 40f

@@ -31,7 +31,11 @@ for corner in "${list[@]}"; do
   printf 'set ngbehavior=hsa\nset num_threads=1\n' >"$dir/.spiceinit"
   (cd "$dir" && ngspice -b rescap.sp >rescap.log 2>&1) || { echo "rescap.sh: ngspice failed, see $dir/rescap.log"; exit 1; }
   # the bench's post script, if it has one, on the rerun's files
-  post=$(python3 -c 'import sys, tomllib; b = [b for b in tomllib.load(open("signoff/huedisc.toml", "rb"))["bench"] if b["name"] == sys.argv[1]]; print(b[0].get("post", "") if b else "")' "$bench")
+  # (the configuration signoff sim just read; a stand-in signoff in the tests has none)
+  post=
+  if [ -f signoff/huedisc.toml ]; then
+    post=$(python3 -c 'import sys, tomllib; b = [b for b in tomllib.load(open("signoff/huedisc.toml", "rb"))["bench"] if b["name"] == sys.argv[1]]; print(b[0].get("post", "") if b else "")' "$bench")
+  fi
   if [ -n "$post" ]; then
     vdd=$(sed -n -E 's/^\.param vdd=([0-9.]+).*/\1/p' "$dir/run.sp" | head -1)
     SIGNOFF_DIR=$dir SIGNOFF_VDD=$vdd $post >>"$dir/rescap.log" 2>&1 || { echo "rescap.sh: $post failed, see $dir/rescap.log"; exit 1; }

@@ -5,9 +5,9 @@
 * (build/stim/*.inc, from benches/stimulus.py), and sets det (1: detector pass; 0: DAC pass).
 .param det=1
 .param vcm_v=0.9
-* Source impedance of the threshold and vcm sources: the gain stage's output impedance, so the
-* threshold pair sees what the signal pair sees.
-.param rsrc=4.5k
+* Source impedance of the threshold sources: the gain stage's follower output impedance (1/gm of a
+* follower, 0.55-0.8 kOhm over the corners), so the threshold pair sees what the signal pair sees.
+.param rsrc=0.7k
 
 * The IP's supply (its current is the power figure) and the bench's own, for its kit buffers.
 Vdd_ip vdd 0 PWL(0 0 1n 0 21n {vdd})

@@ -31,14 +31,15 @@ xdac trig test_en ib_dac in dump vdd 0 dac
 .control
 set wr_singlescale
 set wr_vecnames
-* the nets that carry bias: the tree's outputs, the TIA's filtered gates, vref, the DAC's mirror gate
-save v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(vref) v(xdac.ng)
+* the nets that carry bias: the tree's outputs and its constant-gm reference, the TIA's filtered and
+* boosted gates, vref, the DAC's mirror gate
+save v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xbias.nb) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(xtia.vg2) v(xtia.vg3) v(vref) v(xdac.ng)
 tran 2n 15.02u
-wrdata startup_fast.txt v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(vref) v(xdac.ng)
+wrdata startup_fast.txt v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xbias.nb) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(xtia.vg2) v(xtia.vg3) v(vref) v(xdac.ng)
 alterparam tramp=10u
 reset
-save v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(vref) v(xdac.ng)
+save v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xbias.nb) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(xtia.vg2) v(xtia.vg3) v(vref) v(xdac.ng)
 tran 5n 25u
-wrdata startup_slow.txt v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(vref) v(xdac.ng)
+wrdata startup_slow.txt v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xbias.nb) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(xtia.vg2) v(xtia.vg3) v(vref) v(xdac.ng)
 .endc
 .end

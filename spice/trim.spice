@@ -1,43 +1,47 @@
 * Trim table of huedisc: the settings a die gets at test, at room temperature, held over supply and
 * temperature (architecture: Trim, R3). The locked corner parameter trim_proc names the die's process
 * (-1 ss, 0 tt, +1 ff); every bench and the model read these parameters and nothing else of trim_proc.
-* rf_sel1:rf_sel0 picks RF (0 lowest, 8 segments .. 3 highest, 14 segments), cf_sel picks CF (0: 6 fF
-* drawn, 1: +3 fF); thresholds are the differential VTH1, VTH2 at the gain stage's output, applied as
-* vcm +- VTH/2.
-* Basis of the selects: the 70%->30% decay time of outp-outn per setting, noise bench harness, schematic,
-* cf_sel 0 (ns):      rf 0   rf 1   rf 2   rf 3
-*          tt         5.55   6.72   8.39   9.78
-*          ss_hot     7.75   9.39  11.77  13.65
-*          ss_cold    6.25   7.48   9.32  10.72
-*          ff_cold    4.49   5.47   6.86   8.07
-* The first pick, against tau_F = 7 +- 0.75 ns (tt rf 1, ss rf 0, ff rf 2), left the pulse too long for
-* the double threshold: the front end's rise (peak 6-7 ns after the event's start) and its tail add, so
-* one slot later a lone event still stood above any VTH2 that a pair could pass. Now tt rf 0 (5.55 ns),
-* ss rf 0 (the lowest), ff rf 1 (5.47 ns).
-* Basis of the thresholds: the differential pulse P(t) of one 160 aC event at the gain stage's output
-* (pulse bench deck, detector pass, schematic, with the second-cut comparator as load), sampled where
-* the comparators really sample. The event starts 0.2 ns after its slot's clock edge (the benches'
-* phase); the comparators decide on their input as it was about 0.8 ns before the edge (the 4.5 kOhm
-* gain-stage output into their input capacitance; a ramp test of the discriminator), so the samples
-* fall at t = 4.0, 9.0, 14.0, 19.0, 24.0 ns after the event's start. With the counting rule, a lone
-* event, a pair and a triple are each counted once a event when
-*   max(P3, P3+P4, P3+P4+P5) < VTH1 < P1               (Pk: the k-th sample)
-*   max(P2, P2+P3, P2+P3+P4) < VTH2 < min(P1+P2, P1+P2+P3)
-* The windows hold for the pulse above its level before the event; the die's static offset at the gain
-* stage's output (replica and gain-stage systematic mismatch; pulse bench, 20 ns before the event) adds
-* to them, and the thresholds set at test take it in. Samples (mV), offset and windows with the offset:
-*   tt rf 0       89 103 51 15  0   offset  +1.1   VTH1 67..91   VTH2 170..193  -> 79, 181 (centres)
-*   ff_cold rf 1 105 111 53 16  0   offset +14.6   VTH1 83..119  VTH2 194..230  -> 101, 212
-*   ss_cold rf 0 109 134 77 31  7   offset -17.9   VTH1 97..91   VTH2 224..226  (no window)
-*   ss_hot rf 0   68  93 61 32 14   offset -12.2   VTH1 96..56   VTH2 175..149  (no window)
-* The slow die has no pair that passes all three cases at either temperature (signoff/pending:
-* function); ss takes the centres of ss_cold's windows for samples 0.5 ns before the edge (VTH1
-* 91..100, VTH2 216..231): 95, 224. One slow die keeps one pair over temperature. These are placed by
-* hand from the corner runs; the model (phase 3) places them at room temperature per process and writes
-* this table.
-.param trim_rf_sel1 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 0 : 0)}
-.param trim_rf_sel0 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 0)}
-.param trim_cf_sel  = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 0 : 0)}
-.param trim_vth1    = {trim_proc < -0.5 ? 0.095 : (trim_proc > 0.5 ? 0.101 : 0.079)}
-.param trim_vth2    = {trim_proc < -0.5 ? 0.224 : (trim_proc > 0.5 ? 0.212 : 0.181)}
+* Thresholds are the differential VTH1, VTH2 at the gain stage's output, applied as vcm +- VTH/2.
+*
+* Selects. rf_sel1:rf_sel0 gives 10, 11, 12, 13 segments of RF, cf_sel adds CF2; the eight codes
+* (code = rf_sel0 + 2 rf_sel1 + 4 cf_sel) form one ladder of tau_F = RF x CF_eff, with CF_eff taken
+* from the TIA's own feedback admittance (RF's capacitance, the select switches' junctions and CF2's
+* switch included): out driven with 1 V AC, in held, the current into in read at 1 kHz (RF) and
+* 316 kHz (CF_eff); xschem netlist of tia with the bias cell, schematic. tau_F in ns:
+*   code          0     1     2     3     4     5     6     7
+*   tt 27 C     3.45  3.85  4.26  4.69  4.58  5.07  5.59  6.13
+*   ss 27 C     4.55  5.03  5.57  6.09  6.17  6.79  7.49  8.16
+*   ff 27 C     2.87  3.21  3.54  3.91  3.61  4.02  4.42  4.86
+*   ss_hot      4.94  5.43  6.00  6.52  6.63  7.26  7.99  8.66
+*   ss_cold     4.54  4.96  5.48  5.94  6.15  6.71  7.38  7.96
+*   ff_cold     2.40  2.70  2.99  3.33  3.12  3.49  3.85  4.26
+* Sorted by tau_F, neighbouring codes differ by 1.02x to 1.13x at every corner (0 1 2 4 3 5 6 7 at tt).
+* The trim picks a code whose tau_F lies in 4-5 ns at the corners of its process: ss code 0 (4.94 ns
+* at 85 C, 4.54 ns at -20 C), tt code 3 (4.69 ns; code 4, 4.58 ns, gave a 17% smaller peak), ff code 7
+* (4.26 ns at -20 C, 4.86 ns at 27 C).
+*
+* Thresholds. The double threshold counts a lone event, a pair and a triple once each (latency 1,
+* prev = hit of the slot before) when, with b the level of outp - outn before the event and Pk the
+* pulse above it at the k-th sample after the event's slot,
+*   b + max(P3, P4, P5, P3+P4, P4+P5, P3+P4+P5, P4+P5+P6) < VTH1 < b + P1
+*   b + max(P2, P2+P3, P2+P3+P4) < VTH2 < b + min(P1+P2, P1+P2+P3)
+* (every decision of each case written out against d = prev ? c2 : c1; for a tail that stays positive
+* the lower bounds reduce to P3+P4+P5 and P2+P3+P4, the rule this table used before). The samples
+* fall one slot apart, 4.8 ns after the event's start less the comparators' lag of 0.25 ns
+* (benches/pulse.sp). Windows from the pulse bench (benches/pulse_margins.py, detector pass, front
+* end schematic, the discriminator's extraction, the selects above), in mV:
+*   corner    level   P1..P4                    VTH1 window     VTH2 window
+*   tt         -0.6   136.5  80.0  20.3  -1.2    19.8 .. 135.9   99.8 .. 215.9
+*   ss_hot    -13.1   104.4  78.0  31.7   5.2    23.9 ..  91.3  101.8 .. 169.3
+*   ss_cold   -15.0   142.4  69.9  13.9  -1.5    -1.0 .. 127.4   68.8 .. 197.3
+*   ff_cold   +11.6   131.2  52.7   7.3  -1.3    18.9 .. 142.8   71.5 .. 195.4
+* Each process takes the centre of its window, the slow die that of the two temperatures' common
+* window: tt 78 and 157, ss 58 and 135, ff 81 and 133 mV. The level (the replica's and the gain
+* stage's systematic offset) is part of what the test program measures on each die.
+.param trim_rf_sel1 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 1)}
+.param trim_rf_sel0 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 1)}
+.param trim_cf_sel  = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 0)}
+.param trim_vth1    = {trim_proc < -0.5 ? 0.058 : (trim_proc > 0.5 ? 0.081 : 0.078)}
+.param trim_vth2    = {trim_proc < -0.5 ? 0.135 : (trim_proc > 0.5 ? 0.133 : 0.157)}
 .csparam trim_vth1_cs={trim_vth1}
+.csparam trim_vth2_cs={trim_vth2}

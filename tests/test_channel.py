@@ -132,3 +132,15 @@ def test_bad_pattern_fails(tmp_path):
     bad.write_text("slots = 4\nevents = 1\ncrc32 = 00000000\nbits = 1000\n")
     with pytest.raises(pattern.PatternError):
         channel_check.check(str(tmp_path), VDD, pattern_path=str(bad))
+
+
+def test_stimulus_gives_the_decks_their_timing():
+    # the pulse deck (single.txt with 14 slots of tail, as the Makefile writes it) reads tev1, tslot
+    # and tphase for its margins; its event sits in slot 8
+    single = pattern.read(os.path.join(ROOT, "tests", "cases", "single.txt"))
+    text = channel.stimulus(single, channel.Timing(guard_post=14))
+    assert ".param t_stop=920.0000n t_first=800.0000n t_slot=5n" in text
+    assert ".param t_phase=0.2n" in text
+    assert "t_event1=840.2000n" in text
+    for name in ("tev1={t_event1}", "tslot={t_slot}", "tphase={t_phase}", "tfirst={t_first}"):
+        assert ".csparam " + name in text

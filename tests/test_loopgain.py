@@ -171,3 +171,29 @@ def test_missing_netlist_exits_nonzero(tmp_path):
     assert p.returncode != 0
     assert 'missing' in p.stderr
     assert 'pm_deg' not in p.stdout
+
+
+def test_peak_gain_of_a_positive_feedback_loop():
+    # T = -0.6 / (1 + jf/1MHz): positive feedback with no crossover, largest |T| 0.6 at low frequency
+    f = freqs()
+    assert lg.peak_gain(f, [-0.6 / (1 + 1j * x / 1e6) for x in f]) == pytest.approx(0.6, rel=1e-3)
+    # a resonant loop peaks above its low-frequency gain: 0.3 at DC, Q = 2, so by hand
+    # 0.3 * Q / sqrt(1 - 1/(4 Q^2)) = 0.3 * 2.0656 = 0.6197 near 10 MHz
+    t = [-0.3 / (1 - (x / 1e7) ** 2 + 1j * x / 1e7 / 2) for x in f]
+    assert lg.peak_gain(f, t) == pytest.approx(0.6197, rel=0.005)
+    assert lg.peak_gain(f, list(reversed(t))) == pytest.approx(0.6197, rel=0.005)
+    with pytest.raises(lg.LoopGainError):
+        lg.peak_gain(f[:2], t[:2])
+    with pytest.raises(lg.LoopGainError):
+        lg.peak_gain(f, t[:-1] + [complex('nan')])
+
+
+def test_loop_table_rows():
+    groups = [row[0] for row in lg.LOOPS]
+    assert len(groups) == len(set(groups))
+    assert {'tia', 'replica', 'nboost', 'pboost', 'cmfb', 'cgm'} <= set(groups)
+    for group, cell, breaks, x, y, cases, kind in lg.LOOPS:
+        assert cell in lg.TOP and kind in ('pm', 'peak') and breaks and cases
+        assert all(new in (x, y) for nets in breaks.values() for new in nets.values())
+    assert [row[6] for row in lg.LOOPS if row[0] == 'cgm'] == ['peak']
+    assert len(lg.TIA_CASES) == 16

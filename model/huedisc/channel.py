@@ -18,8 +18,9 @@ from .pattern import Pattern
 @dataclasses.dataclass(frozen=True)
 class Timing:
     slot: float = 5e-9
-    t_first: float = 2400e-9  # start of the first compared slot: the settle time after the supply ramp
-    # (basis in benches/channel.sp: the front end's bias filters, 300 ns poles, settle by 2.4 us at tt)
+    t_first: float = 800e-9   # start of the first compared slot: the settle time after the supply ramp
+    # (basis in benches/channel.sp: the TIA's start-up bypass ends 0.21-0.42 us after the ramp, and
+    # outp - outn is within 1 mV of its level by 0.8 us at every corner)
     guard_pre: int = 8        # empty slots compared before the pattern
     guard_post: int = 6       # empty slots compared after it (more than latency + 1)
     phase: float = 0.2e-9     # event start after its slot's rising clock edge
@@ -96,12 +97,15 @@ def stimulus(pattern, timing, source="pattern"):
         f"* {len(pattern.bits)} of the pattern, {timing.guard_post} empty. Events start {timing.phase * 1e9:g} ns after",
         f"* their slot's rising clock edge; hit is read {timing.read_at * 1e9:g} ns into a slot, latency {timing.latency} slot.",
         f".param t_stop={timing.t_stop(pattern) * 1e9:.4f}n t_first={timing.t_first * 1e9:.4f}n t_slot={period * 1e9:g}n",
+        f".param t_phase={timing.phase * 1e9:g}n",
         f".param t_window_end={timing.start(timing.compared(pattern)) * 1e9:.4f}n "
         f"t_event1={timing.start(timing.injected(pattern).index(1)) * 1e9 + timing.phase * 1e9:.4f}n",
         ".csparam tstop={t_stop}",
         ".csparam tfirst={t_first}",
         ".csparam twend={t_window_end}",
         ".csparam tev1={t_event1}",
+        ".csparam tslot={t_slot}",
+        ".csparam tphase={t_phase}",
         "* Clock source: 50% duty, rising edges (half-way up) on every t_k.",
         f"Vclk_src clk_src 0 PULSE(0 {{vdd}} {(first_rise - timing.edge / 2) * 1e9:.4f}n {timing.edge * 1e9:g}n "
         f"{timing.edge * 1e9:g}n {(half - timing.edge) * 1e9:.4f}n {period * 1e9:g}n)",

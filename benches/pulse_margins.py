@@ -1,0 +1,145 @@
+"""Post script of the pulse bench: how far the stored thresholds sit inside their double-threshold windows.
+
+The deck writes pulse_vd.txt (wrdata of vd = outp - outn, with wr_singlescale and wr_vecnames) and
+pulse_meta.txt (one line of name=value pairs: tev1, vth1, vth2, slot, phase, lag) into $SIGNOFF_DIR.
+Sample n of an event lies n slots after its slot's clock edge, less the comparators' sampling lag:
+t_n = tev1 - phase + n*slot - lag. With P_n the pulse above its level at t_n and the level b taken as
+the mean of vd over the 20 ns before the event, a lone event, a pair and a triple are each counted once
+(latency 1, prev = hit of the slot before) when
+    VTH1 < b + P1,  VTH2 < b + min(P1+P2, P1+P2+P3),
+    VTH1 > b + every sum that a comparator 1 decision sees after the last event's hit
+           (lone: P3, P4, P5; pair: P3+P4, P4+P5; triple: P3+P4+P5, P4+P5+P6),
+    VTH2 > b + every sum that a comparator 2 decision sees right after a hit
+           (lone: P2; pair: P2+P3; triple: P2+P3+P4).
+Prints the window edges, the samples and vth1_margin_mv, vth2_margin_mv: the smaller distance of each
+stored threshold to its window's edges, negative when it lies outside.
+"""
+
+import math
+import os
+import sys
+
+META_KEYS = ("tev1", "vth1", "vth2", "slot", "phase", "lag")
+SAMPLES = 6
+
+
+def read_wave(path):
+    """(times, values) of one vector from wrdata with wr_singlescale and wr_vecnames."""
+    with open(path, encoding="ascii") as handle:
+        header = handle.readline().split()
+        if len(header) != 2:
+            raise ValueError(f"{path}: expected a header of time and one vector, got {header}")
+        times, values = [], []
+        for number, line in enumerate(handle, 2):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise ValueError(f"{path}:{number}: can't read {line.strip()!r}")
+            t, v = float(words[0]), float(words[1])
+            if not (math.isfinite(t) and math.isfinite(v)):
+                raise ValueError(f"{path}:{number}: bad sample {line.strip()!r}")
+            if times and t < times[-1]:
+                raise ValueError(f"{path}:{number}: time runs back")
+            times.append(t)
+            values.append(v)
+    if len(times) < 10:
+        raise ValueError(f"{path}: no waveform")
+    return times, values
+
+
+def read_meta(path):
+    with open(path, encoding="ascii") as handle:
+        text = handle.read()
+    meta = {}
+    for word in text.split():
+        if "=" not in word:
+            raise ValueError(f"{path}: can't read {word!r}")
+        name, value = word.split("=", 1)
+        meta[name.lower()] = float(value)
+    missing = [k for k in META_KEYS if k not in meta]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    if meta["slot"] <= 0:
+        raise ValueError(f"{path}: slot must be positive")
+    return meta
+
+
+def value_at(times, values, t):
+    """Linear interpolation; a time outside the waveform is an error."""
+    if t < times[0] or t > times[-1]:
+        raise ValueError(f"no sample at {t:.4g} s: the waveform covers {times[0]:.4g}..{times[-1]:.4g} s")
+    lo, hi = 0, len(times) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if times[mid] <= t:
+            lo = mid
+        else:
+            hi = mid
+    t0, t1 = times[lo], times[hi]
+    if t1 == t0:
+        return values[lo]
+    return values[lo] + (values[hi] - values[lo]) * (t - t0) / (t1 - t0)
+
+
+def mean_between(times, values, start, end):
+    picked = [v for t, v in zip(times, values) if start <= t <= end]
+    if len(picked) < 2:
+        raise ValueError(f"no waveform between {start:.4g} and {end:.4g} s for the level")
+    return sum(picked) / len(picked)
+
+
+def samples(times, values, meta):
+    """(b, [P1..P6]): the level and the pulse above it at the comparators' sampling instants."""
+    tev = meta["tev1"]
+    base = mean_between(times, values, tev - 20e-9, tev)
+    start = tev - meta["phase"] - meta["lag"]
+    pulse = [value_at(times, values, start + n * meta["slot"]) - base for n in range(1, SAMPLES + 1)]
+    return base, pulse
+
+
+def windows(base, p):
+    """((lo1, hi1), (lo2, hi2)): the VTH1 and VTH2 windows for a lone event, a pair and a triple."""
+    p1, p2, p3, p4, p5, p6 = p
+    lo1 = base + max(p3, p4, p5, p3 + p4, p4 + p5, p3 + p4 + p5, p4 + p5 + p6)
+    hi1 = base + p1
+    lo2 = base + max(p2, p2 + p3, p2 + p3 + p4)
+    hi2 = base + min(p1 + p2, p1 + p2 + p3)
+    return (lo1, hi1), (lo2, hi2)
+
+
+def margin(threshold, window):
+    """Distance of a threshold inside a window, the nearer edge counting; negative outside."""
+    lo, hi = window
+    return min(threshold - lo, hi - threshold)
+
+
+def measure(folder, out=sys.stdout):
+    times, values = read_wave(os.path.join(folder, "pulse_vd.txt"))
+    meta = read_meta(os.path.join(folder, "pulse_meta.txt"))
+    base, p = samples(times, values, meta)
+    w1, w2 = windows(base, p)
+    m1, m2 = margin(meta["vth1"], w1), margin(meta["vth2"], w2)
+    print("# samples above the level (mV): " + " ".join(f"{1000 * x:.1f}" for x in p), file=out)
+    print(f"level_mv = {1000 * base:.3f}", file=out)
+    print(f"vth1_lo_mv = {1000 * w1[0]:.3f}", file=out)
+    print(f"vth1_hi_mv = {1000 * w1[1]:.3f}", file=out)
+    print(f"vth2_lo_mv = {1000 * w2[0]:.3f}", file=out)
+    print(f"vth2_hi_mv = {1000 * w2[1]:.3f}", file=out)
+    print(f"vth1_margin_mv = {1000 * m1:.3f}", file=out)
+    print(f"vth2_margin_mv = {1000 * m2:.3f}", file=out)
+    return m1, m2
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("pulse_margins.py: SIGNOFF_DIR must be set (it runs as the pulse bench's post)")
+    try:
+        measure(folder)
+    except (OSError, ValueError) as error:
+        sys.exit(f"pulse_margins.py: {error}")
+
+
+if __name__ == "__main__":
+    main()

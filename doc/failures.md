@@ -132,3 +132,30 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   in use take their resistor and capacitor corner from the continuous models' parameter files.
   Fix: the script swaps both, fails if any of the four includes is missing, and its test checks
   that all four are swapped.
+
+## Discriminator layout
+
+- **Resistors read back as generic poly.** Writing two GDS files in one Magic session dropped the
+  resistors' implant layer (86/20) from the second, so LVS saw `res_generic_po`. Fix: one GDS, the
+  discriminator's, per Magic session.
+- **MIM plates could not be extended from the parent cell.** Magic refused the partial overlap
+  between subcells. Fix: the MIM is flattened in place and its plates extended on met4.
+- **12.7 mV of systematic offset on comparator 1 from trunk order.** The `c2` trunk ran beside
+  `inp`, and `inn` beside `vth1p`. Fix: the signal inputs next to the comparators, a `vss` trunk as
+  a shield, the logic nets on the other side.
+- **3.4 mV on comparator 2 from one channel track.** `sn` ran beside `outa` (4.5 fF). Fix: a track
+  order that puts `sp` and `sn` between quiet nets (0.4 mV).
+- **The first extraction decided in 2.9 ns at ss_cold (schematic 0.93 ns).** One long routing
+  channel with jogs at its far end put 33 fF on `outa`, 24 fF on `ia` and 55 fF on `c1`. Fix: one
+  track per net, n-side stubs on met2 and p-side stubs on met4, the SR latch in its own short cell
+  and the register between the comparators (1.62 ns).
+- **The skewed inverters' 0.42 um pull-ups were too weak for the drawn wire.** Their rise into
+  5.5 fF on `ia` took 0.6 ns of the decision. Fix: 0.84 um (1.41 ns at ss_cold, extracted).
+- **Systematic offset follows femtofarad differences between the StrongARM's `a` and `b` nodes**,
+  because the preamp's gain of about 1.2 hardly divides them down: 1.6 fF more on `outb` gave
+  -7 mV. Fix: the core mirrored about its pair array with a symmetric track order (+1.3 mV left,
+  offset bench, tt, extracted). Flipping the right halves of the matched arrays (+2.7 mV) and
+  sharing tracks between preamp and core nets (-5.3 mV) were tried and not kept.
+- **The decision bench's 1 mV steps no longer flip comparator 1 on the extraction.** They lie
+  within its +1.3 mV systematic offset. The 10 mV row is unaffected; the 1 mV measures are listed
+  as may-fail in the bench, and the 1 mV case is a listed miss.
