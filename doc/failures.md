@@ -101,6 +101,30 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
 - **`.option klu` in a scratch deck left the bias cell dead** (`ibias` stuck at 0 V). Not used in
   the benches.
 
+## DAC, second cut
+
+- **An L = 40 um mirror device has no kit model.** Fix: two L = 20 um halves in series.
+- **The mirror loop overshot and slewed slowly with its compensation capacitor to vss.** Fix: the
+  capacitor tied to vdd.
+- **The switches leaked 45-59 nA when off.** Cause: a two-diode low rail for the reduced-swing drive
+  sat at 1.44-1.69 V, and the body-effected pull-downs left the switch on. Fix: one diode, 0.72 V.
+- **The buffer's bias resistor had 0.3 V across it.** Cause: a pfet_01v8 bias diode with |Vt| near
+  1 V. Fix: an lvt PMOS diode.
+- **NMOS half-size dummies added +-310 aC an edge.** Cause: a dummy that turns on dumps its whole
+  channel into `inj`. Fix: PMOS dummies whose gates never turn them on, so they add only overlap.
+- **A 1.5 ns fall of the dump switch's gate at ss_cold gave 202 aC.** Cause: weak drivers. Fix: lvt
+  pull-downs four times wider (177 aC).
+- **A two-stage dump buffer oscillated, then settled slowly on its load mirror's pole.** Abandoned
+  for a five-transistor amplifier with a 1.6 pF hold capacitor on `dump`.
+- **The time step moved the charge.** 20 ps read 5 aC high and 50 ps 60 aC low against 10 ps. Fix:
+  50 ps with a breakpoint every 5 ps across each edge, within 1 aC of 10 ps.
+- **The loop probe could not break the buffer's diode-connected feedback device**, as the splice
+  moves every pin on a net. Fix: a short poly tap gives the feedback input a net of its own.
+- **The charge still spreads with mismatch (19 of 30 samples within the row).** Cause: while both
+  switches are briefly on at an edge, `inj` and `dump` are joined, so the buffer's offset drives
+  charge between them: 13.2 aC per mV of offset, with a 1.96 mV offset sigma (make record-charge,
+  tt, schematic). Not fixed (pending).
+
 ## Comparator, second cut
 
 - **Comparator 2 decided high at 179 mV against VTH2 = 218 mV, right after a 283 mV sample
@@ -132,6 +156,31 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   in use take their resistor and capacitor corner from the continuous models' parameter files.
   Fix: the script swaps both, fails if any of the four includes is missing, and its test checks
   that all four are swapped.
+
+## Front end, second cut
+
+- **The PMOS input pair's gain stopped near 5.** Cause: an lvt PMOS's own gm ro is about 14. Fix: a
+  cascoded pair.
+- **Low A0 made the peak drift.** Cause: with A0 of 130-380, Cin/A0 inflated CF_eff by up to 2x and
+  moved with temperature. Fix: gain-boosted cascodes (A0 880-4500, own harness, schematic).
+- **The booster gates raised the capacitance on `out` from 310 to 480 fF at 85 C.** Cause: the
+  PMOS booster's gate followed `out`. Fix: a capacitor on that gate and a stiffer level shift.
+- **A small CF rang (Q above 1).** Cause: once A0 was high, the real CF_eff was small. Fix: CF a
+  2 um MIM.
+- **A single-device NMOS booster left M2 in triode** (n1 near 0.54 V). Fix: an OTA booster.
+- **ENC 247 e- with the first OTA booster.** Cause: its small input pair's noise. Fix: a wide lvt
+  pair and an lvt mirror in the OTA.
+- **The first RF step moved tau_F 1.17-1.2x.** Cause: 2 um select switches put junction
+  capacitance mid-line. Fix: 1 um switches and a ladder of 10 + 1 + 2 segments.
+- **PMOS lvt bypass switches did not conduct at vbp near 0.45 V.** Fix: NMOS switches.
+- **Start-up held by `in` charging through RF (0.4-0.7 us).** Fix: the start-up timer also
+  shorts RF while it runs.
+- **CMFB phase margin 28 degrees with 0.2 pF.** Fix: 1.9 pF.
+- **The NMOS booster's margin was 44 degrees at ss_cold.** Fix: its compensation from 40 to 80 fF,
+  which cost 0.5 ns of t_peak at ss_hot (5.76 ns, pulse, schematic).
+- **The threshold window rule ignored undershoot.** With a tail that goes below its level, VTH1's
+  lower bound also needs P4, P5, P4+P5 and P4+P5+P6; `benches/pulse_margins.py` and the trim
+  table take them.
 
 ## Discriminator layout
 
