@@ -3,8 +3,9 @@
 
 Loops (architecture R8, R16, R24) stand in LOOPS below, one row a loop: the TIA core at every
 rf_sel1:rf_sel0 and cf_sel setting, each with the 0.5 pF detector and without it (in's own
-capacitance and the DAC's 50 fF only); the replica (its output tied to its input); the TIA's two gain
-boosters; the gain stage's common-mode feedback; and the constant-gm reference of the bias cell, a
+capacitance and the idle injection circuit's only); the replica (its output tied to its input); the
+TIA's two gain boosters; the gain stage's common-mode feedback; the injection circuit's mirror loop and
+its dump buffer, in normal and test mode; and the constant-gm reference of the bias cell, a
 positive-feedback loop with no crossover, shown by its largest loop gain over frequency. Another loop
 is one more row: the cell, the pins moved off the net, the probe's two sides and the cases.
 
@@ -216,9 +217,13 @@ Vrf1 rf1_src 0 {vdd*lg_rf1}
 Rrf1 rf1_src rf_sel1 1k
 Vcf cf_src 0 {vdd*lg_cf}
 Rcf cf_src cf_sel 1k
-* detector 0.5 pF (lg_det = 1) or none; the DAC's 50 fF is on in either way
+* detector 0.5 pF (lg_det = 1) or none; the real injection circuit on in, idle, its own 0.5 pF
+* detector model switched on by test_en (lg_ten = 1)
 Cdet in 0 {max(lg_det*0.5p, 1e-18)}
-Cdac in 0 50f
+Iib_dac vdd ib_dac 90n
+Vten test_en 0 {vdd*lg_ten}
+Vtrig trig 0 0
+xdac trig test_en ib_dac in dump vdd 0 DAC
 xtia in out vref vbp vcasp vcasn rf_sel0 rf_sel1 cf_sel vdd 0 TIA
 Vvcm vcm_src 0 0.9
 Rvcm vcm_src vcm 1k
@@ -243,8 +248,9 @@ xdisc clk outp outn vth1p vth1n vth2p vth2n hit c1 c2 vdd 0 discriminator
 # the top level's nets on each cell's ports, in port order (FRONT above)
 TOP = {'bias': ['ibias', 'vbp', 'vcasp', 'vcasn', 'vbtail', 'vdd', '0'],
        'tia': ['in', 'out', 'vref', 'vbp', 'vcasp', 'vcasn', 'rf_sel0', 'rf_sel1', 'cf_sel', 'vdd', '0'],
-       'gain': ['out', 'vref', 'outp', 'outn', 'vcm', 'vbtail', 'vdd', '0']}
-INSTANCE = {'bias': 'xbias', 'tia': 'xtia', 'gain': 'xgain'}
+       'gain': ['out', 'vref', 'outp', 'outn', 'vcm', 'vbtail', 'vdd', '0'],
+       'dac': ['trig', 'test_en', 'ib_dac', 'in', 'dump', 'vdd', '0']}
+INSTANCE = {'bias': 'xbias', 'tia': 'xtia', 'gain': 'xgain', 'dac': 'xdac'}
 
 TIA_CASES = [('tia_%s_rf%d_cf%d' % ('det' if det else 'nodet', code, cf),
               {'lg_rf0': code & 1, 'lg_rf1': code >> 1, 'lg_cf': cf, 'lg_det': det})
@@ -254,6 +260,12 @@ TIA_CASES = [('tia_%s_rf%d_cf%d' % ('det' if det else 'nodet', code, cf),
 def both(name):
     """A loop's cases with the detector and without it."""
     return [(name + '_det', {'lg_det': 1}), (name + '_nodet', {'lg_det': 0})]
+
+
+def modes(name):
+    """A DAC loop's cases: normal mode and test mode, each with the detector and without it."""
+    return [('%s_ten%d_%s' % (name, ten, 'det' if det else 'nodet'), {'lg_ten': ten, 'lg_det': det})
+            for ten in (0, 1) for det in (1, 0)]
 
 
 # One row a loop: (group, cell, {instance: {net: new net}}, amplifier side x, network side y, cases,
@@ -267,6 +279,8 @@ LOOPS = [
     ('cmfb', 'gain', {'xmsp': {'cmfb': 'cmfb_in'}, 'xmsn': {'cmfb': 'cmfb_in'}}, 'cmfb', 'cmfb_in',
      both('cmfb'), 'pm'),
     ('cgm', 'bias', {'xmrnb': {'nb': 'nb_in'}}, 'nb', 'nb_in', both('cgm'), 'peak'),
+    ('dacmirror', 'dac', {'xmf': {'ib': 'ib_g'}}, 'ib', 'ib_g', modes('dacmirror'), 'pm'),
+    ('dacbuffer', 'dac', {'xmp2': {'dfb': 'dfb_g'}}, 'dfb', 'dfb_g', modes('dacbuffer'), 'pm'),
 ]
 
 
@@ -279,7 +293,7 @@ def deck(header, netlist, copy, front, xref, yref, iref, cases, tag):
     d = ['stability: loop gain by double injection (%s)' % tag]
     d += ['.include %s' % f for f in (header, netlist) if f]
     d += copy
-    d.append('.param lg_v=1 lg_i=0 lg_rf0=0 lg_rf1=0 lg_cf=0 lg_det=1')
+    d.append('.param lg_v=1 lg_i=0 lg_rf0=0 lg_rf1=0 lg_cf=0 lg_det=1 lg_ten=0')
     d.append(front)
     d.append('.control')
     d.append('set wr_singlescale')
@@ -346,7 +360,7 @@ def main():
             raise LoopGainError('%s is missing (%r)' % (k, v))
     with open(netlist) as f:
         subckts = read_subckts(f.read())
-    for c in ('bias', 'tia', 'gain', 'discriminator'):
+    for c in ('bias', 'tia', 'gain', 'dac', 'discriminator'):
         if c not in subckts:
             raise LoopGainError('no subcircuit %s in %s' % (c, netlist))
     with open(os.path.join(workdir, '.spiceinit'), 'w') as f:
@@ -356,7 +370,9 @@ def main():
     for group, cell, breaks, x, y, cases, kind in LOOPS:
         copy = splice(subckts[cell], cell + '_lg', breaks, (x, y))
         names = {c: (c + '_lg' if c == cell else c) for c in INSTANCE}
-        front = FRONT.replace('BIAS', names['bias']).replace('TIA', names['tia']).replace('GAIN', names['gain'])
+        front = FRONT
+        for c in INSTANCE:
+            front = front.replace(' %s\n' % c.upper(), ' %s\n' % names[c])
         inst = INSTANCE[cell]
         ports = subckts[cell][0].split()[2:]
         conns = TOP[cell]
@@ -390,7 +406,7 @@ def main():
         return min(found)
     print('pm_tia_det_deg = %.3f' % group_min('tia_det'))
     print('pm_tia_nodet_deg = %.3f' % group_min('tia_nodet'))
-    for group in ('replica', 'nboost', 'pboost', 'cmfb'):
+    for group in ('replica', 'nboost', 'pboost', 'cmfb', 'dacmirror', 'dacbuffer'):
         print('pm_%s_deg = %.3f' % (group, group_min(group)))
     if not peak_results:
         raise LoopGainError('no constant-gm loop measured')

@@ -80,5 +80,6 @@ let dac_peak_mv = 1000 * (q_max - q_base)
 let dac_peak_ratio = dac_peak_mv / $det_peak_mv
 print dac_peak_mv
 print dac_peak_ratio
+wrdata pulse_vd_dac.txt vd
 .endc
 .end

@@ -36,12 +36,18 @@
 *   ss_cold   -15.0   142.4  69.9  13.9  -1.5    -1.0 .. 127.4   68.8 .. 197.3
 *   ff_cold   +11.6   131.2  52.7   7.3  -1.3    18.9 .. 142.8   71.5 .. 195.4
 * Each process takes the centre of its window, the slow die that of the two temperatures' common
-* window: tt 78 and 157, ss 58 and 135, ff 81 and 133 mV. The level (the replica's and the gain
-* stage's systematic offset) is part of what the test program measures on each die.
+* window: tt 78 and 157, ff 81 and 133 mV. The level (the replica's and the gain stage's systematic
+* offset) is part of what the test program measures on each die.
+* The slow die must also pass its production test, whose DAC event reaches the first sample later
+* than a detector event (at ss_hot P1..P4 = 73.1 80.7 42.3 13.9 mV against 103.1 78.7 32.1 5.2; pulse
+* bench, DAC pass). Its windows at ss_hot, VTH1 43.9 .. 60.0 and VTH2 123.8 .. 140.7 mV, are the
+* narrowest of the slow die's four, so ss takes their centres, 52 and 132 mV. The centres of the
+* detector windows alone (58 and 135 mV) missed the first event of a pair in the channel's DAC pass
+* at ss_hot, and 47 and 118 mV counted a triple's tail there (channel, ss_hot, schematic front end).
 .param trim_rf_sel1 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 1)}
 .param trim_rf_sel0 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 1)}
 .param trim_cf_sel  = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 0)}
-.param trim_vth1    = {trim_proc < -0.5 ? 0.058 : (trim_proc > 0.5 ? 0.081 : 0.078)}
-.param trim_vth2    = {trim_proc < -0.5 ? 0.135 : (trim_proc > 0.5 ? 0.133 : 0.157)}
+.param trim_vth1    = {trim_proc < -0.5 ? 0.052 : (trim_proc > 0.5 ? 0.081 : 0.078)}
+.param trim_vth2    = {trim_proc < -0.5 ? 0.132 : (trim_proc > 0.5 ? 0.133 : 0.157)}
 .csparam trim_vth1_cs={trim_vth1}
 .csparam trim_vth2_cs={trim_vth2}

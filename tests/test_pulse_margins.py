@@ -17,11 +17,19 @@ SLOT, PHASE, LAG = 5e-9, 0.2e-9, 0.25e-9
 LEVEL = 0.010
 
 
-def write_case(folder, pulse, level=LEVEL, vth1=0.080, vth2=0.150, lag=LAG, meta_extra=""):
-    """A piecewise-linear vd through the given samples (V above the level) at the sampling instants."""
+def write_case(folder, pulse, level=LEVEL, vth1=0.080, vth2=0.150, lag=LAG, meta_extra="", dac_pulse=None):
+    """A piecewise-linear vd through the given samples (V above the level) at the sampling instants,
+    for the detector pass and the DAC pass (the same pulse unless dac_pulse is given)."""
+    write_wave(os.path.join(folder, "pulse_vd.txt"), pulse, level, lag)
+    write_wave(os.path.join(folder, "pulse_vd_dac.txt"), dac_pulse or pulse, level, lag)
+    with open(os.path.join(folder, "pulse_meta.txt"), "w") as handle:
+        handle.write(f"tev1={TEV:.6e} vth1={vth1} vth2={vth2} slot={SLOT} phase={PHASE} lag={lag} {meta_extra}\n")
+
+
+def write_wave(path, pulse, level, lag):
     corners = [(TEV - 30e-9, level), (TEV, level)]
     for n, p in enumerate(pulse, 1):
-        corners.append((TEV - PHASE + n * SLOT - LAG, level + p))
+        corners.append((TEV - PHASE + n * SLOT - lag, level + p))
     corners.append((corners[-1][0] + 5e-9, level))
     corners.append((TEV + 60e-9, level))
     points = []
@@ -30,12 +38,10 @@ def write_case(folder, pulse, level=LEVEL, vth1=0.080, vth2=0.150, lag=LAG, meta
         for k in range(steps):
             points.append((t0 + (t1 - t0) * k / steps, v0 + (v1 - v0) * k / steps))
     points.append(corners[-1])
-    with open(os.path.join(folder, "pulse_vd.txt"), "w") as handle:
+    with open(path, "w") as handle:
         handle.write(" time vd\n")
         for t, v in points:
             handle.write(f" {t:.12e} {v:.12e}\n")
-    with open(os.path.join(folder, "pulse_meta.txt"), "w") as handle:
-        handle.write(f"tev1={TEV:.6e} vth1={vth1} vth2={vth2} slot={SLOT} phase={PHASE} lag={lag} {meta_extra}\n")
 
 
 # Samples 100, 60, 30, 12, 5, 2 mV on a 10 mV level. By hand:
@@ -142,4 +148,22 @@ def test_short_waveform_fails(tmp_path):
 def test_no_folder_fails():
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
     p = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    assert p.returncode != 0
+
+
+# DAC pass samples 80, 70, 30, 12, 5, 2 mV on the same level. By hand:
+#   VTH1 window 57 .. 90 mV, margin of 80: min(23, 10) = 10 mV
+#   VTH2 window 10 + max(70, 100, 112) = 122 .. 10 + min(150, 180) = 160 mV, margin of 150: min(28, 10) = 10 mV
+def test_dac_pass_has_its_own_margins(tmp_path):
+    write_case(str(tmp_path), PULSE, dac_pulse=[0.080, 0.070, 0.030, 0.012, 0.005, 0.002])
+    p = run_main(tmp_path)
+    assert p.returncode == 0, p.stderr
+    assert "vth1_margin_mv = 23.000" in p.stdout and "vth2_margin_mv = 20.000" in p.stdout
+    assert "vth1_margin_dac_mv = 10.000" in p.stdout and "vth2_margin_dac_mv = 10.000" in p.stdout
+
+
+def test_missing_dac_pass_fails(tmp_path):
+    write_case(str(tmp_path), PULSE)
+    os.remove(tmp_path / "pulse_vd_dac.txt")
+    p = run_main(tmp_path)
     assert p.returncode != 0

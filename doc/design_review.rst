@@ -1,0 +1,254 @@
+Design review
+=============
+
+Each finding of the design reviews, the case that failed, how serious it was, the fix, and the bench,
+test or record that covers it, with its result now. Figures name their bench, corner and netlist
+(schematic, or extracted for the drawn discriminator). Figures marked CI come from the signoff table of
+the CI run on this design (README, Results).
+
+Review of the plan (R1-R12)
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 16 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result now
+   * - R1
+     - a load gate taken from a bias diode carries 15-30 times its noise power into the TIA: ENC up to
+       230 e- at ss_hot, 420 e- straight off the 10 uA reference
+     - serious
+     - RC filters (kit poly and MIM) on the TIA's load and cascode gates; the real bias cell in the noise
+       bench, no ideal bias source; bias tree at most 15 e-
+     - ``noise`` (enc row, ``enc_bias_e``)
+     - bias tree 7.0-9.1 e- of 133.9-172.2 e- over the corners (noise, schematic), within its 15 e- line; the 300 ns filter poles stay, and a start-up timer bypasses them for 0.21-0.42 us after the supply ramp
+   * - R2
+     - 0.7 MOhm of res_high_po is about 700 um of poly; a lumped model hides its distributed capacitance,
+       so silicon rings and undershoots where simulation shows a clean exponential
+     - moderate
+     - RF as at least 8 series kit segments, body terminals stated; undershoot at most 5%
+     - ``pulse`` (``undershoot_pct``, ``width_vth1_ns``)
+     - RF is 13 series res_high_po segments, 7 bodies on ``out`` and 6 on ``vss``; undershoot 2.0-4.5% (pulse, schematic)
+   * - R3
+     - tau_F = RF CF spreads about 2:1 over the corners, and nothing set rf_sel and cf_sel
+     - serious
+     - trim per die at test, held over supply and temperature: ``spice/trim.spice`` maps ``trim_proc`` to
+       rf_sel, cf_sel, VTH1 and VTH2 for every bench
+     - ``pulse`` at every corner, ``function``
+     - one ladder of eight rf_sel and cf_sel codes with tau_F steps of 1.02-1.13x; tau_F 4.26-4.94 ns after trim (trim table's basis); ``function`` at every corner (README)
+   * - R4
+     - the thresholds' common mode was not tied to the gain stage's output common mode, which runs
+       0.75-1.06 V over the corners and scales VTH by -40 to +50%
+     - serious
+     - CMFB holds the output common mode at ``vcm``; thresholds are vcm +- VTH/2
+     - ``stability`` (CMFB loop); ``offset`` and ``decision`` at vcm
+     - CMFB on its own sinks beside the loads, phase margin 64 deg at tt (stability, schematic); offset and decision at vcm = 0.9 V
+   * - R5
+     - a minimum switch driven rail to rail moves 0.36-0.6 fC an edge against 162 aC, and the window's
+       edges are not symmetric
+     - serious
+     - one symmetric driver makes both edges from ``trig``; at most 10 aC an edge; charge integrated from
+       1 ns before the window to 5 tau_F after
+     - ``dac`` (``charge_ac``, ``edge_ac``); ``pulse`` (``dac_peak_ratio``)
+     - one NAND of ``trig`` and ``test_en`` drives both switches; charge 148.2-177.3 aC over the corners (dac, schematic); edge_ac 5.7-106 aC while the current runs, above the 10 aC aim (pending ``dac_edge_charge``)
+   * - R6
+     - one comparator's regeneration moves the shared gain-stage outputs 10-40 mV differential while the
+       other still decides
+     - moderate
+     - a cascoded preamp ahead of each StrongARM, thresholds through the signal's source impedance; at
+       most 2 mV
+     - ``pulse`` (``kick_mv``), ``decision`` (``kick_mv``)
+     - kick 0.5-2.1 mV (pulse, idle edges) and 0.77-1.98 mV with comparator 1 flipping (decision, extracted); 2.10 mV at ff_cold is over the 2 mV aim (pending ``kick_ff_cold``)
+   * - R7
+     - without a detector ``in`` carries 0.25-0.3 pF instead of 0.8 pF, so a DAC pass with the detector
+       attached certifies a set-up production never has
+     - serious
+     - ``cdet``, a 0.5 pF MIM in ``dac`` switched onto ``in`` by ``test_en``; the channel's DAC pass runs
+       with the bench detector removed
+     - ``channel`` (``mismatches_dac``)
+     - the channel's DAC pass: 0 slots at every corner with the slow die's thresholds placed on the DAC pass too (README); the DAC's event is later at the first sample (pending ``dac_pass_margin``)
+   * - R8
+     - the loop crossover rises 2-4 times without the detector; the replica and the CMFB are loops too
+     - moderate
+     - every loop in the stability bench, every setting, with and without the detector
+     - ``stability`` (``pm_deg``)
+     - every loop, both modes, with and without the detector: worst 57-67 deg over the corners (stability, README)
+   * - R9
+     - the gain stage as first sketched could not reach 100 mV at ss_hot, nor keep headroom at ss_cold
+     - serious
+     - pfet_01v8_lvt input pair; the peak budget written per corner; res low with cap high as a recorded
+       run
+     - ``pulse`` and ``noise`` at every corner; ``make record-peak``
+     - peak 108.5-143.9 mV over the corners (pulse, schematic); res low with cap high 73.7 mV at ss_hot (benches/rescap.sh, pending ``peak_res_low_cap_high``)
+   * - R10
+     - the counting rule could pass on nothing and file noise hits as dark counts
+     - serious
+     - pattern files declare their event count and checksum; readers fail on zero events, a mismatch or a
+       bad line; stated settle time and guard slots
+     - ``tests/test_pattern.py``, ``tests/test_channel.py``; ``channel`` guard slots
+     - tests pass (make test); 78 compared slots a pass after an 800 ns settle
+   * - R11
+     - the DAC mirror at 90 nA in weak inversion: sigma 5%, 16% at 3 sigma
+     - serious
+     - mirror in strong inversion (long L, Vov at least 0.2 V)
+     - ``make record-charge`` (30 mismatch samples at tt)
+     - mirror sigma 1.03% (0.63/40, 30 samples, tt); charge over 30 samples in ``doc/records/charge_samples.txt`` (pending ``dac_charge_mismatch``)
+   * - R12
+     - decision time held only at ss_cold and 10 mV; an unresolved StrongARM leaves the old value in the
+       SR latch
+     - moderate
+     - aim at most 1.5 ns at every corner; every corner and 1 mV by a recorded run
+     - ``decision`` (row at ss_cold); ``make record-decision``
+     - 1.41 ns at ss_cold (decision, extracted); 1.11 / 1.56 / 0.83 ns at tt / ss_hot / ff_cold, the ss_hot figure over the aim (pending ``decision_every_corner``)
+
+Review of the first cut (R13-R25)
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 16 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result now
+   * - R13
+     - the amplifiers' own poles shaped the pulse: peak 6.5 ns after the event at tt, 7.2 ns at ss_hot, so
+       the sampled windows were one noise sigma wide at tt and empty at ss (function 32 and 33 slots)
+     - critical
+     - a constant-gm core near 2 mA with gain-boosted cascodes, a cascoded gain stage with a small pair, followers into the comparators, tau_F 4-5 ns; thresholds placed on the pulse sampled 0.25 ns before the edge
+     - ``pulse`` (``t_peak_ns``, ``vth1_margin_mv``, ``vth2_margin_mv``); ``function``
+     - t_peak 4.25-4.91 ns, and 5.75 ns at ss_hot (pulse, schematic; pending ``pulse_speed``); threshold margins at least 22 mV for the detector pass at every corner; ``function`` in the README
+   * - R14
+     - the peak moved 1.49 times from ss_cold to ss_hot (97.0 against 144.8 mV), more than one threshold
+       pair can follow
+     - critical
+     - a constant-gm reference sets the gain stage's tail and the TIA core; no cross-coupled load; its start-up has its own circuit
+     - ``pulse`` (peak at ss_hot within 15% of ss_cold); ``startup``
+     - ss_hot against ss_cold 0.75 (108.5 against 143.9 mV; pulse, schematic), the ballistic factor 0.87 the largest term (pending ``peak_drift``); start-up within 0.6 us (startup, tt)
+   * - R15
+     - the DAC's charge ran 81-257 aC over 30 mismatch samples at tt, 10 of 30 within the row
+     - serious
+     - the steering pair switches the cascoded mirror straight into ``inj`` or ``dump``; no keep-alive
+     - ``make record-charge``; ``dac`` at every corner
+     - see R11; the spread now follows the dump buffer's offset, 13.2 aC per mV
+   * - R16
+     - the DAC's mirror loop and a constant-gm reference were outside the stability row
+     - moderate
+     - the stability bench takes the DAC's loops and the constant-gm loop; a start-up bench with a fast and
+       a slow supply ramp
+     - ``stability`` (``pm_deg``, ``cgm_loop_gain``); ``startup`` (``t_settle_us``)
+     - DAC mirror 70-76 deg and dump buffer 78-84 deg over the corners (stability); constant-gm loop gain 0.43; start-up in the startup bench
+   * - R17
+     - drawing the comparator alone would leave the shared inputs, both clock branches and the register's
+       wiring as estimates
+     - serious
+     - ``discriminator`` drawn as one block and listed in place of ``comparator``; its own configuration of
+       kind analog
+     - ``signoff/discriminator.toml`` (DRC, LVS, offset on the extraction); ``offset``, ``decision``,
+       ``channel`` on the extraction
+     - DRC clean in Magic and KLayout, LVS matched, offset sigma 2.61 mV on the extraction (``signoff run signoff/discriminator.toml``); every transistor bench of ``huedisc`` simulates the extraction
+   * - R18
+     - noise, stability and dac loaded each gain output with 52 fF where the comparators present about
+       160 fF a pin, two a side
+     - moderate
+     - every bench loads the gain stage with the discriminator itself
+     - ``noise``, ``stability``, ``dac``
+     - the noise, stability and dac benches instantiate the discriminator, clock held low, thresholds through 0.7 kOhm
+   * - R19
+     - with a fast shape (b 0.55-0.6) and CF_eff near 12 fF a gain of 10-12 gives 80-100 mV, near the row
+     - serious
+     - G about 12.6-13.6 with CF_eff from a 2 um MIM; the followers free RL for gain
+     - ``pulse`` (``peak_mv``) at every corner; ``make record-peak``
+     - peak 108.5-143.9 mV (pulse, schematic); 108.5 at ss_hot is short of the 115 mV aim (pending ``peak_aim``)
+   * - R20
+     - a 1.0 ns TIA rise is out of reach at 1.5 mA with 0.45 pF on ``out``
+     - serious
+     - core near 2.1 mA from the constant-gm reference; a small gain-stage pair
+     - ``noise`` (``tia_rise_ns``); ``pulse`` (``t_peak_ns``)
+     - rise tau 1.39-2.41 ns from the closed-loop poles (noise, schematic), over the 1.5 ns budget at tt and ss_hot (pending ``pulse_speed``)
+   * - R21
+     - a resistor-loaded stage cannot drive both comparators at 0.6 ns with a gain of 10
+     - serious
+     - PMOS lvt source followers at 0.15-0.2 mA, 0.7 kOhm out
+     - ``noise`` (``chain_tau_ns``); ``pulse``; power
+     - chain output tau 0.58-0.89 ns (noise, schematic), over 0.6 ns except at ff_cold (pending ``pulse_speed``); power 6.98 mW at tt
+   * - R22
+     - dump held at the replica's vref leaves the DAC's charge to the replica's 4-5 mV mismatch
+     - serious
+     - a five-transistor buffer from ``in`` holds ``dump``, its PMOS pair's body on the tail
+     - ``make record-charge``; ``stability`` (the buffer's loop)
+     - buffer offset sigma 1.96 mV against 1.5 (pending ``dac_buffer_offset``); tying ``dump`` to vref instead moved the charge by under 5 aC on nominal devices, so that slip is not planted as a fault
+   * - R23
+     - one RF step moved tau_F 1.45 times, so the 4-5 ns window could not be trimmed into
+     - serious
+     - rf_sel and cf_sel as one table of eight codes, RF's capacitance counted; 1 um select switches
+     - the trim table's basis; ``pulse`` at every corner
+     - tau_F steps 1.02-1.13x at every corner (the trim table's basis)
+   * - R24
+     - the constant-gm loop is positive feedback with no crossover, so it has no phase margin to print
+     - minor
+     - its loop gain shown below 0.8 at every frequency and corner, and its start-up
+     - ``stability`` (``cgm_loop_gain``); ``startup``
+     - cgm_loop_gain 0.425-0.432 over the corners (stability, schematic)
+   * - R25
+     - constant gm in the gain stage alone leaves the TIA core's drift, and a CMFB on the tail undoes it
+     - minor
+     - the TIA core from the same reference; the CMFB acts on sinks beside the loads, not on the tail
+     - ``pulse`` (peak at ss_hot against ss_cold)
+     - see R14
+
+Second review of the plan (cases 1-3)
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 16 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result now
+   * - 1
+     - the self-test's slot-long level would drive the DAC's window: 450 aC instead of 160, and one 10 ns
+       pulse for two adjacent events
+     - serious
+     - the channel takes a 1.8 ns ``strobe``; one kit and2 makes ``trig`` = ``inj_level`` AND ``strobe``
+     - ``dac``; ``channel`` (DAC pass, a slot-long level across adjacent events)
+     - the dac bench and the channel's DAC pass run through the gate; charge within the row at every corner
+   * - 2
+     - a model that re-places the thresholds at each corner hides their drift over temperature
+     - serious
+     - thresholds placed at room temperature per process, stored in the trim table and held; the error
+       rate at every corner with the stored values
+     - ``pulse`` margins at both temperatures of each process; the model's error rate (not built yet)
+     - one threshold pair per process serves both temperatures of the slow die in the channel; the model is not built yet (pending)
+   * - 3
+     - only the comparator would be drawn, not the discriminator
+     - serious
+     - the discriminator drawn from two comparators and the kit cells, with all their wiring
+     - ``signoff/discriminator.toml``; ``offset``, ``decision``, ``channel`` on the extraction
+     - drawn and extracted (R17)
+
+Where the design differs from the plan
+--------------------------------------
+
+- The comparator subtracts the threshold in a differential-difference preamp (signal and threshold
+  pairs on shared loads) ahead of a StrongARM with one pair. The plan weighed both pairs on one
+  StrongARM tail, which compressed and kept memory of the last decision at the thresholds the pulse
+  needs (``doc/failures.md``).
+- The kit's mismatch model gives about 5.9 mV um per pair of input devices, not the 4.75 mV um of
+  the budget, and its poly resistor mismatch is a large part of the comparator's offset.
+- The TIA's cascodes are gain-boosted, because an A0 of a few hundred let Cin/A0 move CF_eff with
+  temperature. The bias tree's ``vcasp`` no longer drives anything in the TIA, but stays on the port.
+- The benches start comparing 800 ns after the supply ramp. A start-up timer in the TIA bypasses the
+  bias filters and shorts RF for its first 0.21-0.42 us.
