@@ -18,9 +18,11 @@ run carries the DAC on the TIA (meter Vinj) and the fixture DAC with its inj hel
     idd_dac_ua      the DAC's supply current at rest
 Exits non-zero, printing no figure, when a file is missing or garbled or an edge can't be found.
 """
-import math
 import os
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+from huedisc import wave  # noqa: E402
 
 
 class ChargeError(Exception):
@@ -33,49 +35,26 @@ BEFORE = 1e-9
 
 
 def read_wrdata(path):
-    """{vector name: list} from a wrdata file with wr_singlescale and wr_vecnames."""
+    """{vector name: list} with 'time' and every vector the deck writes."""
     if not os.path.exists(path):
         raise ChargeError('no %s' % path)
-    with open(path) as f:
-        lines = [line.split() for line in f if line.strip()]
-    if len(lines) < 10:
-        raise ChargeError('%s holds %d lines' % (path, len(lines)))
-    names = [n.lower() for n in lines[0]]
+    try:
+        names, cols = wave.read_table(path, min_rows=9)
+    except ValueError as e:
+        raise ChargeError(str(e)) from None
+    cols = {n.lower(): v for n, v in cols.items()}
     for name in ['time'] + VECTORS:
-        if name not in names:
+        if name not in cols:
             raise ChargeError('%s has no vector %s' % (path, name))
-    cols = {n: [] for n in names}
-    for k, row in enumerate(lines[1:], 2):
-        if len(row) != len(names):
-            raise ChargeError('%s line %d: %d values for %d vectors' % (path, k, len(row), len(names)))
-        try:
-            values = [float(x) for x in row]
-        except ValueError:
-            raise ChargeError('%s line %d: %r' % (path, k, ' '.join(row)))
-        if not all(math.isfinite(v) for v in values):
-            raise ChargeError('%s line %d: not finite' % (path, k))
-        for n, v in zip(names, values):
-            cols[n].append(v)
-    t = cols['time']
-    if any(b < a for a, b in zip(t, t[1:])):
-        raise ChargeError('%s: time runs backwards' % path)
     return cols
 
 
 def interp(t, y, x):
     """y(x) by straight lines between samples; x must lie within t."""
-    if x < t[0] or x > t[-1]:
-        raise ChargeError('time %.4g s outside the run (%.4g..%.4g)' % (x, t[0], t[-1]))
-    lo, hi = 0, len(t) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if t[mid] <= x:
-            lo = mid
-        else:
-            hi = mid
-    if t[hi] == t[lo]:
-        return y[lo]
-    return y[lo] + (y[hi] - y[lo]) * (x - t[lo]) / (t[hi] - t[lo])
+    try:
+        return wave.value_at(t, y, x)
+    except ValueError as e:
+        raise ChargeError(str(e)) from None
 
 
 def integrate(t, y, a, b):

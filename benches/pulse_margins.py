@@ -16,37 +16,22 @@ stored threshold to its window's edges, negative when it lies outside; the same 
 pass, whose event comes at the same time.
 """
 
-import math
 import os
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+from huedisc import wave  # noqa: E402
 
 META_KEYS = ("tev1", "vth1", "vth2", "slot", "phase", "lag")
 SAMPLES = 6
 
 
 def read_wave(path):
-    """(times, values) of one vector from wrdata with wr_singlescale and wr_vecnames."""
-    with open(path, encoding="ascii") as handle:
-        header = handle.readline().split()
-        if len(header) != 2:
-            raise ValueError(f"{path}: expected a header of time and one vector, got {header}")
-        times, values = [], []
-        for number, line in enumerate(handle, 2):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise ValueError(f"{path}:{number}: can't read {line.strip()!r}")
-            t, v = float(words[0]), float(words[1])
-            if not (math.isfinite(t) and math.isfinite(v)):
-                raise ValueError(f"{path}:{number}: bad sample {line.strip()!r}")
-            if times and t < times[-1]:
-                raise ValueError(f"{path}:{number}: time runs back")
-            times.append(t)
-            values.append(v)
-    if len(times) < 10:
-        raise ValueError(f"{path}: no waveform")
-    return times, values
+    """(times, values) of one vector."""
+    names, columns = wave.read_table(path, min_rows=10)
+    if len(names) != 2:
+        raise ValueError(f"{path}: expected a header of time and one vector, got {names}")
+    return columns[names[0]], columns[names[1]]
 
 
 def read_meta(path):
@@ -66,21 +51,7 @@ def read_meta(path):
     return meta
 
 
-def value_at(times, values, t):
-    """Linear interpolation; a time outside the waveform is an error."""
-    if t < times[0] or t > times[-1]:
-        raise ValueError(f"no sample at {t:.4g} s: the waveform covers {times[0]:.4g}..{times[-1]:.4g} s")
-    lo, hi = 0, len(times) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if times[mid] <= t:
-            lo = mid
-        else:
-            hi = mid
-    t0, t1 = times[lo], times[hi]
-    if t1 == t0:
-        return values[lo]
-    return values[lo] + (values[hi] - values[lo]) * (t - t0) / (t1 - t0)
+value_at = wave.value_at
 
 
 def mean_between(times, values, start, end):

@@ -6,9 +6,11 @@ final value; a net has settled once it stays within 1% of its final value (the l
 the run. Prints t_settle_fast_us, t_settle_slow_us and t_settle_us, the later of the two.
 """
 
-import math
 import os
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+from huedisc import wave  # noqa: E402
 
 FILES = {"fast": "startup_fast.txt", "slow": "startup_slow.txt"}
 BAND = 0.01
@@ -18,25 +20,10 @@ TAIL = 2e-6
 
 
 def read_table(path):
-    """{name: [values]} with 'time' first, from a wrdata file with a header line of names."""
-    with open(path, encoding="ascii") as handle:
-        names = handle.readline().split()
-        if len(names) < 3 or len(set(names)) != len(names):
-            raise ValueError(f"{path}: expected a header of time, v(vdd) and the bias nets, got {names}")
-        columns = {name: [] for name in names}
-        for number, line in enumerate(handle, 2):
-            words = line.split()
-            if len(words) != len(names):
-                raise ValueError(f"{path}:{number}: can't read {line.strip()!r}")
-            row = [float(word) for word in words]
-            if not all(math.isfinite(x) for x in row):
-                raise ValueError(f"{path}:{number}: bad sample {line.strip()!r}")
-            if columns[names[0]] and row[0] < columns[names[0]][-1]:
-                raise ValueError(f"{path}:{number}: time runs back")
-            for name, x in zip(names, row):
-                columns[name].append(x)
-    if len(columns[names[0]]) < 10:
-        raise ValueError(f"{path}: no waveform")
+    """(names, {name: [values]}): time, v(vdd), then the bias nets."""
+    names, columns = wave.read_table(path, min_rows=10)
+    if len(names) < 3:
+        raise ValueError(f"{path}: expected a header of time, v(vdd) and the bias nets, got {names}")
     return names, columns
 
 

@@ -10,8 +10,8 @@ falling edge after it; so an event of slot k shows as hit = 1 read at t_{k+L} + 
 """
 
 import dataclasses
-import math
 
+from . import wave
 from .pattern import Pattern
 
 
@@ -122,35 +122,13 @@ def stimulus(pattern, timing, source="pattern"):
 
 def read_wrdata(path):
     """(times, values) from an ngspice wrdata file of one vector with wr_singlescale and wr_vecnames set."""
-    times, values = [], []
-    with open(path, encoding="ascii") as handle:
-        header = handle.readline().split()
-        if len(header) != 2:
-            raise ValueError(f"{path}: expected a header of two names, got {header}")
-        for number, line in enumerate(handle, 2):
-            words = line.split()
-            if len(words) != 2:
-                raise ValueError(f"{path}:{number}: can't read {line.strip()!r}")
-            t, v = float(words[0]), float(words[1])
-            if not (math.isfinite(t) and math.isfinite(v)) or (times and t < times[-1]):
-                raise ValueError(f"{path}:{number}: bad sample {line.strip()!r}")
-            times.append(t)
-            values.append(v)
-    if len(times) < 2:
-        raise ValueError(f"{path}: no waveform")
-    return times, values
+    names, columns = wave.read_table(path)
+    if len(names) != 2:
+        raise ValueError(f"{path}: expected a header of two names, got {names}")
+    return columns[names[0]], columns[names[1]]
 
 
-def value_at(times, values, t):
-    if not times[0] <= t <= times[-1]:
-        raise ValueError(f"the waveform ends at {times[-1]:g} s, before {t:g} s")
-    lo, hi = 0, len(times) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        lo, hi = (mid, hi) if times[mid] <= t else (lo, mid)
-    if times[hi] == times[lo]:
-        return values[hi]
-    return values[lo] + (values[hi] - values[lo]) * (t - times[lo]) / (times[hi] - times[lo])
+value_at = wave.value_at
 
 
 def detected(times, values, pattern, timing, vdd):

@@ -5,27 +5,38 @@ huedisc is one readout channel for a single-electron p-i-n detector pixel, in SK
 5 ns slot, at random phase, with the double-threshold technique: a narrowband charge amplifier for
 low noise, and a second, higher threshold that recovers events piling up on the tail of the one
 before. A charge-injection DAC with an on-chip detector model lets a tester run the channel without
-a detector. It is analog IP: transistor-level leaf cells in xschem, the levels above in SPICE, benches
-as plain ngspice decks.
+a detector. It is analog IP: transistor-level leaf cells in xschem, the levels above in SPICE, the
+discriminator drawn in Magic Tcl, benches as plain ngspice decks.
 
 ```
- detector (90 nA x 1.8 ns ∥ 0.5 pF)                        vth1p/n    vth2p/n
-     │                                                          │          │
-     in ──┬── tia ─────── out ──┐                      ┌── comparator 1 ──┐
-          │   RF 8-14 poly segs  ├── gain ── outp/outn ─┤                   ├─ mux ─ DFF ─┬── hit
-          │   CF MIM, cascoded   │   lvt pair, CMFB     └── comparator 2 ──┘  ^  (falling │
-          │   CS core, replica ──┘   to vcm                 (StrongARM,      │   clk)     │
-          │           vref                                   preamp, SR)     └─ prev ─────┘
-          │
-          └── dac: 90 nA cascoded mirror, steering pair (dump = vref), 0.5 pF detector model on test_en
-              trig = inj_level AND strobe (kit and2): 1.8 ns windows from the tester's strobe
- bias: mirror tree from the 10 uA ibias -> vbp, vcasp, vcasn, vbtail
+ detector (90 nA x 1.8 ns ∥ 0.5 pF)                          vth1p/n    vth2p/n
+     │                                                            │          │
+     in ──┬── tia ─────── out ──┐                        ┌── comparator 1 ──┐
+          │   RF 13 poly segs    ├── gain ── followers ───┤                   ├─ mux ─ DFF ─┬── hit
+          │   CF MIM, boosted    │   cascoded lvt pair,   └── comparator 2 ──┘  ^  (falling │
+          │   cascodes, replica ─┘   CMFB to vcm              (DDA preamp,     │   clk)     │
+          │           vref                                     StrongARM, SR) └─ prev ─────┘
+          │                                                  discriminator: drawn, extracted
+          └── dac: 90 nA cascoded mirror steered into in or dump; dump = buffer(in);
+              0.5 pF detector model on test_en; trig = inj_level AND strobe (kit and2)
+ bias: constant-gm reference (TIA core, gain tail) and mirror tree from the 10 uA ibias
 ```
+
+The TIA core and the gain stage's tail take their current from a constant-gm reference whose
+resistor is the same poly as the gain stage's loads, so gain and rise follow resistor ratios more
+than temperature. Source followers drive the two comparators, each a differential-difference preamp
+ahead of a StrongARM. A start-up timer in the TIA bypasses its bias filters for the first few hundred
+nanoseconds after the supply ramp, so every bench starts comparing 800 ns after it. The trim table
+(`spice/trim.spice`) holds rf_sel, cf_sel and the two thresholds that a die gets at test, one set per
+process, held over supply and temperature.
 
 Sources: `xschem/` (leaf cells `bias tia gain comparator dac`), `spice/` (`discriminator`, the
-channel `huedisc`, the trim table), `benches/` (ngspice decks and their scripts), `model/` (the
-pattern reader and the channel bench's stimulus and slot check; the error model is still to come),
-`tests/` (the project's own tests and its test pattern), `docs/` (review table, design failures).
+channel `huedisc`, the trim table), `layout/` (the discriminator in Magic Tcl, `make layout`),
+`benches/` (ngspice decks and their scripts), `model/` (the pattern reader and the channel bench's
+stimulus and slot check; the error model is still to come), `tests/` (the project's own tests, its
+test pattern and the planted faults), `doc/` (review table, design failures, recorded runs).
+
+![discriminator layout](doc/discriminator_layout.png)
 
 ## Results
 
@@ -60,15 +71,17 @@ design review's findings and their state are in `docs/review.md`, design failure
 
 ## Set up and use
 
-On a fresh machine with the tools of this project's image (make, xschem, ngspice, the SKY130 kit
-under `$PDK_ROOT`, and `signoff`, the sign-off command this project needs):
+On a fresh machine with the tools of this project's image (make, xschem, ngspice, Magic, KLayout, the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command this project needs):
 
     make channel    # the whole channel at tt: the 64-slot pattern from the detector model, then from
                     # the DAC in test mode; prints injected against detected slots and the main figures
     make test       # what CI runs besides signoff: netlists, then the project's own tests
 
-`make sim BENCH=pulse CORNER=ss_hot` runs one bench at one corner; `make signoff` runs `signoff run`
-whole. CI (`.ci/run`) installs what it uses, builds the netlists, runs `make test`, prints
-`signoff/pending` and runs `signoff run` on each configuration in `signoff/`. Only a last line of
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, which says why.
+`make sim BENCH=pulse CORNER=ss_hot` runs one bench at one corner; `make layout` draws the
+discriminator into `build/layout/`; `make signoff` runs `signoff run` whole; `make records` and
+`make crossings` make the recorded runs in `doc/records/`. CI (`.ci/run`) installs what it uses,
+builds the netlists and the layout, runs `make test`, prints `signoff/pending` and runs `signoff run`
+on each configuration in `signoff/` (`huedisc.toml`, the channel; `discriminator.toml`, the drawn
+block alone). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+that failed stands in `signoff/pending`, which says why.
