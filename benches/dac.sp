@@ -1,7 +1,7 @@
 huedisc dac: charge the DAC injects into the real TIA input in one 1.8 ns window, and the charge of its switch edges
 * The DAC (build/netlist/dac.spice) drives the TIA's `in` as in the channel: bias + tia + gain, the gain
 * stage loaded by the discriminator itself, the trim table's selects through 1 kOhm, vcm and the
-* thresholds vcm +- VTH/2 through the gain stage's 4.5 kOhm output impedance, the channel's wire
+* thresholds vcm +- VTH/2 through 4.5 kOhm (they reach only the comparators' threshold pins), the channel's wire
 * estimates on in, out, vref and trig. The discriminator's clock is held low: its comparators sit in
 * reset with their input pairs on the gain outputs, so the gain stage carries the channel's load without
 * kickback, which is not what this bench measures. dump is a net of its own, held by the DAC's buffer.
@@ -9,8 +9,8 @@ huedisc dac: charge the DAC injects into the real TIA input in one 1.8 ns window
 * between the DAC's inj and tia.in meters the current into in.
 * trig is made as on the chip: a kit and2 of the self-test level and the tester's strobe, both through
 * kit buffers; test_en through a kit buffer; ib_dac 90 nA from the bench, ramped with the supply.
-* The window opens at t_win after the supply ramp (0 to vdd over 1..21 ns). t_win is the front end's
-* settle time. The DAC's own mirror current is within 1% 0.65 us after the ramp and its buffer holds
+* The window opens at t_win after the supply ramp (0 to vdd over 1..21 ns), 2.4 us, well past the
+* front end's 800 ns settle. The DAC's own mirror current is within 1% 0.65 us after the ramp and its buffer holds
 * dump within 0.1 mV of in after 0.43 us (DAC alone, in held at 0.74 V, tt).
 * The switch edges are measured on a second DAC, the fixture xdacf, whose inj is held at vref (the DC
 * level of in, through a 300 ns low-pass) by an ideal source: with the TIA on inj the meter also
