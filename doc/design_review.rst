@@ -97,7 +97,7 @@ Review of the plan (R1-R12)
      - serious
      - mirror in strong inversion (long L, Vov at least 0.2 V)
      - ``make record-charge`` (30 mismatch samples at tt)
-     - mirror sigma 1.03% (0.63/40, 30 samples, tt); charge over 30 samples in ``doc/records/charge_samples.txt`` (pending ``dac_charge_mismatch``)
+     - mirror sigma 1.03% (0.63/40, 30 samples, tt); charge 120.8-207.5 aC over 30 mismatch samples at tt, 18 of 30 within the row (make record-charge, schematic; pending ``dac_charge_mismatch``)
    * - R12
      - decision time held only at ss_cold and 10 mV; an unresolved StrongARM leaves the old value in the
        SR latch
