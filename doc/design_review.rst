@@ -26,7 +26,7 @@ Review of the plan (R1-R12)
      - RC filters (kit poly and MIM) on the TIA's load and cascode gates; the real bias cell in the noise
        bench, no ideal bias source; bias tree at most 15 e-
      - ``noise`` (enc row, ``enc_bias_e``)
-     - bias tree 7.0-9.1 e- of 133.9-172.2 e- over the corners (noise, schematic), within its 15 e- line; the 300 ns filter poles stay, and a start-up timer bypasses them for 0.21-0.42 us after the supply ramp
+     - bias tree 7.0-9.1 e- of 131.1-168.5 e- over the corners (noise, CI), within its 15 e- line; the 300 ns filter poles stay, and a start-up timer bypasses them for 0.21-0.42 us after the supply ramp
    * - R2
      - 0.7 MOhm of res_high_po is about 700 um of poly; a lumped model hides its distributed capacitance,
        so silicon rings and undershoots where simulation shows a clean exponential
@@ -40,7 +40,7 @@ Review of the plan (R1-R12)
      - trim per die at test, held over supply and temperature: ``spice/trim.spice`` maps ``trim_proc`` to
        rf_sel, cf_sel, VTH1 and VTH2 for every bench
      - ``pulse`` at every corner, ``function``
-     - one ladder of eight rf_sel and cf_sel codes with tau_F steps of 1.02-1.13x; tau_F 4.26-4.94 ns after trim (trim table's basis); ``function`` at every corner (README)
+     - one ladder of eight rf_sel and cf_sel codes with tau_F steps of 1.02-1.13x; tau_F 4.26-4.94 ns after trim (trim table's basis); the detector pass of ``function`` at every corner (channel, CI)
    * - R4
      - the thresholds' common mode was not tied to the gain stage's output common mode, which runs
        0.75-1.06 V over the corners and scales VTH by -40 to +50%
@@ -55,7 +55,7 @@ Review of the plan (R1-R12)
      - one symmetric driver makes both edges from ``trig``; at most 10 aC an edge; charge integrated from
        1 ns before the window to 5 tau_F after
      - ``dac`` (``charge_ac``, ``edge_ac``); ``pulse`` (``dac_peak_ratio``)
-     - one NAND of ``trig`` and ``test_en`` drives both switches; charge 148.2-177.3 aC over the corners (dac, schematic); edge_ac 5.7-106 aC while the current runs, above the 10 aC aim (pending ``dac_edge_charge``)
+     - one NAND of ``trig`` and ``test_en`` drives both switches; charge 146.3-171.2 aC over the corners (dac, CI); edge_ac 20.8-106.8 aC while the current runs, above the 10 aC aim (pending ``dac_edge_charge``)
    * - R6
      - one comparator's regeneration moves the shared gain-stage outputs 10-40 mV differential while the
        other still decides
@@ -71,20 +71,20 @@ Review of the plan (R1-R12)
      - ``cdet``, a 0.5 pF MIM in ``dac`` switched onto ``in`` by ``test_en``; the channel's DAC pass runs
        with the bench detector removed
      - ``channel`` (``mismatches_dac``)
-     - the channel's DAC pass: 0 slots at every corner with the slow die's thresholds placed on the DAC pass too (README); the DAC's event is later at the first sample (pending ``dac_pass_margin``)
+     - the channel's DAC pass: 0 slots at tt, ss_hot and ss_cold with the slow die's thresholds placed on the DAC pass too; 20 slots at ff_cold, where only one event of 26 is seen, though a lone DAC event there passes the pulse bench with 28 and 39 mV of margin (channel and pulse, CI; pending ``function``)
    * - R8
      - the loop crossover rises 2-4 times without the detector; the replica and the CMFB are loops too
      - moderate
      - every loop in the stability bench, every setting, with and without the detector
      - ``stability`` (``pm_deg``)
-     - every loop, both modes, with and without the detector: worst 57-67 deg over the corners (stability, README)
+     - every loop, both modes, with and without the detector: worst 58.7-66.6 deg over the corners (stability, CI)
    * - R9
      - the gain stage as first sketched could not reach 100 mV at ss_hot, nor keep headroom at ss_cold
      - serious
      - pfet_01v8_lvt input pair; the peak budget written per corner; res low with cap high as a recorded
        run
      - ``pulse`` and ``noise`` at every corner; ``make record-peak``
-     - peak 108.5-143.9 mV over the corners (pulse, schematic); res low with cap high 73.7 mV at ss_hot (benches/rescap.sh, pending ``peak_res_low_cap_high``)
+     - peak 108.5-143.9 mV over the corners (pulse, CI); res low with cap high 73.7 mV at ss_hot (benches/rescap.sh, pending ``peak_res_low_cap_high``)
    * - R10
      - the counting rule could pass on nothing and file noise hits as dark counts
      - serious
@@ -125,7 +125,7 @@ Review of the first cut (R13-R25)
      - critical
      - a constant-gm core near 2 mA with gain-boosted cascodes, a cascoded gain stage with a small pair, followers into the comparators, tau_F 4-5 ns; thresholds placed on the pulse sampled 0.25 ns before the edge
      - ``pulse`` (``t_peak_ns``, ``vth1_margin_mv``, ``vth2_margin_mv``); ``function``
-     - t_peak 4.25-4.91 ns, and 5.75 ns at ss_hot (pulse, schematic; pending ``pulse_speed``); threshold margins at least 22 mV for the detector pass at every corner; ``function`` in the README
+     - t_peak 4.32 ns at ff_cold, 4.91 at ss_cold, 5.06 at tt and 5.76 at ss_hot (pulse, CI; pending ``pulse_speed``); threshold margins at least 28 mV for the detector pass at every corner; the detector pass of ``function`` met at every corner (channel, CI)
    * - R14
      - the peak moved 1.49 times from ss_cold to ss_hot (97.0 against 144.8 mV), more than one threshold
        pair can follow
@@ -173,13 +173,13 @@ Review of the first cut (R13-R25)
      - serious
      - core near 2.1 mA from the constant-gm reference; a small gain-stage pair
      - ``noise`` (``tia_rise_ns``); ``pulse`` (``t_peak_ns``)
-     - rise tau 1.39-2.41 ns from the closed-loop poles (noise, schematic), over the 1.5 ns budget at tt and ss_hot (pending ``pulse_speed``)
+     - closed-loop 1/omega0 2.47-3.50 ns (noise, CI), over the 1.5 ns rise budget (pending ``pulse_speed``)
    * - R21
      - a resistor-loaded stage cannot drive both comparators at 0.6 ns with a gain of 10
      - serious
      - PMOS lvt source followers at 0.15-0.2 mA, 0.7 kOhm out
      - ``noise`` (``chain_tau_ns``); ``pulse``; power
-     - chain output tau 0.58-0.89 ns (noise, schematic), over 0.6 ns except at ff_cold (pending ``pulse_speed``); power 6.98 mW at tt
+     - chain output tau 0.58-0.89 ns (noise, CI), over 0.6 ns except at ff_cold (pending ``pulse_speed``); power 6.98 mW at tt (channel, CI)
    * - R22
      - dump held at the replica's vref leaves the DAC's charge to the replica's 4-5 mV mismatch
      - serious
@@ -237,7 +237,7 @@ Second review of the plan (cases 1-3)
      - serious
      - the discriminator drawn from two comparators and the kit cells, with all their wiring
      - ``signoff/discriminator.toml``; ``offset``, ``decision``, ``channel`` on the extraction
-     - drawn and extracted (R17)
+     - drawn and extracted (R17); comparator 2's offset sigma 3.53 mV misses its project row (pending ``offset2``)
 
 Where the design differs from the plan
 --------------------------------------

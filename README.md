@@ -40,34 +40,38 @@ test pattern and the planted faults), `doc/` (review table, design failures, rec
 
 ## Results
 
-Every figure below is a schematic simulation (no block is drawn yet), from the signoff table of the
-CI run on this design (`signoff run signoff/huedisc.toml`, `.ci/run` on a clean clone), bench and
-corner as named; the netlist is the xschem schematics with estimated wire loads. Corners: tt
-(1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -20 C), ff_cold (1.89 V, -20 C).
+The figures below come from the signoff tables of the CI run on this design (`.ci/run` on a clean
+clone: `signoff run signoff/huedisc.toml` and `signoff run signoff/discriminator.toml`). The front end,
+the bias cell and the DAC are simulated from their xschem schematics, and the discriminator from its
+drawn layout's extraction (Magic, capacitance only). Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C),
+ss_cold (1.71 V, -20 C), ff_cold (1.89 V, -20 C).
 
 | row (limit) | bench | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
 | function_tt: mismatched slots, both passes (0) | channel | 0 | | | | met |
-| function: mismatched slots (0) | channel | 0 | 32 | 33 | 0 | open (pending) |
-| ENC, e- rms (<= 200; stretch 150) | noise | 125.4 | 139.2 | 113.3 | 110.6 | met, stretch met |
-| peak for 160 aC, mV (>= 100) | pulse | 115.8 | 97.0 | 144.8 | 128.1 | open at ss_hot (pending) |
-| comparator offset sigma, mV (<= 3.5) | offset, 30 samples | 2.83 | | | | met |
-| decision, 10 mV, ns (<= 1.5) | decision | | | 0.928 | | met |
-| injected charge, aC (136-184) | dac | 161.4 | 181.9 | 171.7 | 142.3 | met |
-| power, mW (<= 8) | channel | 4.43 | 4.07 | 3.94 | 4.85 | met (row at tt) |
-| worst phase margin, deg (>= 45) | stability | 76.1 | 77.5 | 86.5 | 75.4 | met |
-| error rate, model (<= 8%; stretch 4%) | model | | | | | not built (pending) |
-| model agreement, logic bench, reset, slack, routing | model, logic, flow | | | | | not built (pending) |
+| function: mismatched slots (0) | channel | 0 | 0 | 0 | 20 | open: DAC pass at ff_cold (pending) |
+| ENC, e- rms (<= 200; stretch 150) | noise | 144.5 | 168.5 | 146.5 | 131.1 | met; stretch missed at ss_hot |
+| peak for 160 aC, mV (>= 100) | pulse | 137.8 | 108.5 | 143.9 | 132.5 | met |
+| offset sigma, comparator 1, mV (<= 3.5) | offset, 30 samples, extracted | 2.61 | | | | met |
+| offset sigma, comparator 2, mV (project row, <= 3.5) | offset, 30 samples, extracted | 3.53 | | | | open (pending) |
+| decision, 10 mV, ns (<= 1.5) | decision, extracted | | | 1.41 | | met |
+| injected charge, aC (136-184) | dac | 153.2 | 154.7 | 171.2 | 146.3 | met |
+| power, mW (<= 8) | channel | 6.98 | 5.69 | 4.49 | 8.78 | met (row at tt) |
+| worst phase margin, deg (>= 45) | stability | 64.2 | 66.6 | 58.7 | 60.4 | met |
+| start-up, us (<= 10) | startup | 0.54 | 0.82 | 1.14 | 0.31 | met |
+| DRC, LVS, offset on the extraction | discriminator.toml | | | | | SIGNOFF PASS |
+| error rate, model agreement, logic bench and reset, slack, routing | model, logic, flow | | | | | not built (pending) |
 
-Design-review figures printed beside them (same CI run): width above VTH1 7.8 / 0 / 7.5 / 7.3 ns
-and undershoot 3.6 / 2.6 / 3.5 / 2.4 % (pulse; 0 ns at ss_hot, where the pulse never reaches the
-slow process's VTH1), kickback at the shared comparator inputs 0.12 / 0.23 / 0.12 / 0.18 mV
-(pulse), DAC event against a detector event 0.995 / 0.893 / 0.913 / 1.223 (pulse), DAC edge charge
-with the mirror off 0.6 / 0.9 / 1.7 / 4.0 aC (dac), bias-tree share of ENC 17.4 / 19.5 / 15.3 /
-18.1 e- (noise), each for tt / ss_hot / ss_cold / ff_cold. Recorded runs that CI doesn't make are in
-`docs/records/` (`make records`). What is not met, with its reason, is in `signoff/pending`; the
-design review's findings and their state are in `docs/review.md`, design failures in
-`docs/failures.md`.
+Design-review figures from the same run: the pulse peaks 5.06 / 5.76 / 4.91 / 4.32 ns after the event
+(pulse), the stored thresholds lie at least 27.9 mV inside their windows for the detector pass and
+8.0 mV for the DAC pass (pulse, at ss_hot), undershoot 2.0-4.5% (pulse), kickback on the shared
+comparator inputs 0.54-2.12 mV (pulse), the bias tree's share of ENC 7.0-9.1 e- (noise), the largest
+constant-gm loop gain 0.43 (stability), DAC edge charge 20.8-106.8 aC (dac), each for tt / ss_hot /
+ss_cold / ff_cold where four are given. Recorded runs that CI doesn't make are in `doc/records/`
+(`make records`, `make crossings`): the DAC's charge over 30 mismatch samples at tt is 120.8-207.5 aC,
+18 of 30 within the row, and at the fast, hot, low-supply crossing the front end's gain falls to 4.4.
+What is not met, with its reason, is in `signoff/pending`; the design review's findings and their
+state are in `doc/design_review.rst`, design failures in `doc/failures.md`.
 
 ## Set up and use
 
