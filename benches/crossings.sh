@@ -14,7 +14,7 @@ mkdir -p "$out"
 
 run() {
   local name=$1; shift
-  ( "$@" >"$out/$name.log" 2>&1; echo $? >"$out/$name.status" ) &
+  ( s=0; "$@" >"$out/$name.log" 2>&1 || s=$?; echo "$s" >"$out/$name.status" ) &
   while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || true; done
 }
 
