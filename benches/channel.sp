@@ -34,7 +34,9 @@ print power_mw
 alterparam det=0
 reset
 save v(hit) v(vdd) i(vdd_ip)
-tran 20p $&tstop
+* The DAC pass needs a 10 ps step: at 20 ps the steering switches' edges lose charge, and at ff_cold
+* a DAC event reached half its height (65 against 117 mV above the level).
+tran 10p $&tstop
 wrdata hit_dac.txt v(hit)
 meas tran i_ip_dac avg i(vdd_ip) from=$&tfirst to=$&twend
 meas tran v_ip_dac avg v(vdd) from=$&tfirst to=$&twend

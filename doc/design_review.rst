@@ -71,7 +71,7 @@ Review of the plan (R1-R12)
      - ``cdet``, a 0.5 pF MIM in ``dac`` switched onto ``in`` by ``test_en``; the channel's DAC pass runs
        with the bench detector removed
      - ``channel`` (``mismatches_dac``)
-     - the channel's DAC pass: 0 slots at tt, ss_hot and ss_cold with the slow die's thresholds placed on the DAC pass too; 20 slots at ff_cold, where only one event of 26 is seen, though a lone DAC event there passes the pulse bench with 28 and 39 mV of margin (channel and pulse, CI; pending ``function``)
+     - the channel's DAC pass: 0 slots at tt, ss_cold and ff_cold; 4 slots at ss_hot, where the second event of each pair is missed, as the slow die's thresholds sit only 8 mV inside the DAC pass's windows (channel at a 10 ps step, pulse; pending ``function``)
    * - R8
      - the loop crossover rises 2-4 times without the detector; the replica and the CMFB are loops too
      - moderate

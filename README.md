@@ -49,7 +49,7 @@ ss_cold (1.71 V, -20 C), ff_cold (1.89 V, -20 C).
 | row (limit) | bench | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
 | function_tt: mismatched slots, both passes (0) | channel | 0 | | | | met |
-| function: mismatched slots (0) | channel | 0 | 0 | 0 | 20 | open: DAC pass at ff_cold (pending) |
+| function: mismatched slots (0) | channel | 0 | 4 | 0 | 0 | open: DAC pass at ss_hot (pending) |
 | ENC, e- rms (<= 200; stretch 150) | noise | 144.5 | 168.5 | 146.5 | 131.1 | met; stretch missed at ss_hot |
 | peak for 160 aC, mV (>= 100) | pulse | 137.8 | 108.5 | 143.9 | 132.5 | met |
 | offset sigma, comparator 1, mV (<= 3.5) | offset, 30 samples, extracted | 2.61 | | | | met |

@@ -71,6 +71,18 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   the offset taken into the thresholds set at test, as a per-die trim does; a systematic offset that
   moves with process is still a design item of the replica and gain stage.
 
+## Channel, second cut
+
+- **The channel's DAC pass at ff_cold saw one event of 26 (channel, CI).** Cause: the bench's 20 ps
+  time step. The DAC's switch edges lost charge at that step, and each DAC event reached 65 mV above
+  the level against 117 mV at 10 ps, the height the pulse bench shows. Fix: the DAC pass runs at
+  10 ps.
+- **The slow die's thresholds, placed on the detector pulse, failed the DAC pass at ss_hot** (first
+  event of a pair missed, then a triple's tail counted; channel, ss_hot). Cause: the DAC's event
+  reaches the first sample later than a detector event. Fix: thresholds placed in the narrowest of
+  the four windows (detector and DAC pass at both temperatures); they now sit 8 mV inside the DAC
+  pass's windows at ss_hot.
+
 ## DAC
 
 - **The mirror loop relaxation-oscillated during the supply ramp.** Cause: the node between mirror
