@@ -22,7 +22,7 @@ BENCH ?= channel
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: netlists layout plot sim channel test signoff records record-decision record-peak record-charge crossings clean
+.PHONY: schematics netlists layout plot sim channel test signoff records record-decision record-peak record-charge crossings clean
 netlists: $(NETLISTS) $(STIM)
 
 # The drawn discriminator: Magic runs layout/discriminator.tcl in build/layout (GDS and .mag stay there).
@@ -40,6 +40,11 @@ PYTHON_EXE ?= python3
 plot: doc/discriminator_layout.png
 doc/discriminator_layout.png: build/layout/discriminator.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# bias, tia, gain and dac are written by their generators in xschem/gen (sizes and reasons there).
+schematics:
+	$(PYTHON) xschem/gen/frontend.py xschem
+	$(PYTHON) xschem/gen/dac.py
 
 # xschem needs $HOME/.xschem, or some runs exit 1 with no netlist; one cell at a time.
 build/netlist/%.spice: xschem/%.sch xschem/%.sym

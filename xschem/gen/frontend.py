@@ -1,0 +1,166 @@
+"""Front-end cells (bias, tia, gain) as xschem schematics: python3 xschem/gen/frontend.py xschem"""
+import sys
+import os
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sch import Sch, fmt
+
+P = dict(
+    ru_w=4.0, ru_l=0.35, rb_l=40.0, rb_w=1.0,
+    # TIA
+    m1_w=120, m1_nf=16, m1_l=0.25,
+    m2_w=96, m2_nf=32, m2_l=0.5,
+    m3_w=128, m3_nf=32, m3_l=0.35,
+    m4_w=480, m4_nf=48, m4_l=1.0,
+    seg_l=41.0, cf1=2.0, cf2=1.0,
+    rb1_l=120, rb2_l=330, rb3_l=430,
+    # gain
+    pair_w=64, pair_nf=32, tail_units=36, fol_units=12,
+    rl_l=54.0, fol_w=64, fol_nf=32, sink_w=24, sink_l=1.0, p2b='pfet_01v8', p2b_l=0.5, p2b_w=16.0, rvc_l=60.0, an_w=10.0, anl_w=5.0, ap_w=60.0, apl_w=4.0, q_w=40.0, qf_w=20.0, rqr_l=80.0, cq=6.0, qfs_w=20.0, rvn_l=64.0, m2_t='nfet_01v8_lvt', qm_w=4.0, qm_l=1.0, qm_t='nfet_01v8_lvt', qt_w=10.0, cg3=16.0, cg2=10.0, ct=14.0, b1_body='out', cc=30.0, nout=5, nvss=5, sw_w=1.0, cn=1.8,
+)
+
+
+def bias(p, path):
+    s = Sch('bias: constant-gm reference for the TIA core and the gain stage, mirror tree for the cascode gates',
+            ['Stability bench loop break (constant-gm loop, positive feedback): gate of MRNB | net nb'],
+            [('i', 'ibias'), ('o', 'vbp'), ('o', 'vcasp'), ('o', 'vcasn'), ('o', 'vbtail'), ('io', 'vdd'), ('io', 'vss')])
+    u, l = p['ru_w'], p['ru_l']
+    s.mos('MRA', 'pfet_01v8_lvt', u, l, 1, 'vbtail', 'vbtail', 'vdd', 'vdd',
+          'constant-gm unit diode 4/0.35 lvt; the gain tail, follower sources, CMFB tail and vc, vcasn currents are copies of it, so gm follows 1/RB')
+    s.mos('MRB', 'pfet_01v8_lvt', 4 * u, l, 4, 'nb', 'vbtail', 'rs', 'rs',
+          'four units over RB (K = 4): gm(MRA) = k/RB; body on its source like the gain pair')
+    s.res('RB', p['rb_w'], p['rb_l'], 'vdd', 'rs', 'vss',
+          'RB, res_high_po W=1 like the gain load RL, so the gain gm*RL is a resistor ratio; Iref 12 uA at tt')
+    s.mos('MRNA', 'nfet_01v8', 2, 2, 1, 'nb', 'nb', 'vss', 'vss', 'reference NMOS diode; L=2 for matching and ro')
+    s.mos('MRNB', 'nfet_01v8', 2, 2, 1, 'vbtail', 'nb', 'vss', 'vss', 'closes the loop 1:1; long L keeps the loop gain under 0.8')
+    s.mos('MS1', 'nfet_01v8', 0.42, 0.5, 1, 'vbtail', 'su', 'vss', 'vss', 'start-up: pulls vbtail down while the reference carries no current')
+    s.mos('MS2', 'pfet_01v8', 0.42, 10, 1, 'su', 'vss', 'vdd', 'vdd', 'start-up pull-up, about 1 uA')
+    s.mos('MS3', 'nfet_01v8', 1, 2, 1, 'su', 'nb', 'vss', 'vss', 'start-up release: a copy of Iref overpowers MS2 and turns MS1 off')
+    for k in range(4):
+        s.mos('MN1%s' % 'ABCD'[k], 'nfet_01v8', 2, 2, 1, 'vbp', 'nb', 'vss', 'vss', 'Iref into the vbp diode, unit %d of 4' % (k + 1))
+    s.mos('MP1', 'pfet_01v8', p['m4_w'] / p['m4_nf'], p['m4_l'], 1, 'vbp', 'vbp', 'vdd', 'vdd',
+          'vbp diode: one finger of the TIA load M4 (48 fingers), so the core carries 48 x 4 x Iref (2.1 mA at tt)')
+    s.mos('MN0', 'nfet_01v8', 2, 1, 1, 'ibias', 'ibias', 'vss', 'vss', 'diode for the bench 10 uA; feeds the vcasp diodes only')
+    s.mos('MN2', 'nfet_01v8', 2, 1, 1, 'vcasp', 'ibias', 'vss', 'vss', '10 uA into the vcasp diodes')
+    s.mos('MN2B', 'nfet_01v8', 2, 1, 1, 'vcasp', 'ibias', 'vss', 'vss', 'second unit: 20 uA')
+    s.mos('MP2A', 'pfet_01v8_lvt', 1.0, 0.5, 1, 'cp1', 'vcasp', 'vdd', 'vdd', 'vcasp diode, unit 1 of 2 in series')
+    s.mos('MP2B', p['p2b'], p['p2b_w'], p['p2b_l'], 1, 'vcasp', 'vcasp', 'cp1', 'vdd', 'vcasp diode, unit 2 of 2 in series')
+    s.mos('MVN', 'pfet_01v8_lvt', u, l, 1, 'vcasn', 'vbtail', 'vdd', 'vdd', 'one reference unit into RVN')
+    s.res('RVN', 1, p['rvn_l'], 'vcasn', 'vss', 'vss', 'vcasn = Iref x RVN, 0.3-0.43 V over the corners: the level the NMOS booster holds at the drain of M1')
+    s.write(path)
+
+
+def tia(p, path):
+    s = Sch('tia: cascoded common-source charge amplifier, RF as 13 poly segments, CF MIM, replica for vref',
+            ['rf_sel1:rf_sel0 = 0..3 gives 10, 11, 12, 13 segments of RF; cf_sel adds CF2 (x1.32 on tau_F). The trim table orders the 8 settings by tau_F.',
+             'Stability bench loop breaks: drains of M2, M3 | net out; drains of M2R, M3R | net vref; gate of M2 | net vg2; gate of M3 | net vg3'],
+            [('i', 'in'), ('o', 'out'), ('o', 'vref'), ('i', 'vbp'), ('i', 'vcasp'), ('i', 'vcasn'),
+             ('i', 'rf_sel0'), ('i', 'rf_sel1'), ('i', 'cf_sel'), ('io', 'vdd'), ('io', 'vss')])
+    s.mos('M1', 'nfet_01v8_lvt', p['m1_w'], p['m1_l'], p['m1_nf'], 'n1', 'in', 'vss', 'vss', 'input device 120/0.25 lvt at 2.1 mA: gm 20 mS for the rise (R20); Cgg 0.16 pF against the 0.5 pF detector; 7.5 um fingers, one of them is M1R')
+    s.mos('M2', p['m2_t'], p['m2_w'], p['m2_l'], p['m2_nf'], 'out', 'vg2', 'n1', 'vss', 'NMOS cascode 96/0.5 lvt, gate from the NMOS booster: the low Vgs leaves the booster room at 1.71 V; 3 um fingers keep its junction on out small')
+    s.mos('M3', 'pfet_01v8_lvt', p['m3_w'], p['m3_l'], p['m3_nf'], 'out', 'vg3', 'p1', 'vdd', 'PMOS cascode 128/0.35 lvt, gate from the booster MAP: Vdsat 0.35 V fits beside M4 at 1.71 V; L=0.35 for less capacitance on out')
+    s.mos('M4', 'pfet_01v8', p['m4_w'], p['m4_l'], p['m4_nf'], 'p1', 'vbpf', 'vdd', 'vdd', 'PMOS load 480/1: 48 fingers of the vbp diode MP1, so the core carries 48 x 4 x Iref (2.1 mA at tt); L=1 for ro')
+    s.mos('MQT', 'pfet_01v8', p['qt_w'], p['m4_l'], 1, 'qt', 'vbpf', 'vdd', 'vdd', 'NMOS booster tail, one M4 finger (44 uA)')
+    s.mos('MQA', 'pfet_01v8_lvt', p['q_w'], 0.5, 1, 'z', 'n1', 'qt', 'qt', 'NMOS booster pair 40/0.5 lvt in weak inversion: holds n1 at vcasnf, so M1 and M2 multiply their output resistance by the booster gain; wide for low noise, which reaches out through the gds of M1')
+    s.mos('MQB', 'pfet_01v8_lvt', p['q_w'], 0.5, 1, 'qb', 'vcasnf', 'qt', 'qt', 'NMOS booster pair, reference vcasnf')
+    s.mos('MQM1', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'qb', 'qb', 'vss', 'vss', 'booster mirror diode 4/1 lvt: its low Vgs keeps the pair out of triode at 1.71 V')
+    s.mos('MQM2', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'z', 'qb', 'vss', 'vss', 'booster mirror output')
+    s.mos('MQF', 'pfet_01v8_lvt', p['qf_w'], 0.35, 1, 'vss', 'z', 'vg2', 'vg2', 'level shift from z up to the gate of M2 (about 0.7 V), lvt with its body on its source')
+    s.mos('MQFS', 'pfet_01v8', p['qfs_w'], p['m4_l'], 1, 'vg2', 'vbpf', 'vdd', 'vdd', 'level shift bias, two M4 fingers (about 90 uA): keeps its output pole far above the booster crossover')
+    s.mim('CQ', p['cq'], p['cq'], 'z', 'vss', 'NMOS booster compensation about 80 fF: booster crossover near 200 MHz, 57 deg at ss_cold without the detector (40 fF left 44 deg)')
+    s.mos('MAP', 'pfet_01v8_lvt', p['ap_w'], 0.5, 1, 'vg3', 'p1', 'vdd', 'vdd', 'PMOS booster 60/0.5 lvt in weak inversion: holds p1 at vdd minus its Vgs and multiplies the output resistance of M3 and M4')
+    s.mim('CG3', p['cg3'], p['cg3'], 'vg3', 'vdd', 'holds the gate of M3 at signal frequencies (it moved with out at 85 C and added 80 fF to out); dominant pole of the PMOS booster')
+    s.mos('MAPL', 'nfet_01v8', p['apl_w'], 1, 1, 'vg3', 'nbst', 'vss', 'vss', 'PMOS booster load, 1:1 of the booster bias (about 20 uA)')
+    s.mos('MBSP', 'pfet_01v8', p['anl_w'], p['m4_l'], 1, 'nbst', 'vbpf', 'vdd', 'vdd', 'booster bias: half an M4 finger from vbpf')
+    s.mos('MBSN', 'nfet_01v8', p['apl_w'], 1, 1, 'nbst', 'nbst', 'vss', 'vss', 'booster bias diode')
+    seg = p['seg_l']
+    names = ['RFF%d' % k for k in range(1, p['nout'] + 1)] + ['RFA1', 'RFA2', 'RFB1'] + ['RFF%d' % k for k in range(p['nout'] + 1, p['nout'] + p['nvss'] + 1)]
+    bodies = ['out'] * p['nout'] + ['out', 'vss', p['b1_body']] + ['vss'] * p['nvss']
+    nets = ['out'] + ['rf%d' % k for k in range(1, len(names))] + ['in']
+    chain = [(n, nets[k], nets[k + 1], b) for k, (n, b) in enumerate(zip(names, bodies))]
+    for name, a, b, body in chain:
+        s.res(name, 0.35, seg, a, b, body, 'RF segment %s/0.35 um; body %s' % (fmt(seg), 'out: n-well shield driven by out' if body == 'out' else 'vss: p-substrate'))
+    s.mos('MSW1', 'nfet_01v8', p['sw_w'], 0.15, 1, nets[p['nout']], 'rfb1', nets[p['nout'] + 2], 'vss', 'shorts A1-A2 (2 segments) while rf_sel1 is low; 1 um wide: 2 um switches put enough junction in the middle of RF to make the first tau_F step 1.17x')
+    s.mos('MSW0', 'nfet_01v8', p['sw_w'], 0.15, 1, nets[p['nout'] + 2], 'rfb0', nets[p['nout'] + 3], 'vss', 'shorts B1 (1 segment) while rf_sel0 is low')
+    s.mos('MIP1', 'pfet_01v8', 1, 0.15, 1, 'rfb1', 'rf_sel1', 'vdd', 'vdd', 'select inverter')
+    s.mos('MIN1', 'nfet_01v8', 0.5, 0.15, 1, 'rfb1', 'rf_sel1', 'vss', 'vss', 'select inverter')
+    s.mos('MIP0', 'pfet_01v8', 1, 0.15, 1, 'rfb0', 'rf_sel0', 'vdd', 'vdd', 'select inverter')
+    s.mos('MIN0', 'nfet_01v8', 0.5, 0.15, 1, 'rfb0', 'rf_sel0', 'vss', 'vss', 'select inverter')
+    s.mim('CF1', p['cf1'], p['cf1'], 'out', 'in', 'CF 2 um square MIM: with the RF capacitance and the switch junctions CF_eff is 8.2 fF at tt, the peak budget with G near 13')
+    s.mim('CF2', p['cf2'], p['cf2'], 'out', 'cfx', 'CF2 1 um square, added when cf_sel is high: CF_eff x1.32, one step of 1.02-1.07 between RF codes 3 and 0 of the trim table')
+    s.mos('MSWC', 'nfet_01v8', 1, 0.15, 1, 'cfx', 'cf_sel', 'in', 'vss', 'cf_sel switch, small: its junction is in series with CF2 when off')
+    s.res('RB1', 0.35, p['rb1_l'], 'vbp', 'vbpf', 'vss', 'vbp filter 120 kOhm: with CB1 and the gate of M4 a pole near 0.5 us keeps bias-tree noise off the load (R1)')
+    s.mim('CB1', 14, 14, 'vbpf', 'vdd', 'vbp filter 0.4 pF to vdd beside the gate of M4')
+    s.res('RB2', 0.35, p['rb2_l'], 'vcasp', 'vcaspf', 'vss', 'vcasp filter 330 kOhm; vcaspf is only loaded by CB2 since the cascode gates come from the boosters')
+    s.mim('CB2', 14, 14, 'vcaspf', 'vdd', 'vcasp filter 0.4 pF to vdd')
+    s.res('RB3', 0.35, p['rb3_l'], 'vcasn', 'vcasnf', 'vss', 'vcasn filter 430 kOhm: the reference of the NMOS booster, whose noise reaches out through n1')
+    s.mim('CB3', 14, 14, 'vcasnf', 'vss', 'vcasn filter 0.4 pF to vss')
+    # start-up bypass of the filters
+    s.mos('MTU', 'pfet_01v8', 0.42, 2, 1, 'tmr', 'vbp', 'vdd', 'vdd', 'start-up timer: a 0.42/2 copy of M4 charges CT once vbp is up')
+    s.mim('CT', p['ct'], p['ct'], 'tmr', 'vss', 'timer 0.4 pF: byp falls 0.21-0.42 us after the supply ramp, once the bias tree and in have settled (front end from a 20 ns ramp, every corner)')
+    s.mos('MTIP', 'pfet_01v8', 0.42, 0.15, 1, 'byp', 'tmr', 'vdd', 'vdd', 'timer inverter: byp is high while CT charges')
+    s.mos('MTIN', 'nfet_01v8', 0.42, 0.15, 1, 'byp', 'tmr', 'vss', 'vss', 'timer inverter: byp is high while CT charges')
+    s.mos('MBY1', 'nfet_01v8', 0.42, 0.15, 1, 'vbpf', 'byp', 'vbp', 'vss', 'start-up bypass of RB1 while byp is high, so the filtered gates follow the bias tree at once')
+    s.mos('MBY2', 'nfet_01v8', 0.42, 0.15, 1, 'vcaspf', 'byp', 'vcasp', 'vss', 'bypass of RB2')
+    s.mos('MBY3', 'nfet_01v8', 0.42, 0.15, 1, 'vcasnf', 'byp', 'vcasn', 'vss',
+          'bypass of RB3')
+    s.mos('MBYF', 'nfet_01v8', 0.5, 0.15, 1, 'out', 'byp', 'in', 'vss', 'start-up short across RF: in reaches its level at once instead of charging 0.75 pF through RF (0.4-0.7 us); minimum size for its off capacitance')
+    # replica
+    k = p['m1_nf']
+    s.mos('M1R', 'nfet_01v8_lvt', p['m1_w'] / p['m1_nf'], p['m1_l'], 1, 'n1r', 'vref', 'vss', 'vss', 'replica input device, one finger of M1 (1/16): vref = DC level of in')
+    s.mos('M2R', p['m2_t'], p['m2_w'] / k, p['m2_l'], p['m2_nf'] // k, 'vref', 'vg2', 'n1r', 'vss', 'replica cascode, 1/16 of M2, on the boosted gate so n1r = n1')
+    s.mos('M3R', 'pfet_01v8_lvt', p['m3_w'] / k, p['m3_l'], p['m3_nf'] // k, 'vref', 'vg3', 'p1r', 'vdd', 'replica PMOS cascode, 1/16 of M3, on the boosted gate so p1r = p1')
+    s.mos('M4R', 'pfet_01v8', p['m4_w'] / k, p['m4_l'], p['m4_nf'] // k, 'p1r', 'vbpf', 'vdd', 'vdd', 'replica load, 3 fingers of M4 (1/16): 0.13 mA')
+    s.mim('CREF', 15, 15, 'vref', 'vss', 'vref 0.45 pF: dominant pole of the replica loop')
+    s.wire('Cw_out', '30f', 'out', 'vss', 'Cw_out: 100 um of met1 to RF, CF and the gain stage (10 fF), vias (5 fF), n-well under the out-side RF segments (15 fF)')
+    s.wire('Cw_in', '10f', 'in', 'vss', 'Cw_in: 100 um of met1 at 0.1 fF/um to the pad and DAC')
+    s.write(path)
+
+
+def gain(p, path):
+    s = Sch('gain: PMOS-lvt pair on a constant-gm tail, poly loads, PMOS followers, CMFB on the sinks',
+            ['Stability bench loop break: gates of MSP, MSN | net cmfb'],
+            [('i', 'inp'), ('i', 'inn'), ('o', 'outp'), ('o', 'outn'), ('i', 'vcm'), ('i', 'vbtail'), ('io', 'vdd'), ('io', 'vss')])
+    u, l = P['ru_w'], P['ru_l']
+    s.mos('MT', 'pfet_01v8_lvt', u * p['tail_units'], l, p['tail_units'], 'tail', 'vbtail', 'vdd', 'vdd', 'tail: 36 reference units (0.43 mA), gm of the pair follows 1/RB')
+    s.mos('MPA', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'xn', 'inp', 'tail', 'tail', 'input device (inp) 64/0.35 lvt at 0.2 mA: gm 1.6 mS; an event lowers dn, so outp-outn goes positive')
+    s.mos('MCN', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'dn', 'vc', 'xn', 'xn', 'cascode, same size as the pair: removes the Miller multiplication of Cgd on out; body on its source')
+    s.mos('MPB', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'xp', 'inn', 'tail', 'tail', 'input device (inn), separate instance for mismatch')
+    s.mos('MCP', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'dp', 'vc', 'xp', 'xp', 'cascode, same size as the pair: removes the Miller multiplication of Cgd on out; body on its source')
+    s.res('RVC', 1, p['rvc_l'], 'vc', 'vss', 'vss', 'RVC: vc = Iref x RVC, about 0.25 V, leaves the pair and the cascode each 0.35 V or more')
+    s.mos('MVCB', 'pfet_01v8_lvt', u, l, 1, 'vc', 'vbtail', 'vdd', 'vdd', 'one reference unit into RVC')
+    s.res('RLP', 1, p['rl_l'], 'dp', 'vss', 'vss', 'load RL 54/1 (18 kOhm), res_high_po W=1 like RB: G = gm x RL is a resistor ratio, about 13 with the followers')
+    s.res('RLN', 1, p['rl_l'], 'dn', 'vss', 'vss', 'load RL 54/1 (18 kOhm), res_high_po W=1 like RB: G = gm x RL is a resistor ratio, about 13 with the followers')
+    s.mos('MSP', 'nfet_01v8', p['sink_w'], p['sink_l'], 1, 'dp', 'cmfb', 'vss', 'vss', 'DC sink beside RL, gate from the CMFB: RL carries only part of the pair current, so RL and G can be large at a low dp')
+    s.mos('MSN', 'nfet_01v8', p['sink_w'], p['sink_l'], 1, 'dn', 'cmfb', 'vss', 'vss', 'DC sink beside RL, gate from the CMFB: RL carries only part of the pair current, so RL and G can be large at a low dp')
+    s.mos('MFP', 'pfet_01v8_lvt', p['fol_w'], 0.35, p['fol_nf'], 'vss', 'dp', 'outp', 'outp', 'PMOS source follower 64/0.35 lvt, body on its source (gain 0.88): its output pole with both comparators (2 x 160 fF) lies near 0.2 ns')
+    s.mos('MFN', 'pfet_01v8_lvt', p['fol_w'], 0.35, p['fol_nf'], 'vss', 'dn', 'outn', 'outn', 'PMOS source follower 64/0.35 lvt, body on its source (gain 0.88): its output pole with both comparators (2 x 160 fF) lies near 0.2 ns')
+    s.mos('MBP', 'pfet_01v8_lvt', u * p['fol_units'], l, p['fol_units'], 'outp', 'vbtail', 'vdd', 'vdd', 'follower bias, 12 reference units (0.15-0.2 mA over the corners)')
+    s.mos('MBN', 'pfet_01v8_lvt', u * p['fol_units'], l, p['fol_units'], 'outn', 'vbtail', 'vdd', 'vdd', 'follower bias, 12 reference units (0.15-0.2 mA over the corners)')
+    s.res('RSP', 0.35, 100, 'outp', 'cm', 'vss', 'CM sense 100 kOhm at the follower outputs')
+    s.res('RSN', 0.35, 100, 'outn', 'cm', 'vss', 'CM sense 100 kOhm at the follower outputs')
+    s.mos('MCT', 'pfet_01v8_lvt', u, l, 1, 'ctail', 'vbtail', 'vdd', 'vdd', 'CMFB amplifier tail, one reference unit: the CMFB never sets the pair tail')
+    s.mos('MCA', 'pfet_01v8_lvt', 4, 0.5, 1, 'ea', 'cm', 'ctail', 'ctail', 'CMFB pair, sensed CM')
+    s.mos('MCB', 'pfet_01v8_lvt', 4, 0.5, 1, 'cmfb', 'vcm', 'ctail', 'ctail', 'CMFB pair, reference vcm')
+    s.mos('MCM1', 'nfet_01v8', 1, 1, 1, 'ea', 'ea', 'vss', 'vss', 'CMFB mirror diode')
+    s.mos('MCM2', 'nfet_01v8', 1, 1, 1, 'cmfb', 'ea', 'vss', 'vss', 'CMFB mirror output')
+    s.mim('CC', p['cc'], p['cc'], 'cmfb', 'vss', 'CMFB compensation about 1.9 pF at the gates of the sinks: dominant pole of the CM loop, crossover 37-73 MHz with 60 deg or more; 0.2 pF left 28 deg at tt')
+    s.wire('Cw_outp', '15f', 'outp', 'vss', 'Cw: 100 um of met1 to both comparators at 0.1 fF/um, vias')
+    s.wire('Cw_outn', '15f', 'outn', 'vss', 'Cw: 100 um of met1 to both comparators at 0.1 fF/um, vias')
+    s.write(path)
+
+
+def main(outdir, **over):
+    p = dict(P)
+    p.update(over)
+    os.makedirs(outdir, exist_ok=True)
+    bias(p, os.path.join(outdir, 'bias.sch'))
+    tia(p, os.path.join(outdir, 'tia.sch'))
+    gain(p, os.path.join(outdir, 'gain.sch'))
+
+
+if __name__ == '__main__':
+    kw = {}
+    for a in sys.argv[2:]:
+        k, v = a.split('=')
+        kw[k] = v if v[0].isalpha() else (float(v) if '.' in v else int(v))
+    main(sys.argv[1], **kw)

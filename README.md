@@ -30,7 +30,8 @@ nanoseconds after the supply ramp, so every bench starts comparing 800 ns after 
 (`spice/trim.spice`) holds rf_sel, cf_sel and the two thresholds that a die gets at test, one set per
 process, held over supply and temperature.
 
-Sources: `xschem/` (leaf cells `bias tia gain comparator dac`), `spice/` (`discriminator`, the
+Sources: `xschem/` (leaf cells `bias tia gain comparator dac`; bias, tia, gain and dac are written
+by their generators in `xschem/gen/`, whose tables hold the sizes and their reasons, `make schematics`), `spice/` (`discriminator`, the
 channel `huedisc`, the trim table), `layout/` (the discriminator in Magic Tcl, `make layout`),
 `benches/` (ngspice decks and their scripts), `model/` (the pattern reader and the channel bench's
 stimulus and slot check; the error model is still to come), `tests/` (the project's own tests, its
