@@ -132,7 +132,7 @@ Review of the first cut (R13-R25)
      - critical
      - a constant-gm reference sets the gain stage's tail and the TIA core; no cross-coupled load; its start-up has its own circuit
      - ``pulse`` (peak at ss_hot within 15% of ss_cold); ``startup``
-     - ss_hot against ss_cold 0.75 (108.5 against 143.9 mV; pulse, schematic), the ballistic factor 0.87 the largest term (pending ``peak_drift``); start-up within 0.6 us (startup, tt)
+     - ss_hot against ss_cold 0.75 (108.5 against 143.9 mV; pulse, schematic), drift terms at ss_hot against ss_cold: chain gain 0.92, ballistic factor b 0.87 (the slower rise at 85 C), Q/CF_eff 0.96, tau_F 1.09 (noise bench and the trim table's basis, schematic; pending ``peak_drift``); start-up within 0.6 us (startup, tt)
    * - R15
      - the DAC's charge ran 81-257 aC over 30 mismatch samples at tt, 10 of 30 within the row
      - serious
