@@ -40,7 +40,8 @@ for corner in "${list[@]}"; do
     vdd=$(sed -n -E 's/^\.param vdd=([0-9.]+).*/\1/p' "$dir/run.sp" | head -1)
     SIGNOFF_DIR=$dir SIGNOFF_VDD=$vdd $post >>"$dir/rescap.log" 2>&1 || { echo "rescap.sh: $post failed, see $dir/rescap.log"; exit 1; }
   fi
-  figures=$(grep -E '^[a-z_0-9]+ = [-+0-9.eE]+$' "$dir/rescap.log" || true)
+  # name = value lines, as the post scripts and echo print them and as .meas pads them
+  figures=$(sed -n -E 's/^([a-z_0-9]+)[[:space:]]+=[[:space:]]+([-+0-9.eE]+)[[:space:]]*$/\1 = \2/p' "$dir/rescap.log")
   [ -n "$figures" ] || { echo "rescap.sh: no figures in $dir/rescap.log"; exit 1; }
   echo "== $bench, $corner with res $res, cap $cap (schematic):"
   echo "$figures"

@@ -30,7 +30,7 @@ exit "${FAKE_SIGNOFF_RC:-0}"
 """
 
 # prints "charge_ac = VALUE" where VALUE is looked up by the deck's seed (samples) or by its rescap
-# model (rescap); an empty value prints nothing, "crash" exits 1
+# model (rescap); an empty value prints nothing, "crash" exits 1; FAKE_FORMAT sets the line's form
 FAKE_NGSPICE = """#!/usr/bin/env bash
 deck=$2
 seed=$(sed -n 's/^\\.option seed=//p' "$deck")
@@ -44,7 +44,7 @@ model=$model:$( { sed -n 's#.*/parameters_cap_\\([a-z]*\\)\\.spice#cap_\\1#p' "$
 mm=$(sed -n 's/^\\.param MC_MM_SWITCH=//p' "$deck" | head -1)
 value=$(sed -n "s/^$seed:$model:$mm=//p" "$FAKE_VALUES")
 [ "$value" = crash ] && exit 1
-[ -n "$value" ] && echo "charge_ac = $value"
+[ -n "$value" ] && printf "${FAKE_FORMAT:-%s = %s}\\n" charge_ac "$value"
 exit 0
 """
 
@@ -68,9 +68,10 @@ def tools(tmp_path):
     env = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}", FAKE_DECK=str(deck),
                FAKE_VALUES=str(values), PDK_ROOT=str(tmp_path / "pdk"))
 
-    def run(script, *args, values_text="", deck_text=None, signoff_rc=0):
+    def run(script, *args, values_text="", deck_text=None, signoff_rc=0, line_format="%s = %s"):
         values.write_text(values_text)
         env["FAKE_SIGNOFF_RC"] = str(signoff_rc)
+        env["FAKE_FORMAT"] = line_format
         if deck_text is not None:
             deck.write_text(deck_text)
         return subprocess.run(["bash", os.path.join(ROOT, "benches", script), *args], cwd=work,
@@ -114,6 +115,14 @@ def test_rescap_swaps_both_includes(tools):
     done = tools("rescap.sh", "dac", "low", "high", "ss_hot", values_text="1:res_low:cap_high:0=99.5\n")
     assert done.returncode == 0, done.stdout + done.stderr
     assert "charge_ac = 99.5" in done.stdout
+
+
+def test_rescap_reads_measure_lines(tools):
+    # ngspice pads a .meas result: "charge_ac           =  9.950000e+01"
+    done = tools("rescap.sh", "dac", "low", "high", "ss_hot", values_text="1:res_low:cap_high:0=9.950000e+01\n",
+                 line_format="%-20s=  %s")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "charge_ac = 9.950000e+01" in done.stdout
 
 
 def test_rescap_fails_on_an_unknown_corner(tools):
