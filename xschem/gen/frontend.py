@@ -8,14 +8,14 @@ P = dict(
     ru_w=4.0, ru_l=0.35, rb_l=40.0, rb_w=1.0,
     # TIA
     m1_w=120, m1_nf=16, m1_l=0.25,
-    m2_w=96, m2_nf=32, m2_l=0.5,
+    m2_w=144, m2_nf=48, m2_l=0.35,
     m3_w=128, m3_nf=32, m3_l=0.35,
-    m4_w=480, m4_nf=48, m4_l=1.0,
+    m4_w=720, m4_nf=48, m4_l=0.5,
     seg_l=41.0, cf1=2.0, cf2=1.0,
     rb1_l=120, rb2_l=330, rb3_l=430,
     # gain
-    pair_w=64, pair_nf=32, tail_units=36, fol_units=12,
-    rl_l=54.0, fol_w=64, fol_nf=32, sink_w=24, sink_l=1.0, p2b='pfet_01v8', p2b_l=0.5, p2b_w=16.0, rvc_l=60.0, an_w=10.0, anl_w=5.0, ap_w=60.0, apl_w=4.0, q_w=40.0, qf_w=20.0, rqr_l=80.0, cq=6.0, qfs_w=20.0, rvn_l=64.0, m2_t='nfet_01v8_lvt', qm_w=4.0, qm_l=1.0, qm_t='nfet_01v8_lvt', qt_w=10.0, cg3=16.0, cg2=10.0, ct=14.0, b1_body='out', cc=30.0, nout=5, nvss=5, sw_w=1.0, cn=1.8,
+    pair_w=96, pair_nf=48, tail_units=24, fol_units=12,
+    rl_l=74.0, fol_w=40, fol_nf=20, sink_w=24, sink_l=1.0, p2b='pfet_01v8', p2b_l=0.5, p2b_w=16.0, rvc_l=60.0, an_w=10.0, anl_w=7.5, ap_w=40.0, apl_w=4.0, q_w=40.0, qf_w=12.0, rqr_l=80.0, cq=6.0, qfs_w=60.0, rvn_l=44.0, m2_t='nfet_01v8_lvt', qm_w=4.0, qm_l=1.0, qm_t='nfet_01v8_lvt', qt_w=15.0, cg3=16.0, cg2=10.0, ct=14.0, b1_body='out', cc=30.0, nout=5, nvss=5, sw_w=1.0, cn=1.8,
 )
 
 
@@ -45,7 +45,7 @@ def bias(p, path):
     s.mos('MP2A', 'pfet_01v8_lvt', 1.0, 0.5, 1, 'cp1', 'vcasp', 'vdd', 'vdd', 'vcasp diode, unit 1 of 2 in series')
     s.mos('MP2B', p['p2b'], p['p2b_w'], p['p2b_l'], 1, 'vcasp', 'vcasp', 'cp1', 'vdd', 'vcasp diode, unit 2 of 2 in series')
     s.mos('MVN', 'pfet_01v8_lvt', u, l, 1, 'vcasn', 'vbtail', 'vdd', 'vdd', 'one reference unit into RVN')
-    s.res('RVN', 1, p['rvn_l'], 'vcasn', 'vss', 'vss', 'vcasn = Iref x RVN, 0.3-0.43 V over the corners: the level the NMOS booster holds at the drain of M1')
+    s.res('RVN', 1, p['rvn_l'], 'vcasn', 'vss', 'vss', 'vcasn = Iref x RVN, 0.22-0.36 V over the corners: the level the NMOS booster holds at the drain of M1; kept low because Iref x R rises at ff and 85 C, where M2 needs 0.3 V below out')
     s.write(path)
 
 
@@ -56,18 +56,18 @@ def tia(p, path):
             [('i', 'in'), ('o', 'out'), ('o', 'vref'), ('i', 'vbp'), ('i', 'vcasp'), ('i', 'vcasn'),
              ('i', 'rf_sel0'), ('i', 'rf_sel1'), ('i', 'cf_sel'), ('io', 'vdd'), ('io', 'vss')])
     s.mos('M1', 'nfet_01v8_lvt', p['m1_w'], p['m1_l'], p['m1_nf'], 'n1', 'in', 'vss', 'vss', 'input device 120/0.25 lvt at 2.1 mA: gm 20 mS for the rise (R20); Cgg 0.16 pF against the 0.5 pF detector; 7.5 um fingers, one of them is M1R')
-    s.mos('M2', p['m2_t'], p['m2_w'], p['m2_l'], p['m2_nf'], 'out', 'vg2', 'n1', 'vss', 'NMOS cascode 96/0.5 lvt, gate from the NMOS booster: the low Vgs leaves the booster room at 1.71 V; 3 um fingers keep its junction on out small')
+    s.mos('M2', p['m2_t'], p['m2_w'], p['m2_l'], p['m2_nf'], 'out', 'vg2', 'n1', 'vss', 'NMOS cascode 144/0.35 lvt, gate from the NMOS booster: its Vgs must stay under the booster pair plus MQF, or the booster rails at ff, 85 C, 1.71 V (96/0.5 did); 3 um fingers keep its junction on out small')
     s.mos('M3', 'pfet_01v8_lvt', p['m3_w'], p['m3_l'], p['m3_nf'], 'out', 'vg3', 'p1', 'vdd', 'PMOS cascode 128/0.35 lvt, gate from the booster MAP: Vdsat 0.35 V fits beside M4 at 1.71 V; L=0.35 for less capacitance on out')
-    s.mos('M4', 'pfet_01v8', p['m4_w'], p['m4_l'], p['m4_nf'], 'p1', 'vbpf', 'vdd', 'vdd', 'PMOS load 480/1: 48 fingers of the vbp diode MP1, so the core carries 48 x 4 x Iref (2.1 mA at tt); L=1 for ro')
-    s.mos('MQT', 'pfet_01v8', p['qt_w'], p['m4_l'], 1, 'qt', 'vbpf', 'vdd', 'vdd', 'NMOS booster tail, one M4 finger (44 uA)')
+    s.mos('M4', 'pfet_01v8', p['m4_w'], p['m4_l'], p['m4_nf'], 'p1', 'vbpf', 'vdd', 'vdd', 'PMOS load 720/0.5: 48 fingers of the vbp diode MP1, so the core carries 48 x 4 x Iref (2.1 mA at tt, 2.8 mA at ff, 85 C); wide and short for a Vdsat under 0.35 V at 1.71 V and 85 C (480/1 went into triode there), the booster restores ro')
+    s.mos('MQT', 'pfet_01v8', p['qt_w'], p['m4_l'], 1, 'qt', 'vbpf', 'vdd', 'vdd', 'NMOS booster tail, one M4 finger (44 uA at tt)')
     s.mos('MQA', 'pfet_01v8_lvt', p['q_w'], 0.5, 1, 'z', 'n1', 'qt', 'qt', 'NMOS booster pair 40/0.5 lvt in weak inversion: holds n1 at vcasnf, so M1 and M2 multiply their output resistance by the booster gain; wide for low noise, which reaches out through the gds of M1')
     s.mos('MQB', 'pfet_01v8_lvt', p['q_w'], 0.5, 1, 'qb', 'vcasnf', 'qt', 'qt', 'NMOS booster pair, reference vcasnf')
     s.mos('MQM1', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'qb', 'qb', 'vss', 'vss', 'booster mirror diode 4/1 lvt: its low Vgs keeps the pair out of triode at 1.71 V')
     s.mos('MQM2', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'z', 'qb', 'vss', 'vss', 'booster mirror output')
-    s.mos('MQF', 'pfet_01v8_lvt', p['qf_w'], 0.35, 1, 'vss', 'z', 'vg2', 'vg2', 'level shift from z up to the gate of M2 (about 0.7 V), lvt with its body on its source')
-    s.mos('MQFS', 'pfet_01v8', p['qfs_w'], p['m4_l'], 1, 'vg2', 'vbpf', 'vdd', 'vdd', 'level shift bias, two M4 fingers (about 90 uA): keeps its output pole far above the booster crossover')
+    s.mos('MQF', 'pfet_01v8_lvt', p['qf_w'], 0.35, 1, 'vss', 'z', 'vg2', 'vg2', 'level shift from z up to the gate of M2 (about 0.7 V), lvt with its body on its source, 12 um wide for a larger shift: the booster needs Vgs(M2) < Vsg(MQA) + Vsg(MQF) at 85 C')
+    s.mos('MQFS', 'pfet_01v8', p['qfs_w'], p['m4_l'], 1, 'vg2', 'vbpf', 'vdd', 'vdd', 'level shift bias, four M4 fingers (about 180 uA): keeps its output pole on the gate of M2 far above the booster crossover')
     s.mim('CQ', p['cq'], p['cq'], 'z', 'vss', 'NMOS booster compensation about 80 fF: booster crossover near 200 MHz, 57 deg at ss_cold without the detector (40 fF left 44 deg)')
-    s.mos('MAP', 'pfet_01v8_lvt', p['ap_w'], 0.5, 1, 'vg3', 'p1', 'vdd', 'vdd', 'PMOS booster 60/0.5 lvt in weak inversion: holds p1 at vdd minus its Vgs and multiplies the output resistance of M3 and M4')
+    s.mos('MAP', 'pfet_01v8_lvt', p['ap_w'], 0.5, 1, 'vg3', 'p1', 'vdd', 'vdd', 'PMOS booster 40/0.5 lvt in weak inversion: holds p1 at vdd minus its Vgs (0.3 V at 85 C, 0.59 V at -20 C) and multiplies the output resistance of M3 and M4')
     s.mim('CG3', p['cg3'], p['cg3'], 'vg3', 'vdd', 'holds the gate of M3 at signal frequencies (it moved with out at 85 C and added 80 fF to out); dominant pole of the PMOS booster')
     s.mos('MAPL', 'nfet_01v8', p['apl_w'], 1, 1, 'vg3', 'nbst', 'vss', 'vss', 'PMOS booster load, 1:1 of the booster bias (about 20 uA)')
     s.mos('MBSP', 'pfet_01v8', p['anl_w'], p['m4_l'], 1, 'nbst', 'vbpf', 'vdd', 'vdd', 'booster bias: half an M4 finger from vbpf')
@@ -95,7 +95,7 @@ def tia(p, path):
     s.res('RB3', 0.35, p['rb3_l'], 'vcasn', 'vcasnf', 'vss', 'vcasn filter 430 kOhm: the reference of the NMOS booster, whose noise reaches out through n1')
     s.mim('CB3', 14, 14, 'vcasnf', 'vss', 'vcasn filter 0.4 pF to vss')
     # start-up bypass of the filters
-    s.mos('MTU', 'pfet_01v8', 0.42, 2, 1, 'tmr', 'vbp', 'vdd', 'vdd', 'start-up timer: a 0.42/2 copy of M4 charges CT once vbp is up')
+    s.mos('MTU', 'pfet_01v8', 1.26, 2, 1, 'tmr', 'vbp', 'vdd', 'vdd', 'start-up timer: a 1.26/2 copy of M4 charges CT once vbp is up')
     s.mim('CT', p['ct'], p['ct'], 'tmr', 'vss', 'timer 0.4 pF: byp falls 0.21-0.42 us after the supply ramp, once the bias tree and in have settled (front end from a 20 ns ramp, every corner)')
     s.mos('MTIP', 'pfet_01v8', 0.42, 0.15, 1, 'byp', 'tmr', 'vdd', 'vdd', 'timer inverter: byp is high while CT charges')
     s.mos('MTIN', 'nfet_01v8', 0.42, 0.15, 1, 'byp', 'tmr', 'vss', 'vss', 'timer inverter: byp is high while CT charges')
@@ -121,19 +121,19 @@ def gain(p, path):
             ['Stability bench loop break: gates of MSP, MSN | net cmfb'],
             [('i', 'inp'), ('i', 'inn'), ('o', 'outp'), ('o', 'outn'), ('i', 'vcm'), ('i', 'vbtail'), ('io', 'vdd'), ('io', 'vss')])
     u, l = P['ru_w'], P['ru_l']
-    s.mos('MT', 'pfet_01v8_lvt', u * p['tail_units'], l, p['tail_units'], 'tail', 'vbtail', 'vdd', 'vdd', 'tail: 36 reference units (0.43 mA), gm of the pair follows 1/RB')
-    s.mos('MPA', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'xn', 'inp', 'tail', 'tail', 'input device (inp) 64/0.35 lvt at 0.2 mA: gm 1.6 mS; an event lowers dn, so outp-outn goes positive')
+    s.mos('MT', 'pfet_01v8_lvt', u * p['tail_units'], l, p['tail_units'], 'tail', 'vbtail', 'vdd', 'vdd', 'tail: 24 reference units (0.29 mA at tt, 0.49 mA at ff, 85 C), gm of the pair follows 1/RB; 36 units left the pair in triode at ff, 85 C, 1.71 V')
+    s.mos('MPA', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'xn', 'inp', 'tail', 'vdd', 'input device (inp) 96/0.35 lvt at 0.15 mA: gm 1.6 mS near weak inversion, so its Vdsat stays small where the constant-gm tail current is highest; body on vdd, which raises the tail node by the body effect and gives the pair and cascode 0.1 V more at ff, 85 C, 1.71 V; an event lowers dn, so outp-outn goes positive')
     s.mos('MCN', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'dn', 'vc', 'xn', 'xn', 'cascode, same size as the pair: removes the Miller multiplication of Cgd on out; body on its source')
-    s.mos('MPB', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'xp', 'inn', 'tail', 'tail', 'input device (inn), separate instance for mismatch')
+    s.mos('MPB', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'xp', 'inn', 'tail', 'vdd', 'input device (inn), separate instance for mismatch, body on vdd')
     s.mos('MCP', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'dp', 'vc', 'xp', 'xp', 'cascode, same size as the pair: removes the Miller multiplication of Cgd on out; body on its source')
     s.res('RVC', 1, p['rvc_l'], 'vc', 'vss', 'vss', 'RVC: vc = Iref x RVC, about 0.25 V, leaves the pair and the cascode each 0.35 V or more')
     s.mos('MVCB', 'pfet_01v8_lvt', u, l, 1, 'vc', 'vbtail', 'vdd', 'vdd', 'one reference unit into RVC')
-    s.res('RLP', 1, p['rl_l'], 'dp', 'vss', 'vss', 'load RL 54/1 (18 kOhm), res_high_po W=1 like RB: G = gm x RL is a resistor ratio, about 13 with the followers')
-    s.res('RLN', 1, p['rl_l'], 'dn', 'vss', 'vss', 'load RL 54/1 (18 kOhm), res_high_po W=1 like RB: G = gm x RL is a resistor ratio, about 13 with the followers')
-    s.mos('MSP', 'nfet_01v8', p['sink_w'], p['sink_l'], 1, 'dp', 'cmfb', 'vss', 'vss', 'DC sink beside RL, gate from the CMFB: RL carries only part of the pair current, so RL and G can be large at a low dp')
-    s.mos('MSN', 'nfet_01v8', p['sink_w'], p['sink_l'], 1, 'dn', 'cmfb', 'vss', 'vss', 'DC sink beside RL, gate from the CMFB: RL carries only part of the pair current, so RL and G can be large at a low dp')
-    s.mos('MFP', 'pfet_01v8_lvt', p['fol_w'], 0.35, p['fol_nf'], 'vss', 'dp', 'outp', 'outp', 'PMOS source follower 64/0.35 lvt, body on its source (gain 0.88): its output pole with both comparators (2 x 160 fF) lies near 0.2 ns')
-    s.mos('MFN', 'pfet_01v8_lvt', p['fol_w'], 0.35, p['fol_nf'], 'vss', 'dn', 'outn', 'outn', 'PMOS source follower 64/0.35 lvt, body on its source (gain 0.88): its output pole with both comparators (2 x 160 fF) lies near 0.2 ns')
+    s.res('RLP', 1, p['rl_l'], 'dp', 'vss', 'vss', 'load RL 74/1 (24 kOhm), res_high_po W=1 like RB: G = gm x RL is a resistor ratio, 14-16 with the followers at the corners and 11 at ff, 85 C, 1.71 V')
+    s.res('RLN', 1, p['rl_l'], 'dn', 'vss', 'vss', 'load RL 74/1 (24 kOhm), res_high_po W=1 like RB: G = gm x RL is a resistor ratio, 14-16 with the followers at the corners and 11 at ff, 85 C, 1.71 V')
+    s.mos('MSP', 'nfet_01v8', p['sink_w'], p['sink_l'], 1, 'dp', 'cmfb', 'vss', 'vss', 'DC sink beside RL, gate from the CMFB: RL carries only part of the pair current, so RL and G can be large at a low dp (0.28 V at ss, -20 C)')
+    s.mos('MSN', 'nfet_01v8', p['sink_w'], p['sink_l'], 1, 'dn', 'cmfb', 'vss', 'vss', 'DC sink beside RL, gate from the CMFB: RL carries only part of the pair current, so RL and G can be large at a low dp (0.28 V at ss, -20 C)')
+    s.mos('MFP', 'pfet_01v8_lvt', p['fol_w'], 0.35, p['fol_nf'], 'vss', 'dp', 'outp', 'outp', 'PMOS source follower 40/0.35 lvt, body on its source: narrower than the pair for a larger Vgs, which lowers dn and leaves the pair and cascode more room at 85 C')
+    s.mos('MFN', 'pfet_01v8_lvt', p['fol_w'], 0.35, p['fol_nf'], 'vss', 'dn', 'outn', 'outn', 'PMOS source follower 40/0.35 lvt, body on its source: narrower than the pair for a larger Vgs, which lowers dn and leaves the pair and cascode more room at 85 C')
     s.mos('MBP', 'pfet_01v8_lvt', u * p['fol_units'], l, p['fol_units'], 'outp', 'vbtail', 'vdd', 'vdd', 'follower bias, 12 reference units (0.15-0.2 mA over the corners)')
     s.mos('MBN', 'pfet_01v8_lvt', u * p['fol_units'], l, p['fol_units'], 'outn', 'vbtail', 'vdd', 'vdd', 'follower bias, 12 reference units (0.15-0.2 mA over the corners)')
     s.res('RSP', 0.35, 100, 'outp', 'cm', 'vss', 'CM sense 100 kOhm at the follower outputs')
