@@ -1,5 +1,5 @@
 TITLE = ['dac: 90 nA mirror of ib steered by trig into inj or dump; dump buffered from inj; 0.5 pF detector model on inj with test_en',
-         'mirror ib -> MRC/MRA/MRB, follower MF -> ng, output MOA/MOB/MOC -> c. Pair MSI (inj) / MSD (dump), gates gi and gd swing vl..vdd. Buffer MP1/MP2/MN1/MN2 holds dump at inj']
+         'mirror ib -> MRC/MRA/MRB, follower MF -> ng, output MOA/MOB/MOC -> c. Pair MSI (inj) / MSD (dump), gates gi and gd swing vl..vdd and break before make. Buffer MP1/MP2/MN1/MN2 holds dump at inj']
 N, P, NL, PL = 'nfet_01v8', 'pfet_01v8', 'nfet_01v8_lvt', 'pfet_01v8_lvt'
 DEVICES = [
     # mirror
@@ -16,30 +16,32 @@ DEVICES = [
     ('cap_mim_m3_1', 'CM1', 2, 2, 'm1', 'vss', 'the same on m1'),
     # steering pair and dummies
     (N, 'MSI', 0.84, 0.15, 1, 'inj', 'gi', 'c', 'vss', 'inj switch, in triode when on: c sits at V(inj), so it moves only by V(inj) - V(dump)'),
-    (P, 'MDI', 0.42, 0.15, 1, 'inj', 'gd', 'dump', 'vdd', 'half-size dummy on inj, driven by gd: its gate never turns it on, so it adds only the overlap on its inj side, which cancels that of MSI (edges -4.2 and -4.5 aC, inj held, buffer input held apart, tt). An NMOS dummy carried its channel too (+-310 aC)'),
+    (N, 'MDI', 0.42, 0.15, 1, 'inj', 'gd', 'inj', 'vss', 'half-size dummy on inj, driven by gd: it gives inj half a switch channel as the dump switch turns off and takes it back as it turns on, which is what MSI takes from inj and returns a little later, because the drive breaks before it makes'),
     (N, 'MSD', 0.84, 0.15, 1, 'dump', 'gd', 'c', 'vss', 'dump switch, copy of MSI'),
-    (P, 'MDD', 0.42, 0.15, 1, 'dump', 'gi', 'dump', 'vdd', 'dump-side twin of MDI: gi and gd carry equal loads'),
+    (N, 'MDD', 0.42, 0.15, 1, 'dump', 'gi', 'dump', 'vss', 'dump-side twin of MDI: gi and gd carry equal loads, and the buffer sees no channel charge on dump'),
     # test_en buffer and gate
     (N, 'MT1N', 0.42, 0.15, 1, 'tenb', 'test_en', 'vss', 'vss', 'test_en inverter'),
     (P, 'MT1P', 0.84, 0.15, 1, 'tenb', 'test_en', 'vdd', 'vdd', 'test_en inverter'),
     (N, 'MT2N', 1, 0.15, 1, 'tenp', 'tenb', 'vss', 'vss', 'tenp buffer for the 8 um cdet switch'),
     (P, 'MT2P', 2, 0.15, 1, 'tenp', 'tenb', 'vdd', 'vdd', 'tenp buffer'),
-    (N, 'MNA1', 0.84, 0.5, 1, 'a', 'trig', 'na', 'vss', 'a = NAND(trig, tenp), the one path from trig for both window edges. L = 0.5 delays the pull-down, so the window at the pair is 0.11-0.22 ns shorter than at trig: it takes back the stretch of the kit and2 and the charge of the edges'),
-    (N, 'MNA2', 0.84, 0.5, 1, 'na', 'tenp', 'vss', 'vss', 'NAND, test_en leg: with test_en low no window opens and the current stays in dump'),
+    (N, 'MNA1', 0.84, 0.32, 1, 'a', 'trig', 'na', 'vss', 'a = NAND(trig, tenp), the one path from trig for both window edges. L = 0.32 delays the pull-down, so the window at the pair is 0.05-0.11 ns shorter than at trig: it takes back the stretch of the kit and2. At L = 0.5 the delay grew at ss_hot and the charge spread 140-163 aC over the corners'),
+    (N, 'MNA2', 0.84, 0.32, 1, 'na', 'tenp', 'vss', 'vss', 'NAND, test_en leg: with test_en low no window opens and the current stays in dump'),
     (P, 'MPA1', 1.68, 0.15, 1, 'a', 'trig', 'vdd', 'vdd', 'NAND pull-up'),
     (P, 'MPA2', 1.68, 0.15, 1, 'a', 'tenp', 'vdd', 'vdd', 'NAND pull-up'),
     (N, 'MBN', 0.84, 0.15, 1, 'b', 'a', 'vss', 'vss', 'b = NOT a, drives gd'),
     (P, 'MBP', 1.68, 0.15, 1, 'b', 'a', 'vdd', 'vdd', 'b = NOT a'),
     # reduced-swing drivers
-    (N, 'MTGN', 0.84, 0.15, 1, 'a', 'vdd', 'ad', 'vss', 'pass gate, always on: delays a by about one inverter, so gi and gd switch together'),
+    (N, 'MTGN', 0.84, 0.15, 1, 'a', 'vdd', 'ad', 'vss', 'pass gate, always on: delays a by about one inverter, so both drivers see a at the same time'),
     (P, 'MTGP', 1.68, 0.15, 1, 'a', 'vss', 'ad', 'vdd', 'pass gate'),
     (NL, 'MGIN', 1.68, 0.15, 1, 'gi', 'ad', 'vl', 'vss', 'gi pull-down to vl, lvt: vl is its source, and a standard device with that body effect barely pulled gd down at ss_cold (1.5 ns fall, both switches on)'),
-    (P, 'MGIP', 3.36, 0.15, 1, 'gi', 'ad', 'vdd', 'vdd', 'gi pull-up, strong and fast, so the window depends less on where each corner puts the switch threshold in the swing'),
+    (P, 'MGIP', 3.36, 0.15, 1, 'gi', 'ad', 'pi', 'vdd', 'gi pull-up, strong and fast, so the window depends less on where each corner puts the switch threshold in the swing'),
+    (PL, 'MGIE', 5, 0.35, 1, 'pi', 'gd', 'vdd', 'vdd', 'break before make: gi can rise only once gd is low, so inj and dump are never joined through the pair and the buffer offset cannot drive charge between them'),
     (NL, 'MGDN', 1.68, 0.15, 1, 'gd', 'b', 'vl', 'vss', 'gd pull-down, as MGIN'),
-    (P, 'MGDP', 3.36, 0.15, 1, 'gd', 'b', 'vdd', 'vdd', 'gd pull-up'),
+    (P, 'MGDP', 3.36, 0.15, 1, 'gd', 'b', 'pd', 'vdd', 'gd pull-up'),
+    (PL, 'MGDE', 5, 0.35, 1, 'pd', 'gi', 'vdd', 'vdd', 'break before make: gd can rise only once gi is low'),
     # low rail
     (PL, 'MPV', 0.84, 2, 1, 'vl', 'pb', 'vdd', 'vdd', 'vl current, 2 uA'),
-    (N, 'MVL1', 1, 1, 1, 'vl', 'vl', 'vss', 'vss', 'vl = 0.72 V: the gates swing 1.1 V, not 1.8 V, and the off switch still sees Vgs near 0'),
+    (N, 'MVL1', 4, 0.5, 1, 'vl', 'vl', 'vss', 'vss', 'vl = 0.59-0.66 V over the corners: the gates swing 1.1-1.2 V, and the off switch sees Vgs of -0.09 to -0.15 V, so it stays off while vl recovers from each edge'),
     ('cap_mim_m3_1', 'CVL', 10, 10, 'vl', 'vss', 'vl decoupling, 0.2 pF'),
     # buffer
     (PL, 'MPB', 4, 2, 1, 'pb', 'pb', 'vdd', 'vdd', 'bias diode, 9 uA at tt from RB'),
