@@ -111,8 +111,8 @@ proc mos {side type w l nf nets name {flip 0}} {
 }
 
 # res_high_po strips side by side (generator spacing), near ends toward the channel.
-# near: net for each strip's near end ("" for a link); nlinks, flinks: {a b} strip pairs
-# joined at the near or far end, each on its own level over the end pads.
+# near: net for each strip's near end ("" for a link); nlinks, flinks: {a b ?level?} strip
+# pairs joined at the near or far end, each on its own level over the end pads unless given.
 proc resarray {side kind w l near nlinks flinks name} {
     set n [llength $near]
     set pitch [expr {$w + 0.48}]
@@ -127,19 +127,20 @@ proc resarray {side kind w l near nlinks flinks name} {
         set cx($k) [expr {$ox + ($k - ($n - 1) / 2.0) * $pitch}]
         if {[lindex $near $k] ne ""} { pin $side $cx($k) $nearmid [lindex $near $k] }
     }
-    set levels {0.5 1.5}
     set i 0
-    foreach pair $nlinks {
-        set y [ya $side [expr {$oy + $l / 2.0 + [lindex $levels $i]}]]
-        lassign $pair a b
+    foreach link $nlinks {
+        lassign $link a b level
+        if {$level eq ""} { set level $i }
+        set y [ya $side [expr {$oy + $l / 2.0 + 0.5 + $level}]]
         via1 $cx($a) $y; via1 $cx($b) $y
         hline metal2 $y $cx($a) $cx($b) 0.2
         incr i
     }
     set i 0
-    foreach pair $flinks {
-        set y [ya $side [expr {$oy - $l / 2.0 - 0.3 - 0.45 * ($i % 4)}]]
-        lassign $pair a b
+    foreach link $flinks {
+        lassign $link a b level
+        if {$level eq ""} { set level [expr {$i % 4}] }
+        set y [ya $side [expr {$oy - $l / 2.0 - 0.3 - 0.45 * $level}]]
         via1 $cx($a) $y; via1 $cx($b) $y
         hline metal2 $y $cx($a) $cx($b) 0.2
         incr i
@@ -157,20 +158,30 @@ proc strip {side x1 x2 y} {
 }
 
 # Channel: one met3 track for each net, in the order given from the bottom up ("-" leaves
-# a track empty), then the rest in the order met. Side n reaches its tracks on met2, side p on met4,
+# a track empty, and nets listed together share a track, which they must use over disjoint
+# spans), then the rest in the order met. Side n reaches its tracks on met2, side p on met4,
 # so the two never cross. The orders keep every a node's neighbours equal to its b node's,
 # with the preamp outputs sp and sn between quiet nets: beside a latch node, which swings
 # rail to rail every cycle, a few fF on one side gave mV of systematic offset.
 proc channel {order} {
     set nets {}
     foreach p $::pins { set net [lindex $p 3]; if {$net ni $nets} { lappend nets $net } }
-    set nets [concat [lmap n $order {expr {$n in $nets || $n eq "-" ? $n : [continue]}}] [lmap n $nets {expr {$n in $order ? [continue] : $n}}]]
-    set ::chan [expr {1.2 + [llength $nets] * 0.7}]
+    set slots {}
+    foreach slot $order {
+        set here [lmap n $slot {expr {$n in $nets ? $n : [continue]}}]
+        if {[llength $here] || $slot eq "-"} { lappend slots $here }
+    }
+    foreach net $nets { if {$net ni [concat {*}$order]} { lappend slots [list $net] } }
+    set ::chan [expr {1.2 + [llength $slots] * 0.7}]
     set i 0
-    foreach net $nets { if {$net ne "-"} { set ::track($net) [expr {0.6 + $i * 0.7}] }; incr i }
+    foreach slot $slots {
+        foreach net $slot { set ::track($net) [expr {0.6 + $i * 0.7}] }
+        incr i
+    }
 }
 
-# stubs and tracks; west and east ports run their tracks to x = 0 or x = xend
+# stubs and tracks; west and east ports run their tracks to x = 0 or x = xend, and the two
+# tracks of each matched pair span the same length
 proc route {west east xend} {
     foreach p $::pins {
         lassign $p side x y net layer
@@ -190,6 +201,11 @@ proc route {west east xend} {
     }
     foreach net $west { lappend span($net) 0 }
     foreach net $east { lappend span($net) $xend }
+    foreach pair $::matched {
+        lassign $pair a b
+        set span($a) [concat $span($a) $span($b)]
+        set span($b) $span($a)
+    }
     foreach net [array names span] {
         set xs [lsort -real $span($net)]
         hline metal3 $::track($net) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.34
@@ -206,9 +222,9 @@ proc latch_body {} {
     set ::pins {}
     set ::taps {}
     set ::x 1.0
-    foreach {name nets} {m29 {ia vss outa} m31 {ib vss outb} m33 {ra vss ia} m35 {rb vss ib}
-                         m16 {nq vss ra} m20 {nqb vss rb} m15 {q nq qb} m19 {qb nqb q}} {
-        mos n nfet 1 0.15 1 $nets $name
+    foreach {name w nets} {m29 1 {ia vss outa} m31 1 {ib vss outb} m33 2 {ra vss ia} m35 2 {rb vss ib}
+                           m16 2 {nq vss ra} m20 2 {nqb vss rb} m15 2 {q nq qb} m19 2 {qb nqb q}} {
+        mos n nfet $w 0.15 1 $nets $name
     }
     set nend $::x
     strip n 0.6 [expr {$nend + 0.1}] $::rail(n)
@@ -216,7 +232,7 @@ proc latch_body {} {
 
     set ::x 1.0
     foreach {name w nets} {m30 0.84 {ia vdd outa} m32 0.84 {ib vdd outb} m34 2 {ra vdd ia} m36 2 {rb vdd ib}
-                           m13 1 {q vdd ra} m17 1 {qb vdd rb} m14 1 {q vdd qb} m18 1 {qb vdd q}} {
+                           m13 2 {q vdd ra} m17 2 {qb vdd rb} m14 2 {q vdd qb} m18 2 {qb vdd q}} {
         mos p pfet $w 0.15 1 $nets $name
     }
     set pend $::x
@@ -259,7 +275,7 @@ proc comparator_body {} {
     set i 0
     foreach u {X A B B A X} flip {0 0 1 0 1 1} {
         switch $u { X { set nets {vss vss vss vss} } A { set nets {tail xa tail sp} } B { set nets {tail xb tail sn} } }
-        mos n nfet 3 0.5 2 $nets sa$i $flip
+        mos n nfet 6 0.5 2 $nets sa$i $flip
         if {$i == 2} { set ::axis [expr {$::x - 0.45}] }
         incr i
     }
@@ -278,7 +294,10 @@ proc comparator_body {} {
     set ::mimx [expr {$::x + 3.5}]
     set pfrom [expr {$::axis + 0.45 - 2.585 - 2 * 2.235}]
     set ::x [expr {$pfrom - (8 * 3.33 - 0.48 + 1.9)}]
-    resarray p res_high_po_2p85 2.85 19.25 {vdd vdd "" "" "" "" sp sn} {{3 4} {2 5}} {{0 3} {1 2} {4 7} {5 6}} rload
+    # R2 (sp) on strips 0 3 5 6 and R1 (sn) on 1 2 4 7: each chain is the mirror image of the
+    # other, so their middle nodes carry the same wire. Chained as A B B A A B B A, their links
+    # differed in length, and 0.3-0.6 fF between the middle nodes gave about 1 mV of offset.
+    resarray p res_high_po_2p85 2.85 19.25 {vdd sn "" "" "" "" sp vdd} {{3 5 0} {2 4 0.45}} {{5 6 0} {1 2 0} {0 3 1} {4 7 1}} rload
     set ::taps {}
     set ::x $pfrom
     mos p pfet 4 0.5 1 {outa vdd outb} m7
@@ -321,7 +340,8 @@ proc comparator_mim {} {
 load latch
 set railnets(n) {vss}
 set railnets(p) {vdd}
-set rail(n) -2.8
+set matched {}
+set rail(n) -3.8
 set rail(p) -3.9
 set paint 0
 set chan 0
@@ -340,7 +360,10 @@ set west {inp inn thp thn vss}
 set east {clk vdd vss}
 load comparator
 set railnets(n) {}
-set rail(n) -5.9
+# sn's pin is at the west end of the load array, so the sp track is drawn as long as sn's:
+# with the sp track ending at its own pin, the offset was +3.0 mV at tt (extracted).
+set matched {{sp sn}}
+set rail(n) -8.9
 set rail(p) -6.0
 set latchtop -0.8
 set latchy(outa) 0
@@ -348,7 +371,14 @@ set latchy(outb) 0
 set paint 0
 set chan 0
 comparator_body
-channel {vss tail s24 s23 s22 s21 csn inp csp inn thp thn sn vcb sp vcm1 - - outa xa clk xb outb - - vdd}
+# The x nodes and tail share the preamp source tracks (their spans do not overlap), so their
+# many n-side stubs stay short: on the upper tracks xa carried 14 fF, and the decision took
+# 1.56 ns at ss_hot. Each input lies beside one cascode node: with inp between csn and csp,
+# inp carried 8.5 fF to them and inn 4.3 fF, and their common swing at each decision became
+# 2 mV of differential kick at ff_cold. The order of vcb, sp and sn sets much of the
+# systematic offset, through their coupling to the outputs above them: sp vcb sn gave +3.0 mV
+# at tt, sn vcb sp -1.3 mV, and vcb sp sn gives -0.9 to +0.1 mV over the corners (extracted).
+channel {vss {s24 xa} {s23 tail} {s22 xb} s21 thp csn inp inn csp thn vcb sp sn vcm1 - - outa - clk - outb - - vdd}
 set ly [expr {$latchtop - $lchan - 4.5}]
 set latchy(outa) [expr {$ly + $ltrack(outa)}]
 set latchy(outb) [expr {$ly + $ltrack(outb)}]

@@ -125,7 +125,7 @@ C {lab_pin.sym} -900 -1080 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} -900 -1020 0 0 {name=l54 lab=sp}
 C {lab_pin.sym} -920 -1050 0 0 {name=l55 lab=vss}
 T {same as R1} -880 -1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1100 -200 0 0 {name=M1 L=0.5 W=12 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -1100 -200 0 0 {name=M1 L=0.5 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -133,8 +133,8 @@ C {lab_pin.sym} -1120 -200 0 0 {name=l56 lab=sp}
 C {lab_pin.sym} -1080 -200 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} -1080 -230 0 0 {name=l58 lab=xa}
 C {lab_pin.sym} -1080 -170 0 0 {name=l59 lab=tail}
-T {StrongARM pair 12/0.5 (6 um2): the preamp gain is only about 1.2, so the pair is larger than a bare latch input for matching (about 1.5 mV of the offset sigma); L 0.5 for speed at 1.04 V gate CM (ss_hot). One pair: its gates are within tens of mV of each other at every decision, so its kick is common mode. Separate instances} -1060 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -700 -200 0 0 {name=M2 L=0.5 W=12 nf=1 mult=1
+T {StrongARM pair 24/0.5 (12 um2): the preamp gain is only about 1.2, so the pair is larger than a bare latch input for matching (about 1.3 mV of the offset sigma). At 12/0.5 the drawn pair, in 3 um fingers, gave 2.0 mV and the whole comparator about 3.1 mV (extracted), too near the 3.5 mV row for 30 samples; L 0.5 for speed at 1.04 V gate CM (ss_hot). One pair: its gates are within tens of mV of each other at every decision, so its kick is common mode. Separate instances} -1060 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 -200 0 0 {name=M2 L=0.5 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -260,7 +260,7 @@ C {lab_pin.sym} 2420 -900 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 2420 -930 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 2420 -870 0 0 {name=l115 lab=ib}
 T {same as M29} 2440 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -700 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -700 0 0 {name=M33 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 2680 -700 0 0 {name=l116 lab=ia}
 C {lab_pin.sym} 2720 -700 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 2720 -730 0 0 {name=l118 lab=ra}
 C {lab_pin.sym} 2720 -670 0 0 {name=l119 lab=vss}
-T {second inverter 1/2 um (n/p): drives the NAND inputs (fan-out ~2)} 2740 -720 0 0 0.2 0.2 {}
+T {second inverter 2/2 um (n/p): drives the NAND inputs (fan-out ~2), whose nfets are 2 um} 2740 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -900 0 0 {name=M34 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -278,7 +278,7 @@ C {lab_pin.sym} 2720 -900 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 2720 -930 0 0 {name=l122 lab=vdd}
 C {lab_pin.sym} 2720 -870 0 0 {name=l123 lab=ra}
 T {same as M33} 2740 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -700 0 0 {name=M35 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -700 0 0 {name=M35 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 3020 -900 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 3020 -930 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 3020 -870 0 0 {name=l131 lab=rb}
 T {same as M33} 3040 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -304,8 +304,8 @@ C {lab_pin.sym} 880 -300 0 0 {name=l132 lab=ra}
 C {lab_pin.sym} 920 -300 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 920 -330 0 0 {name=l134 lab=vdd}
 C {lab_pin.sym} 920 -270 0 0 {name=l135 lab=q}
-T {SR latch NAND: 1/0.15 pfet, 1/0.15 nfets in series; drives the mux and the other NAND} 940 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1
+T {SR latch NAND: 2/0.15 pfet, 2/0.15 nfets in series; drives the mux and the other NAND. 2 um because the drawn q of each comparator carries 17-20 fF of wire to the register row: at 1 um, the q edge took 0.37 ns of the decision at ss_hot on the extraction (0.16 ns on the schematic)} 940 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -314,7 +314,7 @@ C {lab_pin.sym} 1220 -300 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 1220 -330 0 0 {name=l138 lab=vdd}
 C {lab_pin.sym} 1220 -270 0 0 {name=l139 lab=q}
 T {same as M13} 1240 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -323,7 +323,7 @@ C {lab_pin.sym} 920 -100 0 0 {name=l141 lab=vss}
 C {lab_pin.sym} 920 -130 0 0 {name=l142 lab=q}
 C {lab_pin.sym} 920 -70 0 0 {name=l143 lab=nq}
 T {same as M13 (feedback input on top)} 940 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -332,7 +332,7 @@ C {lab_pin.sym} 920 100 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 920 70 0 0 {name=l146 lab=nq}
 C {lab_pin.sym} 920 130 0 0 {name=l147 lab=vss}
 T {same as M13} 940 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -341,7 +341,7 @@ C {lab_pin.sym} 1520 -300 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 1520 -330 0 0 {name=l150 lab=vdd}
 C {lab_pin.sym} 1520 -270 0 0 {name=l151 lab=qb}
 T {mirror of M13} 1540 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -350,7 +350,7 @@ C {lab_pin.sym} 1820 -300 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 1820 -330 0 0 {name=l154 lab=vdd}
 C {lab_pin.sym} 1820 -270 0 0 {name=l155 lab=qb}
 T {mirror of M14} 1840 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -359,7 +359,7 @@ C {lab_pin.sym} 1520 -100 0 0 {name=l157 lab=vss}
 C {lab_pin.sym} 1520 -130 0 0 {name=l158 lab=qb}
 C {lab_pin.sym} 1520 -70 0 0 {name=l159 lab=nqb}
 T {mirror of M15} 1540 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
