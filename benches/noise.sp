@@ -1,5 +1,5 @@
 huedisc noise: ENC of bias + tia + gain from .noise, the gain for 160 aC from a transient, and the rise budgets from .ac
-* Front end alone: the real bias cell fed 10 uA (no ideal bias source), the TIA at the trim table's
+* The front end with the channel's loads: the real bias cell fed 10 uA (no ideal bias source), the TIA at the trim table's
 * setting for this corner, the gain stage loaded by the discriminator itself (R18): its clock held low
 * through the kit buffer the channel uses, its threshold pins at vcm +- VTH/2 from the trim table
 * through the followers' output impedance (0.7 kOhm), so each gain output sees both comparators' preamp
@@ -12,8 +12,8 @@ huedisc noise: ENC of bias + tia + gain from .noise, the gain for 160 aC from a 
 *   enc_m1_e, enc_load_e, enc_bias_e, enc_gain_e, enc_res_e, enc_other_e  the same in electrons for
 *              device groups, whose squares add up to enc_e squared: TIA input device M1; TIA load,
 *              cascodes and their boosters; bias cell transistors (through the TIA's filters, R1); gain
-*              stage transistors; what the MOS groups leave (resistors, the discriminator's inputs and
-*              the bench's sources; ngspice lists no resistor contribution); replica, switches, timer
+*              stage transistors; what the MOS groups leave (resistors, the DAC, the discriminator's
+*              inputs and the bench's sources; ngspice lists no resistor contribution); replica, switches, timer
 *   tia_rise_ns, tau_f_ns  the TIA's two closed-loop time constants, from its transimpedance
 *              Z = v(out)/i(in) (.ac): their sum from the phase at 1 MHz, their product from the
 *              frequency where the phase reaches -90 degrees; tia_q = sqrt(product)/sum, the Q of the
@@ -38,6 +38,11 @@ Rcf cf_src cf_sel 1k
 Cdet in 0 0.5p
 Idet in 0 dc 0 ac 1 pulse(0 90n 20n 0.1n 0.1n 1.7n 1)
 xtia in out vref vbp vcasp vcasn rf_sel0 rf_sel1 cf_sel vdd 0 tia
+* the channel's other loads on in: the DAC in normal mode (trig and test_en low, its mirror and dump
+* buffer running) and the wire from the pad (Cw_in of spice/huedisc.spice)
+Iib_dac vdd ib_dac 90n
+xdac 0 0 ib_dac in dump vdd 0 dac
+Cw_in in 0 12f
 * output common mode from the bench through 1 kOhm
 Vvcm vcm_src 0 0.9
 Rvcm vcm_src vcm 1k

@@ -1,5 +1,5 @@
 TITLE = ['dac: 90 nA mirror of ib steered by trig into inj or dump; dump buffered from inj; 0.5 pF detector model on inj with test_en',
-         'mirror ib -> MRC/MRA/MRB, follower MF -> ng, output MOA/MOB/MOC -> c. Pair MSI (inj) / MSD (dump), gates gi and gd swing vl..vdd and break before make. Buffer MP1/MP2/MN1/MN2 holds dump at inj']
+         'mirror ib -> MRC/MRA/MRB, follower MF -> ng, output MOA/MOB/MOC -> c. Pair MSI (inj) / MSD (dump), gates gi and gd swing vl..vdd and break before make. Buffer MP1/MP2/MN1/MN2 holds dump at inj. test_en low powers the DAC down']
 N, P, NL, PL = 'nfet_01v8', 'pfet_01v8', 'nfet_01v8_lvt', 'pfet_01v8_lvt'
 DEVICES = [
     # mirror
@@ -45,9 +45,9 @@ DEVICES = [
     ('cap_mim_m3_1', 'CVL', 10, 10, 'vl', 'vss', 'vl decoupling, 0.2 pF'),
     # buffer
     (PL, 'MPB', 4, 2, 1, 'pb', 'pb', 'vdd', 'vdd', 'bias diode, 9 uA at tt from RB'),
-    ('res_high_po', 'RB', 0.35, 100, 'pb', 'vss', 'vss', 'bias resistor: the buffer bias needs no reference of its own'),
+    ('res_high_po', 'RB', 0.35, 100, 'pb', 'rbs', 'vss', 'bias resistor: the buffer bias needs no reference of its own'),
     (PL, 'MPT', 16, 2, 1, 'tail', 'pb', 'vdd', 'vdd', 'buffer tail, 36 uA at tt: high gm, so the 90 nA that leaves dump in a window moves the pair little'),
-    (PL, 'MP1', 32, 2, 1, 'dn', 'inj', 'tail', 'tail', 'buffer input on in, 64 um2 for the offset; body on the tail, so source and well follow in (23 fF on in at 1 MHz, but 155 fF at 100 MHz, where the tail no longer follows)'),
+    (PL, 'MP1', 32, 2, 1, 'dn', 'g1', 'tail', 'tail', 'buffer input from in through MGS, 64 um2 for the offset; body on the tail, so source and well follow in (23 fF on in at 1 MHz, but 155 fF at 100 MHz, where the tail no longer follows)'),
     (PL, 'MP2', 32, 2, 1, 'dump', 'dfb', 'tail', 'tail', 'buffer input on dump, copy of MP1'),
     ('res_high_po', 'RFB', 0.35, 1, 'dump', 'dfb', 'vss', 'feedback tap: MP2 gate on a net of its own, where the stability bench breaks the loop; a short poly piece that carries no DC'),
     (N, 'MN1', 6, 3, 1, 'dn', 'dn', 'vss', 'vss', 'load diode, 18 um2, strong inversion so its mismatch weighs less than the pair'),
@@ -55,6 +55,12 @@ DEVICES = [
     ('cap_mim_m3_1', 'CDUMP', 28, 28, 'dump', 'vss', 'dump hold and the buffer dominant pole, 1.6 pF (80-90 deg over the corners)'),
     # detector model
     (N, 'MSWC', 8, 0.15, 4, 'inj', 'tenp', 'cd', 'vss', 'cdet switch: Ron 0.28 kOhm, Ron x 0.5 pF = 0.14 ns against the 1.8 ns window'),
-    (N, 'MSWP', 0.42, 0.15, 1, 'cd', 'tenb', 'dump', 'vss', 'parks cdet on dump while test_en is low, so it joins in at the level of in'),
+    (N, 'MSWP', 0.42, 0.15, 1, 'cd', 'tenb', 'dump', 'vss', 'parks cdet on dump while test_en is low, where dump floats with the DAC off: as test_en rises cdet joins in at the level dump kept, a step the TIA settles'),
     ('cap_mim_m3_1', 'CDET', 15.6, 15.6, 'cd', 'vss', 'cdet, 0.5 pF detector model (15.6 um square MIM)'),
+    # power-down while test_en is low
+    (N, 'MIBOFF', 0.42, 0.15, 1, 'ib', 'tenb', 'vss', 'vss', 'mirror off in normal mode: sinks ib, so MF, the mirror and c carry nothing. Running, the DAC put its buffer noise on in through the gate of MP1 and raised the ENC from 185 to 318 e- at ss_hot (noise bench)'),
+    (N, 'MRBS', 1, 0.15, 1, 'rbs', 'tenp', 'vss', 'vss', 'bias off in normal mode: opens RB (Ron about 1 kOhm against its 91 kOhm when on)'),
+    (P, 'MPBOFF', 0.42, 0.15, 1, 'pb', 'tenp', 'vdd', 'vdd', 'pulls pb to vdd in normal mode: the buffer tail and the vl current stop, vl falls to vss, so gi sits at vss and MSI is off whatever c holds'),
+    (N, 'MGS', 0.84, 0.15, 1, 'inj', 'tenp', 'g1', 'vss', 'buffer input switch, closed in test mode (about 1.5 kOhm into the gate of MP1): open in normal mode, where the powered-down MP1 still put 83 fF of channel on in'),
+    (N, 'MGP', 0.42, 0.15, 1, 'g1', 'tenb', 'vss', 'vss', 'holds the buffer input at vss in normal mode'),
 ]

@@ -220,3 +220,67 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
 - **The decision bench's 1 mV steps no longer flip comparator 1 on the extraction.** They lie
   within its +1.3 mV systematic offset. The 10 mV row is unaffected; the 1 mV measures are listed
   as may-fail in the bench, and the 1 mV case is a listed miss.
+
+## Front end, third cut
+
+- **The front end stopped amplifying at ff, 85 C, 1.71 V** (chain gain 4.4, peak 25.6 mV, ENC 269 e-;
+  noise bench at that crossing, schematic). Three devices had left saturation there: the TIA load M4
+  (vds 0.26 V against a Vdsat of 0.41 V, because the PMOS booster holds p1 only 0.26 V under vdd at
+  85 C), the NMOS booster (railed, because Vgs of M2 exceeded what MQA and MQF together can supply),
+  and the gain stage's pair and cascode (both lvt PMOS thresholds fall at 85 C while the
+  constant-gm tail current peaks). Fix: M4 720/0.5, M2 144/0.35, MQF narrower, the gain pair
+  96/0.35 on a 24-unit tail with its body on vdd, RL 74/1, and the fast die at code 3. Two project
+  rows hold the case (`peak_fast_hot_low`, `enc_fast_hot_low`).
+- Tried and not kept on the way: the gain stage's cascode level alone (RVC 45-50, gain stayed
+  4.4-4.8); MAP 6/1, 16/1 (M3 in triode everywhere) and 15/0.5 (rise 5.2 ns at the crossing); MQF as
+  a standard-threshold device (the booster railed low when cold); followers with the body on vdd
+  or narrower (the sinks went into triode at ss_cold, gain 3-8); an NMOS-input gain stage with NMOS
+  followers (no room for a load at 1.71 V, gain 3.1 at ss); booster mirror 12/1 (ENC +17-25 e-);
+  40/1 sinks (chain tau 1.45 ns); a 30-unit tail (gain 10.3 at the crossing); code 7 at ff with RL
+  70/1 (peak 92 mV at the crossing); code 1 at ss (closed the DAC pass's VTH1 window at ss_hot).
+- **The fix slowed the pulse.** t_peak rose to 4.7-6.2 ns over the corners and the chain's output tau
+  to 0.78-1.22 ns (pulse and noise benches, schematic), because the gain stage's larger load and
+  followers at lower current add to the chain's pole. The peak now meets its 115 mV aim at every
+  corner and the ss_hot peak is within 8% of ss_cold's.
+
+## DAC, third cut
+
+- **Charge followed the dump buffer's offset at 13 aC per mV.** The gate drive made before it broke,
+  so inj and dump were joined through the pair for about 80 ps at each edge. Fix: break-before-make
+  (MGIE, MGDE in series with the pull-ups), half-size NMOS dummies, a lower off level vl and the
+  NAND pull-downs at L = 0.32. The sensitivity fell to 2.5-3.1 aC per mV and the 30 mismatch samples
+  at tt to 153.2-178.0 aC (30 of 30 in the row).
+- Tried and not kept: break-before-make with the old PMOS dummies (edges of 380 aC, because the
+  switch's channel charge stays on the floating common node); weaker pull-ups with make-before-break
+  (charge fell to 138 and 77 aC); a doubled buffer tail (edges moved 4 aC); the buffer pair at L = 1
+  (offset sigma 2.5 mV); loads at 4/8 (3.7 mV systematic offset); a 160 kOhm poly resistor into the
+  buffer's gate (edges of 31-57 aC at ss_hot and ff_cold, and three times RF's noise on in).
+- **The running DAC put its buffer's noise on in.** With the DAC on in, as in the channel, the
+  noise bench read 318 e- at ss_hot against 185 e- without it: the buffer's tail and input devices
+  (MPT, MP1, MP2, MPB) reached in through the gate of MP1. The bench had not held the DAC before.
+  Fix: test_en low powers the DAC down (MIBOFF sinks the mirror's reference, MRBS and MPBOFF stop the
+  buffer and vl bias) and MGS opens the buffer's gate from in. The DAC then puts 6.7 fF on in in
+  normal mode (83 fF powered down without MGS). The noise bench now holds the DAC and Cw_in.
+
+## Discriminator layout, second cut
+
+- **Comparator 2's 3.53 mV offset sigma was sampling, not wiring.** Both comparators are one cell
+  and their extracted wiring matches within 0.01 fF; a 30-sample sigma scatters by about 13%, and
+  each layout change renumbers the extracted devices, so the fixed seeds draw afresh (the schematic
+  gave the reverse split, 2.87 and 2.56 mV). The offset's sensitivity to each device group put the
+  true sigma near 3.1 mV, 2.0 mV of it from the StrongARM pair. Fix: the pair 24/0.5 in place of
+  12/0.5 (2.95 and 1.85 mV, offset, tt, 30 samples, extracted).
+- **No single wire set the +1.3 mV systematic offset.** The load resistor strings were linked at
+  1-3-1 against 3-1-3 pitches (about 1 mV), and the x nodes move the offset by 1.8 mV per 0.4 fF.
+  Fix: mirror-image resistor chains (B A A B A B B A), equal sp/sn spans and the track order vcb sp
+  sn; the offset is now under 1 mV at every corner and the decision bench's 1 mV case decides.
+  Tried: interleaved loads (-0.5 mV), outputs in the centre (-0.59 mV), xa on the second track
+  (-3.85 mV), equal xa/xb spans (-5.9 mV), other track orders (-1.3 and +3.0 mV), trimmed sp/sn
+  lengths (not monotonic).
+- **The x nodes carried 14 fF on the upper tracks, and the 1 um SR latch drove 20 fF of c1 wire**
+  (0.37 ns of the 1.56 ns decision at ss_hot). Fix: the x nodes and tail on the preamp's source
+  tracks, the NAND latch and the second inverters' NMOS at 2 um (1.45 ns at ss_hot). The slow 1 mV
+  case at ss_hot had put the SR latch into its forbidden state (both outputs near 0.70 V).
+- **Kick from the track order.** inp lay between csn and csp (8.5 fF) while inn had only csp beside
+  it (4.3 fF), so the cascode nodes' common swing became a differential kick. Fix: thp csn inp inn
+  csp thn (0.71 mV at ff_cold, decision bench, extracted).
