@@ -18,7 +18,7 @@ Rcf cf_src cf_sel 1k
 Vvcm vcm_src 0 0.9
 Rvcm vcm_src vcm 1k
 
-* normal mode: detector on in, DAC idle
+* normal mode: detector on in, DAC powered down (test_en low)
 Cdet in 0 0.5p
 Vtrig trig 0 0
 Vten test_en 0 0
@@ -32,14 +32,14 @@ xdac trig test_en ib_dac in dump vdd 0 dac
 set wr_singlescale
 set wr_vecnames
 * the nets that carry bias: the tree's outputs and its constant-gm reference, the TIA's filtered and
-* boosted gates, vref, the DAC's mirror gate
-save v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xbias.nb) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(xtia.vg2) v(xtia.vg3) v(vref) v(xdac.ng)
+* boosted gates, vref
+save v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xbias.nb) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(xtia.vg2) v(xtia.vg3) v(vref)
 tran 2n 15.02u
-wrdata startup_fast.txt v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xbias.nb) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(xtia.vg2) v(xtia.vg3) v(vref) v(xdac.ng)
+wrdata startup_fast.txt v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xbias.nb) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(xtia.vg2) v(xtia.vg3) v(vref)
 alterparam tramp=10u
 reset
-save v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xbias.nb) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(xtia.vg2) v(xtia.vg3) v(vref) v(xdac.ng)
+save v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xbias.nb) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(xtia.vg2) v(xtia.vg3) v(vref)
 tran 5n 25u
-wrdata startup_slow.txt v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xbias.nb) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(xtia.vg2) v(xtia.vg3) v(vref) v(xdac.ng)
+wrdata startup_slow.txt v(vdd) v(vbp) v(vcasp) v(vcasn) v(vbtail) v(xbias.nb) v(xtia.vbpf) v(xtia.vcaspf) v(xtia.vcasnf) v(xtia.vg2) v(xtia.vg3) v(vref)
 .endc
 .end
