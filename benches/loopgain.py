@@ -263,9 +263,10 @@ def both(name):
 
 
 def modes(name):
-    """A DAC loop's cases: normal mode and test mode, each with the detector and without it."""
-    return [('%s_ten%d_%s' % (name, ten, 'det' if det else 'nodet'), {'lg_ten': ten, 'lg_det': det})
-            for ten in (0, 1) for det in (1, 0)]
+    """A DAC loop's cases: test mode, with the bench detector and without it. With test_en low the
+    DAC is powered down, and its loops are open."""
+    return [('%s_ten1_%s' % (name, 'det' if det else 'nodet'), {'lg_ten': 1, 'lg_det': det})
+            for det in (1, 0)]
 
 
 # One row a loop: (group, cell, {instance: {net: new net}}, amplifier side x, network side y, cases,

@@ -18,7 +18,7 @@ discriminator drawn in Magic Tcl, benches as plain ngspice decks.
           │           vref                                     StrongARM, SR) └─ prev ─────┘
           │                                                  discriminator: drawn, extracted
           └── dac: 90 nA cascoded mirror steered into in or dump; dump = buffer(in);
-              0.5 pF detector model on test_en; trig = inj_level AND strobe (kit and2)
+              0.5 pF detector model and power on test_en; trig = inj_level AND strobe (kit and2)
  bias: constant-gm reference (TIA core, gain tail) and mirror tree from the 10 uA ibias
 ```
 
@@ -29,6 +29,13 @@ ahead of a StrongARM. A start-up timer in the TIA bypasses its bias filters for 
 nanoseconds after the supply ramp, so every bench starts comparing 800 ns after it. The trim table
 (`spice/trim.spice`) holds rf_sel, cf_sel and the two thresholds that a die gets at test, one set per
 process, held over supply and temperature.
+
+While `test_en` is low the DAC is powered down and its buffer's gate is switched off `in`, so in
+normal mode it puts about 7 fF and no noise on `in` (.ac on the cell, tt, schematic). Running, its
+buffer raised the ENC by two thirds. A tester therefore raises `test_en` a few microseconds before
+the first injection: at ss_hot, 5 us after `test_en` rose, the charge was 153.6 aC against 153.4 aC
+with `test_en` high from power-up (dac deck edited by hand for that one run, schematic). No bench
+holds the entry yet (`signoff/pending`).
 
 Sources: `xschem/` (leaf cells `bias tia gain comparator dac`; bias, tia, gain and dac are written
 by their generators in `xschem/gen/`, whose tables hold the sizes and their reasons, `make schematics`), `spice/` (`discriminator`, the
