@@ -26,7 +26,7 @@ Review of the plan (R1-R12)
      - RC filters (kit poly and MIM) on the TIA's load and cascode gates; the real bias cell in the noise
        bench, no ideal bias source; bias tree at most 15 e-
      - ``noise`` (enc row, ``enc_bias_e``)
-     - bias tree 7.0-9.1 e- of 131.1-168.5 e- over the corners (noise, CI), within its 15 e- line; the 300 ns filter poles stay, and a start-up timer bypasses them for 0.21-0.42 us after the supply ramp
+     - bias tree 10.6-15.1 e- of 152.8-187.5 e- over the corners (noise, CI), at its 15 e- line at ss_hot; the 300 ns filter poles stay, and a start-up timer bypasses them for 0.21-0.42 us after the supply ramp
    * - R2
      - 0.7 MOhm of res_high_po is about 700 um of poly; a lumped model hides its distributed capacitance,
        so silicon rings and undershoots where simulation shows a clean exponential
@@ -55,7 +55,7 @@ Review of the plan (R1-R12)
      - one symmetric driver makes both edges from ``trig``; at most 10 aC an edge; charge integrated from
        1 ns before the window to 5 tau_F after
      - ``dac`` (``charge_ac``, ``edge_ac``); ``pulse`` (``dac_peak_ratio``)
-     - one NAND of ``trig`` and ``test_en`` drives both switches; charge 146.3-171.2 aC over the corners (dac, CI); edge_ac 20.8-106.8 aC while the current runs, above the 10 aC aim (pending ``dac_edge_charge``)
+     - one NAND of ``trig`` and ``test_en`` drives both switches; the drive breaks before it makes; charge 153.4-168.9 aC over the corners (dac, CI); edge_ac 9.6-117.1 aC while the current runs, above the 10 aC aim except at ss_cold (pending ``dac_edge_charge``)
    * - R6
      - one comparator's regeneration moves the shared gain-stage outputs 10-40 mV differential while the
        other still decides
@@ -63,7 +63,7 @@ Review of the plan (R1-R12)
      - a cascoded preamp ahead of each StrongARM, thresholds through the signal's source impedance; at
        most 2 mV
      - ``pulse`` (``kick_mv``), ``decision`` (``kick_mv``)
-     - kick 0.5-2.1 mV (pulse, idle edges) and 0.77-1.98 mV with comparator 1 flipping (decision, extracted); 2.10 mV at ff_cold is over the 2 mV aim (pending ``kick_ff_cold``)
+     - kick 0.29-0.60 mV (pulse, idle edges, CI) and 0.24-0.71 mV with comparator 1 flipping (decision, extracted), within the 2 mV aim at every corner
    * - R7
      - without a detector ``in`` carries 0.25-0.3 pF instead of 0.8 pF, so a DAC pass with the detector
        attached certifies a set-up production never has
@@ -71,20 +71,20 @@ Review of the plan (R1-R12)
      - ``cdet``, a 0.5 pF MIM in ``dac`` switched onto ``in`` by ``test_en``; the channel's DAC pass runs
        with the bench detector removed
      - ``channel`` (``mismatches_dac``)
-     - the channel's DAC pass: 0 slots at tt, ss_cold and ff_cold; 4 slots at ss_hot, where the second event of each pair is missed, as the slow die's thresholds sit only 8 mV inside the DAC pass's windows (channel at a 10 ps step, pulse; pending ``function``)
+     - the channel's DAC pass: 0 slots at every corner (channel at a 10 ps step, CI); the stored thresholds sit 13.7 mV or more inside the DAC pass's windows (pulse, CI; pending ``dac_pass_margin``). With test_en low the DAC is powered down and puts about 7 fF on ``in``
    * - R8
      - the loop crossover rises 2-4 times without the detector; the replica and the CMFB are loops too
      - moderate
      - every loop in the stability bench, every setting, with and without the detector
      - ``stability`` (``pm_deg``)
-     - every loop, both modes, with and without the detector: worst 58.7-66.6 deg over the corners (stability, CI)
+     - every loop with and without the detector, the DAC's loops in test mode (they are open with the DAC powered down): worst 54.1-60.9 deg over the corners (stability, CI)
    * - R9
      - the gain stage as first sketched could not reach 100 mV at ss_hot, nor keep headroom at ss_cold
      - serious
      - pfet_01v8_lvt input pair; the peak budget written per corner; res low with cap high as a recorded
        run
      - ``pulse`` and ``noise`` at every corner; ``make record-peak``
-     - peak 108.5-143.9 mV over the corners (pulse, CI); res low with cap high 73.7 mV at ss_hot (benches/rescap.sh, pending ``peak_res_low_cap_high``)
+     - peak 146.0-226.9 mV over the corners (pulse, CI); res low with cap high 104.1 mV at ss_hot (benches/rescap.sh, schematic), over the row and under the 115 mV aim (pending ``peak_res_low_cap_high``)
    * - R10
      - the counting rule could pass on nothing and file noise hits as dark counts
      - serious
@@ -97,14 +97,14 @@ Review of the plan (R1-R12)
      - serious
      - mirror in strong inversion (long L, Vov at least 0.2 V)
      - ``make record-charge`` (30 mismatch samples at tt)
-     - mirror sigma 1.03% (0.63/40, 30 samples, tt); charge 120.8-207.5 aC over 30 mismatch samples at tt, 18 of 30 within the row (make record-charge, schematic; pending ``dac_charge_mismatch``)
+     - mirror sigma 1.03% (0.63/40, 30 samples, tt); charge 152.7-176.6 aC over 30 mismatch samples at tt, 30 of 30 within the row (make record-charge, schematic DAC and front end; that run loaded the gain stage with the discriminator as drawn before its second cut, clock held)
    * - R12
      - decision time held only at ss_cold and 10 mV; an unresolved StrongARM leaves the old value in the
        SR latch
      - moderate
      - aim at most 1.5 ns at every corner; every corner and 1 mV by a recorded run
      - ``decision`` (row at ss_cold); ``make record-decision``
-     - 1.41 ns at ss_cold (decision, extracted); 1.11 / 1.56 / 0.83 ns at tt / ss_hot / ff_cold, the ss_hot figure over the aim (pending ``decision_every_corner``)
+     - 1.27 ns at ss_cold (decision, CI, extracted); 1.04 / 1.45 / 0.76 ns at tt / ss_hot / ff_cold, and 1.11-1.32 ns at the crossings (decision, extracted); the 1 mV case decides at every corner, 2.05 ns at ss_cold
 
 Review of the first cut (R13-R25)
 ---------------------------------
@@ -125,27 +125,27 @@ Review of the first cut (R13-R25)
      - critical
      - a constant-gm core near 2 mA with gain-boosted cascodes, a cascoded gain stage with a small pair, followers into the comparators, tau_F 4-5 ns; thresholds placed on the pulse sampled 0.25 ns before the edge
      - ``pulse`` (``t_peak_ns``, ``vth1_margin_mv``, ``vth2_margin_mv``); ``function``
-     - t_peak 4.32 ns at ff_cold, 4.91 at ss_cold, 5.06 at tt and 5.76 at ss_hot (pulse, CI; pending ``pulse_speed``); threshold margins at least 28 mV for the detector pass at every corner; the detector pass of ``function`` met at every corner (channel, CI)
+     - t_peak 4.48 ns at ff_cold, 5.30 at ss_cold, 5.13 at tt and 5.84 at ss_hot (pulse, CI; pending ``pulse_speed``): the front end's mend for ff, 85 C, 1.71 V slowed it; threshold margins at least 29 mV for the detector pass at every corner; ``function`` met at every corner in both passes (channel, CI)
    * - R14
      - the peak moved 1.49 times from ss_cold to ss_hot (97.0 against 144.8 mV), more than one threshold
        pair can follow
      - critical
      - a constant-gm reference sets the gain stage's tail and the TIA core; no cross-coupled load; its start-up has its own circuit
      - ``pulse`` (peak at ss_hot within 15% of ss_cold); ``startup``
-     - ss_hot against ss_cold 0.75 (108.5 against 143.9 mV; pulse, schematic), drift terms at ss_hot against ss_cold: chain gain 0.92, ballistic factor b 0.87 (the slower rise at 85 C), Q/CF_eff 0.96, tau_F 1.09 (noise bench and the trim table's basis, schematic; pending ``peak_drift``); start-up within 0.6 us (startup, tt)
+     - ss_hot against ss_cold 1.08 (157.2 against 146.0 mV; pulse, CI), within 15%; drift terms at ss_hot against ss_cold: chain gain 1.09 (16.87 against 15.49) and TIA 1/omega0 1.11 (3.49 against 3.15 ns; noise, CI); start-up 0.13-0.68 us (startup, CI)
    * - R15
      - the DAC's charge ran 81-257 aC over 30 mismatch samples at tt, 10 of 30 within the row
      - serious
      - the steering pair switches the cascoded mirror straight into ``inj`` or ``dump``; no keep-alive
      - ``make record-charge``; ``dac`` at every corner
-     - see R11; the spread now follows the dump buffer's offset, 13.2 aC per mV
+     - see R11; with break-before-make drive the charge follows the dump buffer's offset at 2.5-3.1 aC per mV (13.2 before)
    * - R16
      - the DAC's mirror loop and a constant-gm reference were outside the stability row
      - moderate
      - the stability bench takes the DAC's loops and the constant-gm loop; a start-up bench with a fast and
        a slow supply ramp
      - ``stability`` (``pm_deg``, ``cgm_loop_gain``); ``startup`` (``t_settle_us``)
-     - DAC mirror 70-76 deg and dump buffer 78-84 deg over the corners (stability); constant-gm loop gain 0.43; start-up in the startup bench
+     - DAC mirror 70.3-76.4 deg and dump buffer 78.9-80.0 deg over the corners (stability, CI, test mode); constant-gm loop gain 0.43; start-up in the startup bench
    * - R17
      - drawing the comparator alone would leave the shared inputs, both clock branches and the register's
        wiring as estimates
@@ -154,50 +154,50 @@ Review of the first cut (R13-R25)
        kind analog
      - ``signoff/discriminator.toml`` (DRC, LVS, offset on the extraction); ``offset``, ``decision``,
        ``channel`` on the extraction
-     - DRC clean in Magic and KLayout, LVS matched, offset sigma 2.61 mV on the extraction (``signoff run signoff/discriminator.toml``); every transistor bench of ``huedisc`` simulates the extraction
+     - DRC clean in Magic and KLayout, LVS matched, offset sigma 2.94 mV on the extraction (``signoff run signoff/discriminator.toml``, CI); every transistor bench of ``huedisc`` simulates the extraction
    * - R18
      - noise, stability and dac loaded each gain output with 52 fF where the comparators present about
        160 fF a pin, two a side
      - moderate
      - every bench loads the gain stage with the discriminator itself
      - ``noise``, ``stability``, ``dac``
-     - the noise, stability and dac benches instantiate the discriminator, clock held low, thresholds through 0.7 kOhm
+     - the noise, stability and dac benches instantiate the discriminator, clock held low, thresholds through 0.7 kOhm; the noise bench also holds the DAC (which, running, had raised the ENC to 318 e- at ss_hot) and the wire on ``in``
    * - R19
      - with a fast shape (b 0.55-0.6) and CF_eff near 12 fF a gain of 10-12 gives 80-100 mV, near the row
      - serious
      - G about 12.6-13.6 with CF_eff from a 2 um MIM; the followers free RL for gain
      - ``pulse`` (``peak_mv``) at every corner; ``make record-peak``
-     - peak 108.5-143.9 mV (pulse, schematic); 108.5 at ss_hot is short of the 115 mV aim (pending ``peak_aim``)
+     - peak 146.0-226.9 mV (pulse, CI), over the 115 mV aim at every corner; chain gain 15.5-17.6 (noise, CI)
    * - R20
      - a 1.0 ns TIA rise is out of reach at 1.5 mA with 0.45 pF on ``out``
      - serious
      - core near 2.1 mA from the constant-gm reference; a small gain-stage pair
      - ``noise`` (``tia_rise_ns``); ``pulse`` (``t_peak_ns``)
-     - closed-loop 1/omega0 2.47-3.50 ns (noise, CI), over the 1.5 ns rise budget (pending ``pulse_speed``)
+     - closed-loop 1/omega0 2.50-3.49 ns (noise, CI), over the 1.5 ns rise budget (pending ``pulse_speed``)
    * - R21
      - a resistor-loaded stage cannot drive both comparators at 0.6 ns with a gain of 10
      - serious
      - PMOS lvt source followers at 0.15-0.2 mA, 0.7 kOhm out
      - ``noise`` (``chain_tau_ns``); ``pulse``; power
-     - chain output tau 0.58-0.89 ns (noise, CI), over 0.6 ns except at ff_cold (pending ``pulse_speed``); power 6.98 mW at tt (channel, CI)
+     - chain output tau 0.79-1.23 ns (noise, CI), over 0.6 ns (pending ``pulse_speed``); power 6.81 mW at tt (channel, CI)
    * - R22
      - dump held at the replica's vref leaves the DAC's charge to the replica's 4-5 mV mismatch
      - serious
      - a five-transistor buffer from ``in`` holds ``dump``, its PMOS pair's body on the tail
      - ``make record-charge``; ``stability`` (the buffer's loop)
-     - buffer offset sigma 1.96 mV against 1.5 (pending ``dac_buffer_offset``); tying ``dump`` to vref instead moved the charge by under 5 aC on nominal devices, so that slip is not planted as a fault
+     - buffer offset sigma 2.11 mV against 1.5 (pending ``dac_buffer_offset``), now 2.5-3.1 aC per mV of charge; tying ``dump`` to vref instead moved the charge by under 5 aC on nominal devices, so that slip is not planted as a fault
    * - R23
      - one RF step moved tau_F 1.45 times, so the 4-5 ns window could not be trimmed into
      - serious
      - rf_sel and cf_sel as one table of eight codes, RF's capacitance counted; 1 um select switches
      - the trim table's basis; ``pulse`` at every corner
-     - tau_F steps 1.02-1.13x at every corner (the trim table's basis)
+     - tau_F steps 1.02-1.13x at every corner (the trim table's basis, measured on the second cut's TIA); the fast die now takes code 3, 3.33 ns at ff_cold, short of 4 ns (pending ``tau_f_window``)
    * - R24
      - the constant-gm loop is positive feedback with no crossover, so it has no phase margin to print
      - minor
      - its loop gain shown below 0.8 at every frequency and corner, and its start-up
      - ``stability`` (``cgm_loop_gain``); ``startup``
-     - cgm_loop_gain 0.425-0.432 over the corners (stability, schematic)
+     - cgm_loop_gain 0.425-0.432 over the corners (stability, CI)
    * - R25
      - constant gm in the gain stage alone leaves the TIA core's drift, and a CMFB on the tail undoes it
      - minor
@@ -237,7 +237,7 @@ Second review of the plan (cases 1-3)
      - serious
      - the discriminator drawn from two comparators and the kit cells, with all their wiring
      - ``signoff/discriminator.toml``; ``offset``, ``decision``, ``channel`` on the extraction
-     - drawn and extracted (R17); comparator 2's offset sigma 3.53 mV misses its project row (pending ``offset2``)
+     - drawn and extracted (R17); offset sigma 2.95 and 1.85 mV for comparators 1 and 2 (offset, CI, extracted)
 
 Where the design differs from the plan
 --------------------------------------
@@ -252,3 +252,7 @@ Where the design differs from the plan
   temperature. The bias tree's ``vcasp`` no longer drives anything in the TIA, but stays on the port.
 - The benches start comparing 800 ns after the supply ramp. A start-up timer in the TIA bypasses the
   bias filters and shorts RF for its first 0.21-0.42 us.
+- The DAC is powered down while ``test_en`` is low, and its dump buffer's gate is switched off
+  ``in``. Running in normal mode, the buffer's noise reached ``in`` through its input device's gate
+  and raised the ENC to 318 e- at ss_hot (noise, schematic). A tester raises ``test_en`` a few
+  microseconds before the first injection (pending ``dac_test_entry``).

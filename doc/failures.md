@@ -261,6 +261,10 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   Fix: test_en low powers the DAC down (MIBOFF sinks the mirror's reference, MRBS and MPBOFF stop the
   buffer and vl bias) and MGS opens the buffer's gate from in. The DAC then puts 6.7 fF on in in
   normal mode (83 fF powered down without MGS). The noise bench now holds the DAC and Cw_in.
+- **The stability bench then found no crossover** on the DAC's loops in normal mode, where the
+  powered-down DAC's loops are open (CI's spec check ended in an error). Fix: the bench takes the
+  DAC's loops in test mode only. The startup bench likewise stopped watching the DAC's mirror gate,
+  which now drifts down slowly in normal mode.
 
 ## Discriminator layout, second cut
 
