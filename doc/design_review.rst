@@ -84,7 +84,7 @@ Review of the plan (R1-R12)
      - pfet_01v8_lvt input pair; the peak budget written per corner; res low with cap high as a recorded
        run
      - ``pulse`` and ``noise`` at every corner; ``make record-peak``
-     - peak 146.0-226.9 mV over the corners (pulse, CI); res low with cap high 104.1 mV at ss_hot (benches/rescap.sh, schematic), over the row and under the 115 mV aim (pending ``peak_res_low_cap_high``)
+     - peak 146.0-226.9 mV over the corners (pulse, CI); res low with cap high 110.1 / 106.2 / 178.4 mV at ss_hot / ss_cold / ff_cold (benches/rescap.sh, schematic; doc/records), over the row and under the 115 mV aim at the slow corners (pending ``peak_res_low_cap_high``)
    * - R10
      - the counting rule could pass on nothing and file noise hits as dark counts
      - serious
