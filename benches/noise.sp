@@ -38,8 +38,8 @@ Rcf cf_src cf_sel 1k
 Cdet in 0 0.5p
 Idet in 0 dc 0 ac 1 pulse(0 90n 20n 0.1n 0.1n 1.7n 1)
 xtia in out vref vbp vcasp vcasn rf_sel0 rf_sel1 cf_sel vdd 0 tia
-* the channel's other loads on in: the DAC in normal mode (trig and test_en low, its mirror and dump
-* buffer running) and the wire from the pad (Cw_in of spice/huedisc.spice)
+* the channel's other loads on in: the DAC in normal mode (trig and test_en low, so it is powered down
+* and its buffer's gate is off in) and the wire from the pad (Cw_in of spice/huedisc.spice)
 Iib_dac vdd ib_dac 90n
 xdac 0 0 ib_dac in dump vdd 0 dac
 Cw_in in 0 12f
