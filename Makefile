@@ -15,7 +15,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := tia gain comparator dac bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/discriminator.spice
-STIM := build/stim/pattern64.inc build/stim/single.inc
+STIM := build/stim/pattern64.inc build/stim/single.inc build/stim/dac_entry.inc
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/model
 BENCH ?= channel
@@ -67,6 +67,10 @@ build/stim/pattern64.inc: tests/cases/pattern64.txt $(STIM_DEPS)
 build/stim/single.inc: tests/cases/single.txt $(STIM_DEPS)
 	@mkdir -p build/stim
 	$(PYTHON) benches/stimulus.py $< $@ 14
+# The dac_entry bench's strobe windows and time grid.
+build/stim/dac_entry.inc: benches/entry_stim.py
+	@mkdir -p build/stim
+	$(PYTHON) $< $@
 
 sim: netlists layout
 	signoff sim signoff/huedisc.toml $(BENCH) --corner $(CORNER) -j $(JOBS)

@@ -254,5 +254,6 @@ Where the design differs from the plan
   bias filters and shorts RF for its first 0.21-0.42 us.
 - The DAC is powered down while ``test_en`` is low, and its dump buffer's gate is switched off
   ``in``. Running in normal mode, the buffer's noise reached ``in`` through its input device's gate
-  and raised the ENC to 318 e- at ss_hot (noise, schematic). A tester raises ``test_en`` a few
-  microseconds before the first injection (pending ``dac_test_entry``).
+  and raised the ENC to 318 e- at ss_hot (noise, schematic). The DAC then needs a few microseconds
+  after ``test_en`` rises, and the self-test sequencer waits 1024 cycles (5.12 us) before its first
+  trigger; the ``dac_entry`` bench holds that wait (project rows ``dac_entry`` and ``charge_entry``).

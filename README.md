@@ -32,10 +32,11 @@ process, held over supply and temperature.
 
 While `test_en` is low the DAC is powered down and its buffer's gate is switched off `in`, so in
 normal mode it puts about 7 fF and no noise on `in` (.ac on the cell, tt, schematic). Running, its
-buffer raised the ENC by two thirds. A tester therefore raises `test_en` a few microseconds before
-the first injection: at ss_hot, 5 us after `test_en` rose, the charge was 153.6 aC against 153.4 aC
-with `test_en` high from power-up (dac deck edited by hand for that one run, schematic). No bench
-holds the entry yet (`signoff/pending`).
+buffer raised the ENC by two thirds. After `test_en` rises the mirror's reference has to charge its
+compensation capacitor from 90 nA, and the TIA settles the step of `cdet` joining `in`, so the
+self-test sequencer waits 1024 cycles (5.12 us) before its first trigger. The `dac_entry` bench
+opens a window at nine delays after `test_en` rises and prints when the charge comes within 2% of
+its settled value.
 
 Sources: `xschem/` (leaf cells `bias tia gain comparator dac`; bias, tia, gain and dac are written
 by their generators in `xschem/gen/`, whose tables hold the sizes and their reasons, `make schematics`), `spice/` (`discriminator`, the

@@ -265,6 +265,25 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   powered-down DAC's loops are open (CI's spec check ended in an error). Fix: the bench takes the
   DAC's loops in test mode only. The startup bench likewise stopped watching the DAC's mirror gate,
   which now drifts down slowly in normal mode.
+- **The first test-entry bench read 65 to 416 aC for a settled DAC that injects 162 aC.** Each
+  window edge moves a few hundred aC through the meter between `cdet` and the TIA, which cancel to a
+  few aC, and the coarse steps of a 7 us run left tens to hundreds of aC of that in the sum; at a
+  0.5 ns step the trapezoidal rule also rang on the meter's current. A grid of PULSE sources with a
+  pulse count was meant to force 5 ps steps at the edges, but ngspice set no time points at its
+  repeats. Fix: a PWL grid written by `benches/entry_stim.py` (5 ps from 0.3 ns before to 1 ns after
+  each edge, as in the dac bench), steps of at most 0.2 ns elsewhere, and the charge read from an
+  integrator on the meter (dac_entry, tt: 162.62 aC settled against 162.63 aC at a 50 ps step and
+  162.4 aC in the dac bench). The DAC then settles within 2-3 us of `test_en` (dac_entry, every
+  corner, schematic), where the self-test sequencer waits 5.12 us.
+- **Open: at ss_cold the settled charge depends on how long the self-test level has been high.**
+  The dac_entry bench reads 173.7 aC at ss_cold (162.6 / 153.8 / 169.6 aC at tt / ss_hot / ff_cold)
+  where the dac bench reads 165.4 aC (162.4 / 153.4 / 168.9 aC). With test_en high from the supply
+  ramp the same deck reads 165.8 aC 150 ns after the level rises and 173.5-174.9 aC from 400 ns on;
+  the dac bench raises the level 2.7 ns before its window, and reads 165.5 aC with its window moved
+  from 2.4 to 5 us. A 50 ps step gives the same 173.7 aC, and trig's width at half swing matches the
+  dac bench's within 3.5 ps, so neither the bench's step nor the window at trig explains it; the
+  cause is not traced. Both figures are inside the 136-184 aC row, but 173.7 aC is above the
+  150-170 aC aim that the dac bench meets.
 
 ## Discriminator layout, second cut
 
