@@ -34,8 +34,8 @@ SETTLE_AFTER = 35e-9
 BEFORE = 1e-9
 
 
-def read_wrdata(path):
-    """{vector name: list} with 'time' and every vector the deck writes."""
+def read_wrdata(path, vectors=VECTORS):
+    """{vector name: list} with 'time' and the given vectors, which the deck must write."""
     if not os.path.exists(path):
         raise ChargeError('no %s' % path)
     try:
@@ -43,7 +43,7 @@ def read_wrdata(path):
     except ValueError as e:
         raise ChargeError(str(e)) from None
     cols = {n.lower(): v for n, v in cols.items()}
-    for name in ['time'] + VECTORS:
+    for name in ['time'] + vectors:
         if name not in cols:
             raise ChargeError('%s has no vector %s' % (path, name))
     return cols

@@ -19,10 +19,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from dac_charge import BEFORE, SETTLE_AFTER, ChargeError, crossings, integrate, interp  # noqa: E402
-
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
-from huedisc import wave  # noqa: E402
+from dac_charge import BEFORE, SETTLE_AFTER, ChargeError, crossings, integrate, interp, read_wrdata  # noqa: E402
 
 VECTORS = ['v(qint)', 'v(trig)', 'v(test_en)']
 # the deck's charge meter
@@ -30,21 +27,6 @@ CQ = 10e-15
 RQ = 10e6
 BAND = 0.02
 REST = 50e-9
-
-
-def read_run(path):
-    """{vector name: list} with 'time' and the vectors the deck writes."""
-    if not os.path.exists(path):
-        raise ChargeError('no %s' % path)
-    try:
-        _, cols = wave.read_table(path, min_rows=9)
-    except ValueError as e:
-        raise ChargeError(str(e)) from None
-    cols = {n.lower(): v for n, v in cols.items()}
-    for name in ['time'] + VECTORS:
-        if name not in cols:
-            raise ChargeError('%s has no vector %s' % (path, name))
-    return cols
 
 
 def edge(t, y, rising, name):
@@ -108,7 +90,7 @@ def analyse(win):
 
 def main():
     folder = os.environ.get('SIGNOFF_DIR') or '.'
-    figures, each = analyse(read_run(os.path.join(folder, 'entry.txt')))
+    figures, each = analyse(read_wrdata(os.path.join(folder, 'entry.txt'), VECTORS))
     for delay, q in each:
         print('# window %.3f us after test_en: %.2f aC' % (delay * 1e6, q * 1e18))
     for name, value in figures.items():
