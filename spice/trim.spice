@@ -38,26 +38,29 @@
 * mV, for the detector event and for the DAC's event of the production test, which reaches the first
 * sample later:
 *   corner           pass      level   P1..P4                    VTH1 window      VTH2 window
-*   tt               detector   -0.9   180.0 121.8  30.7  -6.4   29.8 .. 179.1   151.6 .. 301.0
-*   tt               DAC        -0.9   126.6 127.5  48.4   5.3   52.8 .. 125.7   180.2 .. 253.2
-*   ss_hot           detector  -17.7   133.5 115.6  44.2   3.0   29.6 .. 115.9   145.2 .. 231.5
-*   ss_hot           DAC       -17.7    90.6 117.7  60.2  16.4   58.9 ..  72.9   176.6 .. 190.5
-*   ss_cold          detector  -16.7   130.9  96.3  31.5   0.6   15.3 .. 114.2   111.7 .. 210.5
-*   ss_cold          DAC       -16.8   105.4 105.7  46.7  10.0   39.9 ..  88.6   145.6 .. 194.4
-*   ff_cold          detector  +17.2   218.5  84.6 -14.3 -15.2   16.3 .. 235.6   101.7 .. 305.9
-*   ff_cold          DAC       +17.2   153.4 107.5   8.4  -9.3   25.6 .. 170.6   133.1 .. 278.1
-*   ff 85 C 1.71 V   detector  +10.7    95.6  86.1  36.1  -2.4   46.8 .. 106.3   132.9 .. 192.4
-*   ff 85 C 1.71 V   DAC       +10.7    70.4  86.6  46.5   8.0   65.3 ..  81.1   151.9 .. 167.7
-* Each process takes the centre of the narrowest window it must serve, and that window lies well inside
-* the others: tt the DAC pass's (89.2 and 216.7 mV), ss the DAC pass's at ss_hot (65.9 and 183.6 mV),
-* ff the DAC pass's at 85 C and 1.71 V (73.2 and 159.8 mV). The detector windows then hold both thresholds
-* 26 mV or more inside at every corner and at ff, 85 C, 1.71 V; the DAC pass's windows at ss_hot and at
-* ff, 85 C, 1.71 V are only 14-16 mV wide, so there they sit 7-8 mV inside. The level (the replica's and
-* the gain stage's systematic offset) is part of what the test program measures on each die.
+*   tt               detector   -0.8   191.2 111.0  26.0  -3.5   25.1 .. 190.3   136.1 .. 301.3
+*   tt               DAC        -0.9   153.6 114.6  43.9   5.7   48.7 .. 152.7   163.3 .. 267.4
+*   ss_hot           detector  -17.3   144.1 108.7  37.6   2.7   23.0 .. 126.8   131.6 .. 235.5
+*   ss_hot           DAC       -17.7   117.0  99.1  50.0  14.9   47.3 ..  99.4   146.4 .. 198.4
+*   ss_cold          detector  -16.5   140.1  89.7  26.9   1.0   11.4 .. 123.5   101.1 .. 213.2
+*   ss_cold          DAC       -16.7   125.6  89.1  38.7   9.2   31.3 .. 109.0   120.3 .. 198.0
+*   ff_cold          detector  +17.1   226.8  69.8 -10.9  -9.2   16.3 .. 243.9    86.9 .. 302.8
+*   ff_cold          DAC       +17.2   185.0 102.9   8.2  -8.8   25.4 .. 202.1   128.4 .. 305.1
+*   ff 85 C 1.71 V   detector  +26.0   103.3  85.7  29.9  -5.9   55.9 .. 129.4   141.5 .. 215.0
+*   ff 85 C 1.71 V   DAC       +10.7    82.9  79.8  41.2   5.2   57.1 ..  93.6   136.9 .. 173.4
+* The slow and the fast die take the centre of the window common to the four they must serve, the
+* detector and DAC passes at both of their temperatures: ss 73.3 and 172.2 mV, 25.8 mV or more inside
+* each, and ff 75.3 and 157.5 mV. The typical die keeps the centre of its DAC pass's windows on an
+* earlier pulse (89.2 and 216.7 mV), still 40 mV or more inside. The fast die's windows at 85 C and
+* 1.71 V are the narrow ones, so its thresholds sit only 16-19 mV inside there. Note that in the
+* detector pass at that crossing the level is still rising by about 3.5 mV per 100 ns when the event
+* comes (26.0 mV, against 10.7 mV in the DAC pass), and its windows are read on that level. The level
+* (the replica's and the gain stage's systematic offset) is part of what the test program measures on
+* each die.
 .param trim_rf_sel1 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 1)}
 .param trim_rf_sel0 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 1)}
 .param trim_cf_sel  = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 0 : 0)}
-.param trim_vth1    = {trim_proc < -0.5 ? 0.0659 : (trim_proc > 0.5 ? 0.0732 : 0.0892)}
-.param trim_vth2    = {trim_proc < -0.5 ? 0.1836 : (trim_proc > 0.5 ? 0.1598 : 0.2167)}
+.param trim_vth1    = {trim_proc < -0.5 ? 0.0733 : (trim_proc > 0.5 ? 0.0753 : 0.0892)}
+.param trim_vth2    = {trim_proc < -0.5 ? 0.1722 : (trim_proc > 0.5 ? 0.1575 : 0.2167)}
 .csparam trim_vth1_cs={trim_vth1}
 .csparam trim_vth2_cs={trim_vth2}

@@ -15,7 +15,7 @@ P = dict(
     rb1_l=120, rb2_l=330, rb3_l=430,
     # gain
     pair_w=96, pair_nf=48, tail_units=24, fol_units=12,
-    rl_l=74.0, fol_w=40, fol_nf=20, sink_w=24, sink_l=1.0, p2b='pfet_01v8', p2b_l=0.5, p2b_w=16.0, rvc_l=60.0, an_w=10.0, anl_w=7.5, ap_w=40.0, apl_w=4.0, q_w=40.0, qf_w=12.0, rqr_l=80.0, cq=6.0, qfs_w=60.0, rvn_l=44.0, m2_t='nfet_01v8_lvt', qm_w=4.0, qm_l=1.0, qm_t='nfet_01v8_lvt', qt_w=15.0, cg3=16.0, cg2=10.0, ct=14.0, b1_body='out', cc=30.0, nout=5, nvss=5, sw_w=1.0, cn=1.8,
+    rl_l=74.0, fol_w=40, fol_nf=20, sink_w=24, sink_l=1.0, p2b='pfet_01v8', p2b_l=0.5, p2b_w=16.0, rvc_l=60.0, an_w=10.0, anl_w=7.5, ap_w=40.0, apl_w=4.0, q_w=40.0, qf_w=12.0, rqr_l=80.0, cq=6.0, qfs_w=60.0, rvn_l=54.0, m2_t='nfet_01v8_lvt', qm_w=4.0, qm_l=1.0, qm_t='nfet_01v8_lvt', rqm_l=3.0, qt_w=15.0, cg3=16.0, cg2=10.0, ct=14.0, b1_body='out', cc=30.0, nout=5, nvss=5, sw_w=1.0, cn=1.8,
 )
 
 
@@ -45,7 +45,7 @@ def bias(p, path):
     s.mos('MP2A', 'pfet_01v8_lvt', 1.0, 0.5, 1, 'cp1', 'vcasp', 'vdd', 'vdd', 'vcasp diode, unit 1 of 2 in series')
     s.mos('MP2B', p['p2b'], p['p2b_w'], p['p2b_l'], 1, 'vcasp', 'vcasp', 'cp1', 'vdd', 'vcasp diode, unit 2 of 2 in series')
     s.mos('MVN', 'pfet_01v8_lvt', u, l, 1, 'vcasn', 'vbtail', 'vdd', 'vdd', 'one reference unit into RVN')
-    s.res('RVN', 1, p['rvn_l'], 'vcasn', 'vss', 'vss', 'vcasn = Iref x RVN, 0.22-0.36 V over the corners: the level the NMOS booster holds at the drain of M1; kept low because Iref x R rises at ff and 85 C, where M2 needs 0.3 V below out')
+    s.res('RVN', 1, p['rvn_l'], 'vcasn', 'vss', 'vss', 'vcasn = Iref x RVN, 0.26-0.43 V over the corners: the level the NMOS booster holds at the drain of M1. High enough that M1 keeps about 0.35 V at ss, 85 C, where the booster noise reaches out through the gds of M1; low enough for M2 at ff, 85 C, 1.71 V, since Iref x R rises there')
     s.write(path)
 
 
@@ -60,10 +60,12 @@ def tia(p, path):
     s.mos('M3', 'pfet_01v8_lvt', p['m3_w'], p['m3_l'], p['m3_nf'], 'out', 'vg3', 'p1', 'vdd', 'PMOS cascode 128/0.35 lvt, gate from the booster MAP: Vdsat 0.35 V fits beside M4 at 1.71 V; L=0.35 for less capacitance on out')
     s.mos('M4', 'pfet_01v8', p['m4_w'], p['m4_l'], p['m4_nf'], 'p1', 'vbpf', 'vdd', 'vdd', 'PMOS load 720/0.5: 48 fingers of the vbp diode MP1, so the core carries 48 x 4 x Iref (2.1 mA at tt, 2.8 mA at ff, 85 C); wide and short for a Vdsat under 0.35 V at 1.71 V and 85 C (480/1 went into triode there), the booster restores ro')
     s.mos('MQT', 'pfet_01v8', p['qt_w'], p['m4_l'], 1, 'qt', 'vbpf', 'vdd', 'vdd', 'NMOS booster tail, one M4 finger (44 uA at tt)')
-    s.mos('MQA', 'pfet_01v8_lvt', p['q_w'], 0.5, 1, 'z', 'n1', 'qt', 'qt', 'NMOS booster pair 40/0.5 lvt in weak inversion: holds n1 at vcasnf, so M1 and M2 multiply their output resistance by the booster gain; wide for low noise, which reaches out through the gds of M1')
-    s.mos('MQB', 'pfet_01v8_lvt', p['q_w'], 0.5, 1, 'qb', 'vcasnf', 'qt', 'qt', 'NMOS booster pair, reference vcasnf')
-    s.mos('MQM1', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'qb', 'qb', 'vss', 'vss', 'booster mirror diode 4/1 lvt: its low Vgs keeps the pair out of triode at 1.71 V')
-    s.mos('MQM2', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'z', 'qb', 'vss', 'vss', 'booster mirror output')
+    s.mos('MQA', 'pfet_01v8_lvt', p['q_w'], 0.5, 1, 'z', 'n1', 'qt', 'vdd', 'NMOS booster pair 40/0.5 lvt in weak inversion: holds n1 at vcasnf, so M1 and M2 multiply their output resistance by the booster gain; wide for low noise, which reaches out through the gds of M1. Body on vdd: the body effect lifts qt about 0.1 V, so MQB keeps saturation above the degenerated mirror at the four corners (with the body on qt it sat in triode and n1 stood 30-70 mV off vcasnf); at ff, 85 C, 1.71 V it is still in triode and n1 stands 37 mV high')
+    s.mos('MQB', 'pfet_01v8_lvt', p['q_w'], 0.5, 1, 'qb', 'vcasnf', 'qt', 'vdd', 'NMOS booster pair, reference vcasnf, body on vdd like MQA')
+    s.mos('MQM1', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'qb', 'qb', 'qs1', 'vss', 'booster mirror diode 4/1 lvt: its low Vgs keeps the pair out of triode at 1.71 V')
+    s.mos('MQM2', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'z', 'qb', 'qs2', 'vss', 'booster mirror output')
+    s.res('RQM1', 0.35, p['rqm_l'], 'qs1', 'vss', 'vss', 'mirror degeneration, about 3.4 kOhm (0.1 V at ss, 85 C): the mirror was the largest load share of the ENC at ss, 85 C with res and cap low (92 e-); 5 um cut more but left 99 mV of peak at ff, 85 C, 1.71 V')
+    s.res('RQM2', 0.35, p['rqm_l'], 'qs2', 'vss', 'vss', 'mirror degeneration, matched to RQM1')
     s.mos('MQF', 'pfet_01v8_lvt', p['qf_w'], 0.35, 1, 'vss', 'z', 'vg2', 'vg2', 'level shift from z up to the gate of M2 (about 0.7 V), lvt with its body on its source, 12 um wide for a larger shift: the booster needs Vgs(M2) < Vsg(MQA) + Vsg(MQF) at 85 C')
     s.mos('MQFS', 'pfet_01v8', p['qfs_w'], p['m4_l'], 1, 'vg2', 'vbpf', 'vdd', 'vdd', 'level shift bias, four M4 fingers (about 180 uA): keeps its output pole on the gate of M2 far above the booster crossover')
     s.mim('CQ', p['cq'], p['cq'], 'z', 'vss', 'NMOS booster compensation about 80 fF: booster crossover near 200 MHz, 57 deg at ss_cold without the detector (40 fF left 44 deg)')
