@@ -68,7 +68,7 @@ def tia(p, path):
     s.res('RQM2', 0.35, p['rqm_l'], 'qs2', 'vss', 'vss', 'mirror degeneration, matched to RQM1')
     s.mos('MQF', 'pfet_01v8_lvt', p['qf_w'], 0.35, 1, 'vss', 'z', 'vg2', 'vg2', 'level shift from z up to the gate of M2 (about 0.7 V), lvt with its body on its source, 12 um wide for a larger shift: the booster needs Vgs(M2) < Vsg(MQA) + Vsg(MQF) at 85 C')
     s.mos('MQFS', 'pfet_01v8', p['qfs_w'], p['m4_l'], 1, 'vg2', 'vbpf', 'vdd', 'vdd', 'level shift bias, four M4 fingers (about 180 uA): keeps its output pole on the gate of M2 far above the booster crossover')
-    s.mim('CQ', p['cq'], p['cq'], 'z', 'vss', 'NMOS booster compensation about 80 fF: booster crossover near 200 MHz, 57 deg at ss_cold without the detector (40 fF left 44 deg)')
+    s.mim('CQ', p['cq'], p['cq'], 'z', 'vss', 'NMOS booster compensation about 80 fF: booster crossover near 200 MHz, 56 deg at ss_cold without the detector (40 fF left 44 deg)')
     s.mos('MAP', 'pfet_01v8_lvt', p['ap_w'], 0.5, 1, 'vg3', 'p1', 'vdd', 'vdd', 'PMOS booster 40/0.5 lvt in weak inversion: holds p1 at vdd minus its Vgs (0.3 V at 85 C, 0.59 V at -20 C) and multiplies the output resistance of M3 and M4')
     s.mim('CG3', p['cg3'], p['cg3'], 'vg3', 'vdd', 'holds the gate of M3 at signal frequencies (it moved with out at 85 C and added 80 fF to out); dominant pole of the PMOS booster')
     s.mos('MAPL', 'nfet_01v8', p['apl_w'], 1, 1, 'vg3', 'nbst', 'vss', 'vss', 'PMOS booster load, 1:1 of the booster bias (about 20 uA)')
