@@ -5,9 +5,10 @@
 #        e.g. benches/rescap.sh pulse low high ss_hot,ff_cold
 # For each corner, signoff writes the deck with that corner's header; the header's resistor and
 # capacitor parameter includes (combined/continuous/parameters_res_*, parameters_cap_*) and its two
-# rescap includes are swapped for RES and CAP, and the deck is run again with ngspice in its own
-# folder. Prints the figures of the rerun; exits non-zero when an include is missing, a run fails or
-# prints no figures.
+# rescap includes are swapped for RES and CAP, the trim table's trim_rc is set to the resistor
+# corner (-1 low, +1 high: the die gets the thresholds placed for its passives), and the deck is run
+# again with ngspice in its own folder. Prints the figures of the rerun; exits non-zero when an include
+# is missing, a deck holding the trim table has no trim_rc, a run fails or prints no figures.
 set -euo pipefail
 bench=$1 res=$2 cap=$3 corners=$4
 case "$res$cap" in lowlow|lowhigh|highlow|highhigh) ;; *) echo "rescap.sh: RES and CAP are low or high"; exit 1 ;; esac
@@ -22,10 +23,15 @@ for corner in "${list[@]}"; do
                  '/rescap/res_[a-z]*__cap_[a-z]*\.spice' '/rescap/res_[a-z]*__cap_[a-z]*__lin\.spice'; do
     grep -q "$pattern" "$dir/run.sp" || { echo "rescap.sh: no include matching $pattern in $dir/run.sp"; exit 1; }
   done
+  if grep -q '^\.param trim_vth1' "$dir/run.sp"; then
+    grep -q '^\.param trim_rc = 0$' "$dir/run.sp" || { echo "rescap.sh: the trim table in $dir/run.sp has no trim_rc"; exit 1; }
+  fi
+  rc=$([ "$res" = low ] && echo -1 || echo 1)
   sed -e "s#/parameters_res_[a-z]*\.spice#/parameters_res_$res.spice#" \
       -e "s#/parameters_cap_[a-z]*\.spice#/parameters_cap_$cap.spice#" \
       -e "s#/rescap/res_[a-z]*__cap_[a-z]*\.spice#/rescap/res_${res}__cap_${cap}.spice#" \
       -e "s#/rescap/res_[a-z]*__cap_[a-z]*__lin\.spice#/rescap/res_${res}__cap_${cap}__lin.spice#" \
+      -e "s/^\.param trim_rc = 0\$/.param trim_rc = $rc/" \
       -e "1s/\$/, rerun on res $res, cap $cap/" "$dir/run.sp" >"$dir/rescap.sp"
   # the same ngspice settings as signoff's runs (their logs show hs a compatibility, one thread)
   printf 'set ngbehavior=hsa\nset num_threads=1\n' >"$dir/.spiceinit"

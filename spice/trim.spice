@@ -57,10 +57,19 @@
 * comes (26.0 mV, against 10.7 mV in the DAC pass), and its windows are read on that level. The level
 * (the replica's and the gain stage's systematic offset) is part of what the test program measures on
 * each die.
+* A slow die with low passives has windows of its own, because its pulse has a 17% undershoot (tia_q
+* 1.28): VTH1 -17.8 .. 116.4 and VTH2 60.8 .. 185.4 mV (detector), -2.1 .. 93.7 and 60.5 .. 156.3 mV
+* (DAC), ss_hot with res and cap low (benches/rescap.sh pulse low low ss_hot). The slow die's pair
+* lies 16 mV above the DAC pass's VTH2 window there, and the VTH2 window common to that die and the
+* nominal slow die is only 10 mV wide. The test program places each die's pair from its own DAC pass,
+* so such a die takes the centres of its common windows, 45.8 and 108.6 mV. trim_rc names the die's
+* resistor corner (-1 low, 0 typical, +1 high); it is 0 in every signoff corner, and benches/rescap.sh
+* sets it for its reruns.
+.param trim_rc = 0
 .param trim_rf_sel1 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 1)}
 .param trim_rf_sel0 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 1)}
 .param trim_cf_sel  = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 0 : 0)}
-.param trim_vth1    = {trim_proc < -0.5 ? 0.0733 : (trim_proc > 0.5 ? 0.0753 : 0.0892)}
-.param trim_vth2    = {trim_proc < -0.5 ? 0.1722 : (trim_proc > 0.5 ? 0.1575 : 0.2167)}
+.param trim_vth1    = {trim_proc < -0.5 ? (trim_rc < -0.5 ? 0.0458 : 0.0733) : (trim_proc > 0.5 ? 0.0753 : 0.0892)}
+.param trim_vth2    = {trim_proc < -0.5 ? (trim_rc < -0.5 ? 0.1086 : 0.1722) : (trim_proc > 0.5 ? 0.1575 : 0.2167)}
 .csparam trim_vth1_cs={trim_vth1}
 .csparam trim_vth2_cs={trim_vth2}
