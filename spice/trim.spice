@@ -46,17 +46,16 @@
 *   ss_cold          DAC       -16.7   125.6  89.1  38.7   9.2   31.3 .. 109.0   120.3 .. 198.0
 *   ff_cold          detector  +17.1   226.8  69.8 -10.9  -9.2   16.3 .. 243.9    86.9 .. 302.8
 *   ff_cold          DAC       +17.2   185.0 102.9   8.2  -8.8   25.4 .. 202.1   128.4 .. 305.1
-*   ff 85 C 1.71 V   detector  +26.0   103.3  85.7  29.9  -5.9   55.9 .. 129.4   141.5 .. 215.0
+*   ff 85 C 1.71 V   detector  +11.3   103.1  85.8  29.0  -7.1   40.4 .. 114.5   126.1 .. 200.2
 *   ff 85 C 1.71 V   DAC       +10.7    82.9  79.8  41.2   5.2   57.1 ..  93.6   136.9 .. 173.4
 * The slow and the fast die take the centre of the window common to the four they must serve, the
 * detector and DAC passes at both of their temperatures: ss 73.3 and 172.2 mV, 25.8 mV or more inside
-* each, and ff 75.3 and 157.5 mV. The typical die keeps the centre of its DAC pass's windows on an
-* earlier pulse (89.2 and 216.7 mV), still 40 mV or more inside. The fast die's windows at 85 C and
-* 1.71 V are the narrow ones, so its thresholds sit only 16-19 mV inside there. Note that in the
-* detector pass at that crossing the level is still rising by about 3.5 mV per 100 ns when the event
-* comes (26.0 mV, against 10.7 mV in the DAC pass), and its windows are read on that level. The level
-* (the replica's and the gain stage's systematic offset) is part of what the test program measures on
-* each die.
+* each, and ff 75.3 and 155.2 mV. The typical die keeps the centre of its DAC pass's windows on an
+* earlier pulse (89.2 and 216.7 mV), still 40 mV or more inside. The fast die's DAC-pass windows at
+* 85 C and 1.71 V are the narrow ones, so its thresholds sit only 18 mV inside there. The ff 85 C
+* detector row was read again once the DAC's low rail was held in normal mode (MVLOFF); before, its
+* level was still rising when the event came. The level (the replica's and the gain stage's
+* systematic offset) is part of what the test program measures on each die.
 * A slow die with low passives has windows of its own, because its pulse has a 17% undershoot (tia_q
 * 1.28): VTH1 -17.8 .. 116.4 and VTH2 60.8 .. 185.4 mV (detector), -2.1 .. 93.7 and 60.5 .. 156.3 mV
 * (DAC), ss_hot with res and cap low (benches/rescap.sh pulse low low ss_hot). The slow die's pair
@@ -70,6 +69,6 @@
 .param trim_rf_sel0 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 1)}
 .param trim_cf_sel  = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 0 : 0)}
 .param trim_vth1    = {trim_proc < -0.5 ? (trim_rc < -0.5 ? 0.0458 : 0.0733) : (trim_proc > 0.5 ? 0.0753 : 0.0892)}
-.param trim_vth2    = {trim_proc < -0.5 ? (trim_rc < -0.5 ? 0.1086 : 0.1722) : (trim_proc > 0.5 ? 0.1575 : 0.2167)}
+.param trim_vth2    = {trim_proc < -0.5 ? (trim_rc < -0.5 ? 0.1086 : 0.1722) : (trim_proc > 0.5 ? 0.1552 : 0.2167)}
 .csparam trim_vth1_cs={trim_vth1}
 .csparam trim_vth2_cs={trim_vth2}

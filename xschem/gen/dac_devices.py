@@ -60,7 +60,8 @@ DEVICES = [
     # power-down while test_en is low
     (N, 'MIBOFF', 0.42, 0.15, 1, 'ib', 'tenb', 'vss', 'vss', 'mirror off in normal mode: sinks ib, so MF, the mirror and c carry nothing. Running, the DAC put its buffer noise on in through the gate of MP1 and raised the ENC from 185 to 318 e- at ss_hot (noise bench)'),
     (N, 'MRBS', 1, 0.15, 1, 'rbs', 'tenp', 'vss', 'vss', 'bias off in normal mode: opens RB (Ron about 1 kOhm against its 91 kOhm when on)'),
-    (P, 'MPBOFF', 0.42, 0.15, 1, 'pb', 'tenp', 'vdd', 'vdd', 'pulls pb to vdd in normal mode: the buffer tail and the vl current stop, vl falls to vss, so gi sits at vss and MSI is off whatever c holds'),
+    (P, 'MPBOFF', 0.42, 0.15, 1, 'pb', 'tenp', 'vdd', 'vdd', 'pulls pb to vdd in normal mode: the buffer tail and the vl current stop; with MVLOFF holding vl, gi sits at vss and MSI is off whatever c holds'),
     (N, 'MGS', 0.84, 0.15, 1, 'inj', 'tenp', 'g1', 'vss', 'buffer input switch, closed in test mode (about 1.5 kOhm into the gate of MP1): open in normal mode, where the powered-down MP1 still put 83 fF of channel on in'),
     (N, 'MGP', 0.42, 0.15, 1, 'g1', 'tenb', 'vss', 'vss', 'holds the buffer input at vss in normal mode'),
+    (N, 'MVLOFF', 0.42, 0.15, 1, 'vl', 'tenb', 'vss', 'vss', 'holds vl at vss in normal mode: left floating, leakage lifted it to 0.29 V within 0.8 us at ff, 85 C, 1.71 V, and gi with it, so the leakage of MSI from in kept moving the TIA output (the gain stage output still rising 3.5 mV per 100 ns at the event, pulse)'),
 ]
