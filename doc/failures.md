@@ -272,7 +272,7 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   window; the VTH2 window common to it and the nominal slow die is only 10 mV wide. Fix: the trim
   table takes the die's resistor corner (trim_rc) as well, since the test program places each die's
   pair from its own DAC pass, and a slow die with low passives gets 45.8 and 108.6 mV: 0 slots in
-  both passes (make record-channel-passives, run before MVLOFF was added).
+  both passes (make record-channel-passives).
 
 ## DAC, third cut
 
