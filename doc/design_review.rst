@@ -26,7 +26,7 @@ Review of the plan (R1-R12)
      - RC filters (kit poly and MIM) on the TIA's load and cascode gates; the real bias cell in the noise
        bench, no ideal bias source; bias tree at most 15 e-
      - ``noise`` (enc row, ``enc_bias_e``)
-     - bias tree 10.6-15.1 e- of 152.8-187.5 e- over the corners (noise, CI), at its 15 e- line at ss_hot; the 300 ns filter poles stay, and a start-up timer bypasses them for 0.21-0.42 us after the supply ramp
+     - bias tree 10.2-14.1 e- of 135.3-169.8 e- over the corners (noise, CI), under its 15 e- line; the 300 ns filter poles stay, and a start-up timer bypasses them for 0.21-0.42 us after the supply ramp
    * - R2
      - 0.7 MOhm of res_high_po is about 700 um of poly; a lumped model hides its distributed capacitance,
        so silicon rings and undershoots where simulation shows a clean exponential
@@ -71,20 +71,20 @@ Review of the plan (R1-R12)
      - ``cdet``, a 0.5 pF MIM in ``dac`` switched onto ``in`` by ``test_en``; the channel's DAC pass runs
        with the bench detector removed
      - ``channel`` (``mismatches_dac``)
-     - the channel's DAC pass: 0 slots at every corner (channel at a 10 ps step, CI); the stored thresholds sit 13.7 mV or more inside the DAC pass's windows (pulse, CI; pending ``dac_pass_margin``). With test_en low the DAC is powered down and puts about 7 fF on ``in``
+     - the channel's DAC pass: 0 slots at every corner (channel at a 10 ps step, CI); the stored thresholds sit 25.8 mV or more inside the DAC pass's windows (pulse, CI). With test_en low the DAC is powered down and puts about 7 fF on ``in``
    * - R8
      - the loop crossover rises 2-4 times without the detector; the replica and the CMFB are loops too
      - moderate
      - every loop in the stability bench, every setting, with and without the detector
      - ``stability`` (``pm_deg``)
-     - every loop with and without the detector, the DAC's loops in test mode (they are open with the DAC powered down): worst 54.1-60.9 deg over the corners (stability, CI)
+     - every loop with and without the detector, the DAC's loops in test mode (they are open with the DAC powered down): worst 51.1-58.3 deg over the corners (stability, CI)
    * - R9
      - the gain stage as first sketched could not reach 100 mV at ss_hot, nor keep headroom at ss_cold
      - serious
      - pfet_01v8_lvt input pair; the peak budget written per corner; res low with cap high as a recorded
        run
      - ``pulse`` and ``noise`` at every corner; ``make record-peak``
-     - peak 146.0-226.9 mV over the corners (pulse, CI); res low with cap high 110.1 / 106.2 / 178.4 mV at ss_hot / ss_cold / ff_cold (benches/rescap.sh, schematic; doc/records), over the row and under the 115 mV aim at the slow corners (pending ``peak_res_low_cap_high``)
+     - peak 146.8-227.0 mV over the corners (pulse, CI); res low with cap high 110.6 / 107.0 / 178.5 mV at ss_hot / ss_cold / ff_cold (benches/rescap.sh, schematic; doc/records), over the row and under the 115 mV aim at the slow corners (pending ``peak_res_low_cap_high``)
    * - R10
      - the counting rule could pass on nothing and file noise hits as dark counts
      - serious
@@ -97,7 +97,7 @@ Review of the plan (R1-R12)
      - serious
      - mirror in strong inversion (long L, Vov at least 0.2 V)
      - ``make record-charge`` (30 mismatch samples at tt)
-     - mirror sigma 1.03% (0.63/40, 30 samples, tt); charge 152.7-176.6 aC over 30 mismatch samples at tt, 30 of 30 within the row (make record-charge, schematic DAC and front end; that run loaded the gain stage with the discriminator as drawn before its second cut, clock held)
+     - mirror sigma 1.03% (0.63/40, 30 samples, tt); charge 144.4-173.1 aC over 30 mismatch samples at tt, 30 of 30 within the row (make record-charge, schematic DAC and front end, the drawn discriminator as load, clock held)
    * - R12
      - decision time held only at ss_cold and 10 mV; an unresolved StrongARM leaves the old value in the
        SR latch
@@ -125,14 +125,14 @@ Review of the first cut (R13-R25)
      - critical
      - a constant-gm core near 2 mA with gain-boosted cascodes, a cascoded gain stage with a small pair, followers into the comparators, tau_F 4-5 ns; thresholds placed on the pulse sampled 0.25 ns before the edge
      - ``pulse`` (``t_peak_ns``, ``vth1_margin_mv``, ``vth2_margin_mv``); ``function``
-     - t_peak 4.48 ns at ff_cold, 5.30 at ss_cold, 5.13 at tt and 5.84 at ss_hot (pulse, CI; pending ``pulse_speed``): the front end's mend for ff, 85 C, 1.71 V slowed it; threshold margins at least 29 mV for the detector pass at every corner; ``function`` met at every corner in both passes (channel, CI)
+     - t_peak 4.45 ns at ff_cold, 5.29 at ss_cold, 5.11 at tt and 5.82 at ss_hot (pulse, CI; pending ``pulse_speed``): the front end's mend for ff, 85 C, 1.71 V slowed it; threshold margins at least 40.6 mV for the detector pass at every corner; ``function`` met at every corner in both passes (channel, CI)
    * - R14
      - the peak moved 1.49 times from ss_cold to ss_hot (97.0 against 144.8 mV), more than one threshold
        pair can follow
      - critical
      - a constant-gm reference sets the gain stage's tail and the TIA core; no cross-coupled load; its start-up has its own circuit
      - ``pulse`` (peak at ss_hot within 15% of ss_cold); ``startup``
-     - ss_hot against ss_cold 1.08 (157.2 against 146.0 mV; pulse, CI), within 15%; drift terms at ss_hot against ss_cold: chain gain 1.09 (16.87 against 15.49) and TIA 1/omega0 1.11 (3.49 against 3.15 ns; noise, CI); start-up 0.13-0.68 us (startup, CI)
+     - ss_hot against ss_cold 1.07 (157.7 against 146.8 mV; pulse, CI), within 15%; drift terms at ss_hot against ss_cold: chain gain 1.09 (16.87 against 15.49) and TIA 1/omega0 1.11 (3.49 against 3.15 ns; noise, CI); start-up 0.13-0.68 us (startup, CI)
    * - R15
      - the DAC's charge ran 81-257 aC over 30 mismatch samples at tt, 10 of 30 within the row
      - serious
@@ -167,19 +167,19 @@ Review of the first cut (R13-R25)
      - serious
      - G about 12.6-13.6 with CF_eff from a 2 um MIM; the followers free RL for gain
      - ``pulse`` (``peak_mv``) at every corner; ``make record-peak``
-     - peak 146.0-226.9 mV (pulse, CI), over the 115 mV aim at every corner; chain gain 15.5-17.6 (noise, CI)
+     - peak 146.8-227.0 mV (pulse, CI), over the 115 mV aim at every corner; chain gain 15.5-17.6 (noise, CI)
    * - R20
      - a 1.0 ns TIA rise is out of reach at 1.5 mA with 0.45 pF on ``out``
      - serious
      - core near 2.1 mA from the constant-gm reference; a small gain-stage pair
      - ``noise`` (``tia_rise_ns``); ``pulse`` (``t_peak_ns``)
-     - closed-loop 1/omega0 2.50-3.49 ns (noise, CI), over the 1.5 ns rise budget (pending ``pulse_speed``)
+     - closed-loop 1/omega0 2.50-3.47 ns (noise, CI), over the 1.5 ns rise budget (pending ``pulse_speed``)
    * - R21
      - a resistor-loaded stage cannot drive both comparators at 0.6 ns with a gain of 10
      - serious
      - PMOS lvt source followers at 0.15-0.2 mA, 0.7 kOhm out
      - ``noise`` (``chain_tau_ns``); ``pulse``; power
-     - chain output tau 0.79-1.23 ns (noise, CI), over 0.6 ns (pending ``pulse_speed``); power 6.81 mW at tt (channel, CI)
+     - chain output tau 0.79-1.23 ns (noise, CI), over 0.6 ns (pending ``pulse_speed``); power 6.80 mW at tt (channel, CI)
    * - R22
      - dump held at the replica's vref leaves the DAC's charge to the replica's 4-5 mV mismatch
      - serious
@@ -257,3 +257,10 @@ Where the design differs from the plan
   and raised the ENC to 318 e- at ss_hot (noise, schematic). The DAC then needs a few microseconds
   after ``test_en`` rises, and the self-test sequencer waits 1024 cycles (5.12 us) before its first
   trigger; the ``dac_entry`` bench holds that wait (project rows ``dac_entry`` and ``charge_entry``).
+  The DAC's low rail is held at vss while ``test_en`` is low: left floating, it rose by leakage and
+  MSI's leakage from ``in`` moved the TIA's output at ff, 85 C, 1.71 V.
+- The trim table takes the die's resistor corner as well as its process (``trim_rc``). A slow die
+  with low passives undershoots by 17%, and no single slow-die VTH2 serves it and the nominal slow die
+  (their common window is 10 mV wide). The test program places each die's pair from its own DAC
+  pass, so that die takes 45.8 and 108.6 mV, and the channel counts every slot there
+  (``make record-channel-passives``).

@@ -59,31 +59,32 @@ ss_cold (1.71 V, -20 C), ff_cold (1.89 V, -20 C).
 |---|---|---|---|---|---|---|
 | function_tt: mismatched slots, both passes (0) | channel | 0 | | | | met |
 | function: mismatched slots (0) | channel | 0 | 0 | 0 | 0 | met |
-| ENC, e- rms (<= 200; stretch 150) | noise | 164.8 | 187.5 | 156.9 | 152.8 | met; stretch missed |
-| peak for 160 aC, mV (>= 100) | pulse | 195.1 | 157.2 | 146.0 | 226.9 | met |
+| ENC, e- rms (<= 200; stretch 150) | noise | 147.6 | 169.8 | 139.1 | 135.3 | met; stretch missed at ss_hot |
+| peak for 160 aC, mV (>= 100) | pulse | 195.5 | 157.7 | 146.8 | 227.0 | met |
 | offset sigma, comparator 1, mV (<= 3.5) | offset, 30 samples, extracted | 2.95 | | | | met |
 | offset sigma, comparator 2, mV (project row, <= 3.5) | offset, 30 samples, extracted | 1.85 | | | | met |
 | decision, 10 mV, ns (<= 1.5) | decision, extracted | | | 1.27 | | met |
-| injected charge, aC (136-184) | dac | 162.4 | 153.4 | 165.4 | 168.9 | met |
-| power, mW (<= 8) | channel | 6.81 | 5.61 | 4.42 | 8.49 | met (row at tt) |
-| worst phase margin, deg (>= 45) | stability | 56.7 | 60.9 | 58.9 | 54.1 | met |
+| injected charge, aC (136-184) | dac | 162.4 | 153.4 | 165.5 | 168.9 | met |
+| DAC entry after test_en, us (project row, <= 5.12) | dac_entry | 3.0 | 3.0 | 3.0 | 2.0 | met |
+| charge 6 us after test_en, aC (project row, 136-184) | dac_entry | 162.6 | 153.8 | 173.8 | 169.6 | met |
+| power, mW (<= 8) | channel | 6.80 | 5.61 | 4.41 | 8.49 | met (row at tt) |
+| worst phase margin, deg (>= 45) | stability | 53.7 | 58.3 | 55.7 | 51.1 | met |
 | start-up, us (<= 10) | startup | 0.26 | 0.41 | 0.68 | 0.13 | met |
-| peak at ff, 85 C, 1.71 V, mV (project row, >= 100) | noise | | | | 109.2 | met |
-| ENC at ff, 85 C, 1.71 V, e- (project row, <= 200) | noise | | | | 176.7 | met |
+| peak at ff, 85 C, 1.71 V, mV (project row, >= 100) | noise | | | | 111.0 | met |
+| ENC at ff, 85 C, 1.71 V, e- (project row, <= 200) | noise | | | | 166.6 | met |
 | DRC, LVS, offset on the extraction | discriminator.toml | | | | | SIGNOFF PASS |
 | error rate, model agreement, logic bench and reset, slack, routing | model, logic, flow | | | | | not built (pending) |
 
-Design-review figures from the same run: the pulse peaks 5.13 / 5.84 / 5.30 / 4.48 ns after the event
-(pulse), the stored thresholds lie at least 29.0 mV inside their windows for the detector pass and
-13.7 mV for the DAC pass (pulse), undershoot 3.1-6.2% (pulse), kickback on the shared comparator
-inputs 0.29-0.60 mV (pulse), the TIA's closed-loop 1/omega0 2.50-3.49 ns and the chain's output tau
-0.79-1.23 ns (noise), the largest constant-gm loop gain 0.43 (stability), DAC edge charge 9.6-117.1 aC
-(dac), each for tt / ss_hot / ss_cold / ff_cold where four are given. Recorded runs that CI doesn't
-make are in `doc/records/` (`make records`, `make crossings`): the DAC's charge over 30 mismatch
-samples at tt is 152.7-176.6 aC, 30 of 30 within the row, and at the crossings every block meets its
-rows except the ENC at ss_hot with res and cap low, 204.4 e-. What is not met, with its reason, is in
-`signoff/pending`; the design review's findings and their state are in `doc/design_review.rst`,
-design failures in `doc/failures.md`.
+Design-review figures from the same run: the pulse peaks 5.11 / 5.82 / 5.29 / 4.45 ns after the event
+(pulse), the stored thresholds lie at least 40.6 mV inside their windows for the detector pass and
+25.8 mV for the DAC pass (pulse), the TIA's closed-loop 1/omega0 2.50-3.47 ns and the chain's output
+tau 0.79-1.23 ns (noise), each for tt / ss_hot / ss_cold / ff_cold where four are given. Recorded runs
+that CI doesn't make are in `doc/records/` (`make records`, `make crossings`,
+`make record-channel-passives`): the DAC's charge over 30 mismatch samples at tt is 144.4-173.1 aC,
+30 of 30 within the row; at the crossings every block meets its rows (ENC 183.8 e- at ss_hot with res
+and cap low); and the whole channel at that crossing counts every slot in both passes with that die's
+own thresholds. What is not met, with its reason, is in `signoff/pending`; the design review's
+findings and their state are in `doc/design_review.rst`, design failures in `doc/failures.md`.
 
 ## Set up and use
 
