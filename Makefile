@@ -16,7 +16,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := tia gain comparator dac bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/discriminator.spice
-STIM := build/stim/pattern64.inc build/stim/single.inc build/stim/dac_entry.inc
+STIM := build/stim/pattern64.inc build/stim/single.inc build/stim/dac_entry.inc build/stim/test_pass.inc
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/model
 BENCH ?= channel
@@ -24,7 +24,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 
 .PHONY: schematics netlists layout plot sim channel test signoff records record-decision record-peak record-charge record-channel-passives crossings clean
-netlists: $(NETLISTS) $(STIM)
+netlists: $(NETLISTS) $(STIM) build/rtl/selftest_cosim
 
 # The drawn discriminator: Magic runs layout/discriminator.tcl in build/layout (GDS and .mag stay there).
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -61,13 +61,23 @@ build/netlist/discriminator.spice: build/netlist/comparator.spice spice/discrimi
 	  cat spice/discriminator.spice; } >$@
 
 # Pattern sources: the 64-slot pattern (channel) and one event with 14 slots of tail (pulse).
-STIM_DEPS := model/huedisc/pattern.py model/huedisc/channel.py benches/stimulus.py
+STIM_DEPS := model/huedisc/pattern.py model/huedisc/channel.py model/huedisc/lfsr.py benches/stimulus.py
 build/stim/pattern64.inc: tests/cases/pattern64.txt $(STIM_DEPS)
 	@mkdir -p build/stim
 	$(PYTHON) benches/stimulus.py $< $@
 build/stim/single.inc: tests/cases/single.txt $(STIM_DEPS)
 	@mkdir -p build/stim
 	$(PYTHON) benches/stimulus.py $< $@ 14
+# The channel's test pass: the sequencer's reset, start and shift, and the time grid.
+build/stim/test_pass.inc: $(STIM_DEPS)
+	@mkdir -p build/stim
+	$(PYTHON) benches/stimulus.py --test-pass $@
+
+# The self-test sequencer in its d_cosim wrapper, for the channel's test pass (Icarus).
+build/rtl/selftest_cosim: rtl/selftest.sv rtl/selftest_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s selftest_cosim -o $@ $^
+
 # The dac_entry bench's strobe windows and time grid.
 build/stim/dac_entry.inc: benches/entry_stim.py
 	@mkdir -p build/stim

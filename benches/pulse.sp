@@ -18,6 +18,8 @@ huedisc pulse: one 160 aC event through bias, tia, gain and the discriminator, t
 .include spice/trim.spice
 .include spice/huedisc.spice
 .include build/stim/single.inc
+.param det=1
+Vten_src ten_src 0 {vdd*(1-det)}
 .include benches/rig.inc
 
 .control

@@ -1,9 +1,9 @@
 * Bench front of the whole channel, shared by the channel and pulse decks: supplies, bias currents,
 * kit buffers for clock, strobe, self-test level and test_en, trim selects and thresholds from the
 * trim table through a source impedance, the detector's 0.5 pF, the channel and its loads. The deck
-* that includes it supplies the sources of clk_src, strobe_src, level_src and Idet on det_in
-* (build/stim/*.inc, from benches/stimulus.py), and sets det (1: detector pass; 0: DAC pass).
-.param det=1
+* that includes it supplies the sources of clk_src, strobe_src, level_src, ten_src and Idet on det_in
+* (build/stim/*.inc, from benches/stimulus.py, or the self-test sequencer), and sets det (1: detector
+* pass; 0: DAC pass).
 .param vcm_v=0.9
 * Source impedance of the threshold sources: the gain stage's follower output impedance (1/gm of a
 * follower, 0.55-0.8 kOhm over the corners), so the threshold pair sees what the signal pair sees.
@@ -21,7 +21,6 @@ Cdet det_in 0 {max(det*0.5p, 1e-18)}
 xbclk clk_src 0 0 vtb vtb clk sky130_fd_sc_hd__clkbuf_4
 xbstr strobe_src 0 0 vtb vtb strobe sky130_fd_sc_hd__buf_2
 xblvl level_src 0 0 vtb vtb level sky130_fd_sc_hd__buf_2
-Vten_src ten_src 0 {vdd*(1-det)}
 xbten ten_src 0 0 vtb vtb test_en sky130_fd_sc_hd__buf_2
 * Trim selects from the trim table, through 1 kOhm.
 Vrf0 rf0_src 0 {vdd*trim_rf_sel0}

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""channel: the whole channel in its two passes, then the slot check (benches/channel_check.py).
+
+The detector pass (benches/channel.sp) and the test pass (benches/channel_test.sp, with the self-test
+sequencer in ngspice's d_cosim) run as two ngspice processes, because d_cosim holds one Icarus run a
+process and hangs on a second transient. Each deck gets signoff's header and netlist of this corner,
+the kit's standard cells, and the project's files by absolute path. Exits non-zero when a netlist or the
+sequencer's build is missing, ngspice fails, or a waveform can't be read.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import channel_check  # noqa: E402
+
+PASSES = (("detector", "benches/channel.sp", "power_mw"), ("test", "benches/channel_test.sp", "power_test_mw"))
+SEQUENCER = "build/rtl/selftest_cosim"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+class BenchError(Exception):
+    """The bench can't give its figures."""
+
+
+def kit_cells():
+    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
+                        "spice", "sky130_fd_sc_hd.spice")
+    if not os.path.exists(path):
+        raise BenchError(f"no kit standard cells at {path}")
+    return path
+
+
+def compose(deck, header, netlist, cells):
+    """The deck with the corner's header, the netlist and the kit's cells after its title line, and its
+    own includes made absolute."""
+    with open(os.path.join(ROOT, deck), encoding="ascii") as handle:
+        lines = handle.read().splitlines()
+    body = []
+    for line in lines[1:]:
+        found = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
+        if found and not os.path.isabs(found.group(1)):
+            path = os.path.join(ROOT, found.group(1))
+            if not os.path.exists(path):
+                raise BenchError(f"{deck}: no {found.group(1)}")
+            line = f".include {path}"
+        body.append(line)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {cells}", *body]) + "\n"
+
+
+def run(name, text, workdir):
+    path = os.path.join(workdir, f"{name}.sp")
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(text)
+    done = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if done.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise BenchError(f"ngspice failed on the {name} pass (see {name}.log)")
+    return log
+
+
+def figure(log, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if len(found) != 1:
+        raise BenchError(f"the log prints {name} {len(found)} times")
+    return float(found[0])
+
+
+def main():
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    workdir, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
+    for key, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", workdir)):
+        if not value or not os.path.exists(value):
+            raise BenchError(f"{key} is missing ({value!r})")
+    if not vdd:
+        raise BenchError("SIGNOFF_VDD is not set")
+    sequencer = os.path.join(ROOT, SEQUENCER)
+    if not os.path.exists(sequencer):
+        raise BenchError(f"no {SEQUENCER}: run make netlists")
+    shutil.copy(sequencer, os.path.join(workdir, "selftest_cosim"))
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+
+    cells = kit_cells()
+    for name, deck, power in PASSES:
+        log = run(name, compose(deck, header, netlist, cells), workdir)
+        print(f"{power} = {figure(log, power):.4f}")
+    channel_check.check(workdir, float(vdd))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError) as error:
+        sys.exit(f"channel.py: {error}")
