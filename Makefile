@@ -4,6 +4,7 @@
 #   make plot                its picture, doc/discriminator_layout.png
 #   make sim BENCH=x CORNER=tt   one bench at one corner through signoff (while designing)
 #   make channel             the whole channel at tt: injected against detected slots, main figures
+#   make logic               the self-test logic's cocotb bench and reset test (Icarus)
 #   make test                what CI runs besides signoff: the project's own tests
 #   make signoff             signoff run, whole; only SIGNOFF PASS is signed off
 #   make records             the recorded runs that CI doesn't make (design review R9, R11, R12),
@@ -23,7 +24,7 @@ BENCH ?= channel
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: schematics netlists layout plot sim channel test signoff records record-decision record-peak record-charge record-channel-passives crossings clean
+.PHONY: schematics netlists layout plot sim channel logic test signoff records record-decision record-peak record-charge record-channel-passives crossings clean
 netlists: $(NETLISTS) $(STIM)
 
 # The drawn discriminator: Magic runs layout/discriminator.tcl in build/layout (GDS and .mag stay there).
@@ -80,6 +81,10 @@ sim: netlists layout
 channel: netlists layout
 	s=0; signoff sim signoff/huedisc.toml channel --corner tt -j $(JOBS) --out build/channel || s=$$?; \
 	cat build/channel/spec/channel/tt/post.log; exit $$s
+
+# the self-test logic: cocotb tests and the reset test, through signoff's logic bench
+logic:
+	signoff sim signoff/huedisc.toml logic --corner tt --out build/logic
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -1,9 +1,9 @@
 // Production self-test sequencer of the huedisc channel. A rising edge on start raises test_en, waits
-// ENTRY_CYCLES for the DAC to settle, then runs an injection frame of n_slots slots whose occupied
-// slots an LFSR picks (inj_level, retimed on the falling edge), the latency + 1 slots after it, and a
-// dark frame of d_slots slots with injection off. hit is sampled on the rising edge, so the edge that
-// ends slot k reads the channel's slot k, and the counts (events, true, missed, erroneous, dark)
-// follow the window rule and are then held and rotated out on sout, MSB first, while done is high.
+// ENTRY_CYCLES for the DAC to settle, runs an injection frame of n_slots slots whose occupied slots the
+// LFSR picks (inj_level, set on the falling edge), the latency + 1 slots after it and a dark frame of
+// d_slots slots, then drops test_en and raises done. The rising edge that ends slot k takes hit as the
+// channel's read of slot k, the counts follow the window rule and saturate, and while done is high
+// shift rotates them out on sout, MSB first.
 `timescale 1ns / 1ps
 
 module selftest #(
@@ -33,7 +33,7 @@ module selftest #(
   logic       reset_n;
 
   state_t      state, state_next;
-  logic [15:0] left, left_next;
+  logic [15:0] left, left_next;  // slots of the phase after this one
   logic        start_q;
   logic [15:0] frame_slots, dark_slots;
   logic [1:0]  lat;
@@ -108,7 +108,7 @@ module selftest #(
     if (!reset_n) begin
       state       <= IDLE;
       left        <= '0;
-      start_q     <= 1'b1;
+      start_q     <= 1'b1;  // a start held high through reset launches no run
       frame_slots <= '0;
       dark_slots  <= '0;
       lat         <= '0;
@@ -146,6 +146,7 @@ module selftest #(
     if (!reset_n) inj_level <= 1'b0;
     else          inj_level <= inject_follows && feedback;
 
+  // hit needs no synchronizer: the channel's DFF launches it on the falling edge of this clock.
   // counting window: bit a is the unmatched event of slot k - a while slot k is read
   assign window       = {pending, occupied};
   assign oldest       = window[{1'b0, lat} + 3'd1];
@@ -160,7 +161,7 @@ module selftest #(
       if (a <= int'(lat)) pending_next[a] = window[a] && !(match_newest && a == int'(lat));
   end
 
-  // counts and their rotation
+  // counts, saturating at all ones, and their rotation
   function automatic logic [COUNT_WIDTH-1:0] bump(logic [COUNT_WIDTH-1:0] count, logic up);
     return (up && count != '1) ? count + 1'b1 : count;
   endfunction

@@ -1,0 +1,191 @@
+"""The channel around rtl/selftest.sv for its cocotb tests: start, hits, level, read-out and the expected counts.
+
+Slot k of a run starts at the rising edge t_k = t_start + (ENTRY_CYCLES + k) * 5 ns, where t_start is
+the edge that sees start. The channel is played by the bench: the level is read at the strobe, 0.2 ns
+after t_k, and a detection read in slot k drives hit from t_k + 2.5 ns (the falling edge, plus the
+DFF's delay) to the same point of the next slot, so the channel's latency L puts an event of slot k in
+read k + L.
+"""
+
+import os
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+try:
+    from huedisc.counting import count
+except ModuleNotFoundError:
+    from window_count import count
+from huedisc.lfsr import injected_slots
+
+SLOT_PS = 5000
+ENTRY_CYCLES = 1024
+STROBE_PS = 200
+HIT_DELAY_PS = 300
+WIDTH = int(os.environ.get("SELFTEST_COUNT_WIDTH", "16"))
+NAMES = ("events", "true", "missed", "erroneous", "dark")
+
+
+def now():
+    return get_sim_time("ps")
+
+
+class Run:
+    """One run of the sequencer: its start edge, its settings and what the bench saw of it."""
+
+    def __init__(self, dut, n, d, latency):
+        self.dut, self.n, self.d, self.latency = dut, n, d, latency
+        self.t_start = None
+        self.level_edges = []
+        self.test_en_edges = []
+        self.errors = []
+
+    def t_slot(self, k):
+        return self.t_start + (ENTRY_CYCLES + k) * SLOT_PS
+
+    @property
+    def reads(self):
+        return self.n + self.latency + 1 + self.d
+
+
+async def setup(dut):
+    cocotb.start_soon(Clock(dut.clk, SLOT_PS, unit="ps").start())
+    dut.rst_n.value = 0
+    dut.start.value = 0
+    dut.hit.value = 0
+    dut.shift.value = 0
+    dut.n_slots.value = 0
+    dut.d_slots.value = 0
+    dut.latency.value = 0
+    await Timer(12_300, unit="ps")
+    dut.rst_n.value = 1
+    for _ in range(3):
+        await RisingEdge(dut.clk)
+
+
+async def watch(run, signal, edges, falling_only):
+    while True:
+        await signal.value_change
+        edges.append((now(), int(signal.value)))
+        if falling_only and ((now() - run.t_start) % SLOT_PS != SLOT_PS // 2 or int(run.dut.clk.value) != 0):
+            run.errors.append(f"{signal._name} changed at {now()} ps, not on a falling clock edge")
+
+
+async def begin(dut, n, d, latency):
+    run = Run(dut, n, d, latency)
+    await FallingEdge(dut.clk)
+    dut.n_slots.value = n
+    dut.d_slots.value = d
+    dut.latency.value = latency
+    dut.start.value = 1
+    await RisingEdge(dut.clk)
+    run.t_start = now()
+    run.watchers = [cocotb.start_soon(watch(run, dut.inj_level, run.level_edges, True)),
+                    cocotb.start_soon(watch(run, dut.test_en, run.test_en_edges, False))]
+    await FallingEdge(dut.clk)
+    dut.start.value = 0
+    dut.n_slots.value = 0
+    dut.d_slots.value = 0
+    dut.latency.value = 0
+    return run
+
+
+async def drive_hits(run, detected, first=0):
+    """hit for reads first, first + 1, ... from `detected`, each held from 2.8 ns into its slot."""
+    dut = run.dut
+    level = None
+    for k, bit in enumerate(detected, first):
+        if bit == level:
+            continue
+        t = run.t_slot(k) + SLOT_PS // 2 + HIT_DELAY_PS
+        if t > now():
+            await Timer(t - now(), unit="ps")
+        dut.hit.value = level = bit
+    t = run.t_slot(first + len(detected)) + SLOT_PS // 2 + HIT_DELAY_PS
+    if t > now():
+        await Timer(t - now(), unit="ps")
+    dut.hit.value = 0
+
+
+def level_at(edges, t, before=0):
+    value = before
+    for time, edge_value in edges:
+        if time > t:
+            break
+        value = edge_value
+    return value
+
+
+def injected_seen(run, first, last):
+    """The level at each slot's strobe, slots first .. last - 1."""
+    return [level_at(run.level_edges, run.t_slot(k) + STROBE_PS) for k in range(first, last)]
+
+
+async def read_counts(dut, width=WIDTH, rounds=1):
+    """Shift the chain out MSB first, `rounds` times over (the chain rotates)."""
+    if int(dut.done.value) != 1:
+        raise AssertionError("done is low at the read-out")
+    words = []
+    for _ in range(rounds):
+        bits = []
+        for _ in range(5 * width):
+            await FallingEdge(dut.clk)
+            bits.append(int(dut.sout.value))
+            dut.shift.value = 1
+            await RisingEdge(dut.clk)
+            await Timer(1, unit="ps")
+            dut.shift.value = 0
+        values = [int("".join(map(str, bits[i * width:(i + 1) * width])), 2) for i in range(5)]
+        words.append(dict(zip(NAMES, values)))
+    return words if rounds > 1 else words[0]
+
+
+def expected_counts(injected, detected, latency, n, d, width=WIDTH):
+    frame = count(injected + [0] * (latency + 1), detected[:n + latency + 1], latency)
+    dark = count([0] * d, detected[n + latency + 1:], latency, injection=False).dark if d else 0
+    full = {"events": frame.events, "true": frame.true, "missed": frame.missed,
+            "erroneous": frame.erroneous, "dark": dark}
+    top = (1 << width) - 1
+    return {name: min(value, top) for name, value in full.items()}
+
+
+async def finish(run, timeout_slots=None):
+    dut = run.dut
+    end = run.t_slot(run.reads) + 2 * SLOT_PS
+    if now() < end:
+        await Timer(end - now(), unit="ps")
+    if int(dut.done.value) != 1:
+        raise AssertionError(f"done is still low {end - run.t_start} ps after the start edge")
+
+
+async def frame(dut, n, d, latency, detected, entry_hits=(), after_hits=()):
+    """A whole run: start, hits, read-out; returns (run, counts, injected as seen)."""
+    run = await begin(dut, n, d, latency)
+    stream = list(entry_hits) + list(detected) + list(after_hits)
+    hits = cocotb.start_soon(drive_hits(run, stream, -len(entry_hits)))
+    await finish(run)
+    await hits
+    for watcher in run.watchers:
+        watcher.cancel()
+    counts = await read_counts(dut)
+    seen = injected_seen(run, -ENTRY_CYCLES, run.reads)
+    want = [0] * ENTRY_CYCLES + injected_slots(n) + [0] * (latency + 1 + d)
+    if seen != want:
+        first = next(k for k, (a, b) in enumerate(zip(seen, want)) if a != b) - ENTRY_CYCLES
+        run.errors.append(f"level at the strobe differs from lfsr.py from slot {first} on")
+    if run.errors:
+        raise AssertionError("; ".join(run.errors[:5]))
+    return run, counts, injected_slots(n)
+
+
+def check(counts, want):
+    assert counts == want, f"shifted out {counts}, expected {want}"
+
+
+def hits_at(reads, slots):
+    bits = [0] * reads
+    for k in slots:
+        bits[k] = 1
+    return bits

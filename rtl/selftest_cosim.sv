@@ -1,0 +1,26 @@
+// selftest for ngspice's d_cosim (Icarus, simulation="ivlng"), which wants one input and one output
+// vector: in = {shift, hit, start, rst_n, clk}, out = {done, sout, inj_level, test_en}. The channel
+// bench's frames are tied here (N = 64, D = 16, L = 1).
+`timescale 1ns / 1ps
+
+module selftest_cosim (
+  input  logic [4:0] in,
+  output logic [3:0] out
+);
+
+  selftest dut (
+    .clk       (in[0]),
+    .rst_n     (in[1]),
+    .start     (in[2]),
+    .n_slots   (16'd64),
+    .d_slots   (16'd16),
+    .latency   (2'd1),
+    .hit       (in[3]),
+    .shift     (in[4]),
+    .test_en   (out[0]),
+    .inj_level (out[1]),
+    .sout      (out[2]),
+    .done      (out[3])
+  );
+
+endmodule
