@@ -14,10 +14,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-try:
-    from huedisc.counting import count
-except ModuleNotFoundError:
-    from window_count import count
+from huedisc.counting import count
 from huedisc.lfsr import injected_slots
 
 SLOT_PS = 5000
@@ -143,8 +140,12 @@ async def read_counts(dut, width=WIDTH, rounds=1):
 
 
 def expected_counts(injected, detected, latency, n, d, width=WIDTH):
+    """The counts of counting.count on the same reads, at the counters' width."""
     frame = count(injected + [0] * (latency + 1), detected[:n + latency + 1], latency)
-    dark = count([0] * d, detected[n + latency + 1:], latency, injection=False).dark if d else 0
+    # count() wants more than L + 1 slots; empty reads past a short dark frame add nothing
+    dark_reads = detected[n + latency + 1:]
+    dark_reads += [0] * max(0, latency + 2 - len(dark_reads))
+    dark = count([0] * len(dark_reads), dark_reads, latency, injection=False).dark
     full = {"events": frame.events, "true": frame.true, "missed": frame.missed,
             "erroneous": frame.erroneous, "dark": dark}
     top = (1 << width) - 1
