@@ -37,6 +37,7 @@ class Run:
         self.t_start = None
         self.level_edges = []
         self.test_en_edges = []
+        self.done_edges = []
         self.errors = []
 
     def t_slot(self, k):
@@ -80,7 +81,8 @@ async def begin(dut, n, d, latency):
     await RisingEdge(dut.clk)
     run.t_start = now()
     run.watchers = [cocotb.start_soon(watch(run, dut.inj_level, run.level_edges, True)),
-                    cocotb.start_soon(watch(run, dut.test_en, run.test_en_edges, False))]
+                    cocotb.start_soon(watch(run, dut.test_en, run.test_en_edges, False)),
+                    cocotb.start_soon(watch(run, dut.done, run.done_edges, False))]
     await FallingEdge(dut.clk)
     dut.start.value = 0
     dut.n_slots.value = 0
@@ -152,7 +154,7 @@ def expected_counts(injected, detected, latency, n, d, width=WIDTH):
     return {name: min(value, top) for name, value in full.items()}
 
 
-async def finish(run, timeout_slots=None):
+async def finish(run):
     dut = run.dut
     end = run.t_slot(run.reads) + 2 * SLOT_PS
     if now() < end:
@@ -171,6 +173,11 @@ async def frame(dut, n, d, latency, detected, entry_hits=(), after_hits=()):
     for watcher in run.watchers:
         watcher.cancel()
     counts = await read_counts(dut)
+    end = run.t_slot(run.reads)
+    if run.test_en_edges != [(run.t_start, 1), (end, 0)]:
+        run.errors.append(f"test_en edges {run.test_en_edges}, expected a rise at {run.t_start} and a fall at {end}")
+    if run.done_edges[-1:] != [(end, 1)] or any(value for _, value in run.done_edges[:-1]):
+        run.errors.append(f"done edges {run.done_edges}, expected one rise at {end}")
     seen = injected_seen(run, -ENTRY_CYCLES, run.reads)
     want = [0] * ENTRY_CYCLES + injected_slots(n) + [0] * (latency + 1 + d)
     if seen != want:
