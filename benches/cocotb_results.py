@@ -1,9 +1,4 @@
-"""Reader of a cocotb results file (JUnit XML) for the logic bench.
-
-A test counts as failed when its testcase holds a failure, an error or a skipped element, because a
-test that did not run has checked nothing. A file that is missing, is not XML, holds no testcase, or
-names a test twice can't be read, and neither can one that lacks a test the bench expects.
-"""
+"""Reader of cocotb's results files (JUnit XML) for the logic bench."""
 
 import dataclasses
 import xml.etree.ElementTree as ElementTree
@@ -24,6 +19,10 @@ class Results:
 
 
 def read(path, expected=()):
+    """The tests and failures in `path`, which must report every name in `expected`.
+
+    A skipped test counts as failed, because a test that did not run has checked nothing.
+    """
     try:
         root = ElementTree.parse(path).getroot()
     except FileNotFoundError:

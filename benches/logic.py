@@ -1,11 +1,4 @@
-"""The logic bench: cocotb tests of rtl/selftest.sv in Icarus, and the Icarus reset test.
-
-Prints failures = N (failed cocotb tests, both builds) and unknown_outputs = N (output bits unknown
-after reset). It prints neither and exits non-zero when a tool is missing, a simulation crashes, or
-a results file can't be read, because a check that can't run must not read as zero.
-
-Usage: python3 benches/logic.py [run folder]   (default $SIGNOFF_DIR, else build/rtl/logic)
-"""
+"""Logic bench: python3 benches/logic.py [run folder], by default $SIGNOFF_DIR."""
 
 import ast
 import os
@@ -81,6 +74,8 @@ def run_reset(folder):
     return int(found[0])
 
 
+# A missing tool, a crashed simulation or an unreadable results file ends the bench with no figure
+# printed and a non-zero exit, so a check that could not run never reads as zero failures.
 def main(argv):
     folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ROOT / "build/rtl/logic"))
     folder = folder.resolve()

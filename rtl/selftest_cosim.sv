@@ -1,13 +1,11 @@
-// selftest for ngspice's d_cosim (Icarus, simulation="ivlng"), which wants one input and one output
-// vector: in = {shift, hit, start, rst_n, clk}, out = {done, sout, inj_level, test_en}. The channel
-// bench's frames are tied here (N = 64, D = 16, L = 1).
-// d_cosim lists each vector's bits MSB first, so the instance reads [shift hit start rst_n clk]
-// [done sout inj_level test_en], and its model needs delay=10p or the outputs lag the clock by 1 ns.
+// selftest for ngspice's d_cosim (Icarus, simulation="ivlng"), with the channel bench's frames
 `timescale 1ns / 1ps
 
+// d_cosim lists each vector's bits MSB first, so its instance reads [shift hit start rst_n clk]
+// [done sout inj_level test_en]. Its model needs delay=10p, or the outputs lag the clock by 1 ns.
 module selftest_cosim (
-  input  logic [4:0] in,
-  output logic [3:0] out
+  input  logic [4:0] in,   // {shift, hit, start, rst_n, clk}
+  output logic [3:0] out   // {done, sout, inj_level, test_en}
 );
 
   selftest dut (

@@ -1,4 +1,4 @@
-"""Detections of the channel for the logic bench: reads n + L + 1 + d of an injection frame and its dark frame."""
+"""The channel's detections for the logic bench, by a seeded stand-in rule."""
 
 import random
 

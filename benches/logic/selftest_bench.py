@@ -1,11 +1,4 @@
-"""The channel around rtl/selftest.sv for its cocotb tests: start, hits, level, read-out and the expected counts.
-
-Slot k of a run starts at the rising edge t_k = t_start + (ENTRY_CYCLES + k) * 5 ns, where t_start is
-the edge that sees start. The channel is played by the bench: the level is read at the strobe, 0.2 ns
-after t_k, and a detection read in slot k drives hit from t_k + 2.5 ns (the falling edge, plus the
-DFF's delay) to the same point of the next slot, so the channel's latency L puts an event of slot k in
-read k + L.
-"""
+"""The channel around rtl/selftest.sv, played by its cocotb tests."""
 
 import os
 
@@ -40,6 +33,7 @@ class Run:
         self.done_edges = []
         self.errors = []
 
+    # slot k of the frame opens on the rising edge ENTRY_CYCLES + k cycles after the start edge
     def t_slot(self, k):
         return self.t_start + (ENTRY_CYCLES + k) * SLOT_PS
 
@@ -92,7 +86,11 @@ async def begin(dut, n, d, latency):
 
 
 async def drive_hits(run, detected, first=0):
-    """hit for reads first, first + 1, ... from `detected`, each held from 2.8 ns into its slot."""
+    """hit for reads first, first + 1, ... from `detected`.
+
+    The channel's DFF stores hit on the falling edge, so read k is driven from 2.5 ns (plus the DFF's
+    0.3 ns) into slot k until the same point of slot k + 1, and the rising edge that ends slot k takes it.
+    """
     dut = run.dut
     level = None
     for k, bit in enumerate(detected, first):

@@ -1,5 +1,4 @@
-// Reset test of selftest: every output bit must be 0 or 1 while rst_n is low (inputs unknown) and
-// after its release (inputs idle). Prints unknown_outputs = N, the unknown bits over all samples.
+// Reset test of selftest: unknown output bits, in reset and after it
 `timescale 1ns / 1ps
 module selftest_reset_tb;
 
@@ -61,6 +60,7 @@ module selftest_reset_tb;
       #0.2 sample("after release");
     end
 
+    // one count of every unknown bit at every sample
     $display("reset samples = %0d", samples);
     $display("unknown_outputs = %0d", unknown);
     $finish;

@@ -1,4 +1,4 @@
-"""cocotb tests of rtl/selftest.sv built with narrow counters (SELFTEST_COUNT_WIDTH), which must stop at all ones."""
+"""cocotb tests of the self-test sequencer built with narrow counters."""
 
 import cocotb
 

@@ -1,4 +1,4 @@
-"""cocotb tests of rtl/selftest.sv at its full counter width (timing in selftest_bench.py)."""
+"""cocotb tests of the self-test sequencer at its full counter width."""
 
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer

@@ -1,14 +1,11 @@
-"""The self-test sequencer's LFSR (rtl/selftest.sv), bit for bit.
-
-A 16-bit Fibonacci register for x^16 + x^15 + x^13 + x^4 + 1, shifting left: the new bit 0 is
-bit 15 ^ bit 14 ^ bit 12 ^ bit 3 of the old state. The seed is loaded at start, the register steps once
-at the start of every injection slot, and the slot is occupied when bit 0 of the stepped state is 1.
-"""
+"""The self-test sequencer's LFSR (rtl/selftest.sv), bit for bit."""
 
 SEED = 0xACE1
 PERIOD = 65535
 
 
+# x^16 + x^15 + x^13 + x^4 + 1, Fibonacci, shifting left: the new bit 0 is bit 15 ^ 14 ^ 12 ^ 3. The
+# register steps at the start of every injection slot, which is occupied when the new bit 0 is 1.
 def step(state):
     feedback = ((state >> 15) ^ (state >> 14) ^ (state >> 12) ^ (state >> 3)) & 1
     return ((state << 1) & 0xFFFF) | feedback
