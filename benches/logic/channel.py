@@ -1,32 +1,26 @@
-"""The channel's detections for the logic bench, by a seeded stand-in rule."""
+"""The channel's detections for the logic bench, from the error model."""
 
-import random
+import functools
+
+from huedisc import errormodel
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
-# stand-in figures per corner: a detection at L + 1 instead of L, a missed event, a doubled one,
-# and a dark hit per empty slot
-STAND_IN = {
-    "tt": (0.05, 0.02, 0.02, 0.005),
-    "ss_hot": (0.10, 0.05, 0.03, 0.01),
-    "ss_cold": (0.08, 0.03, 0.05, 0.01),
-    "ff_cold": (0.04, 0.02, 0.06, 0.02),
-}
+
+@functools.cache
+def figures():
+    return errormodel.load_figures(errormodel.default_path())
 
 
 def model_hits(corner, injected, latency, d, seed):
-    """Seeded hits for the LFSR's pattern `injected`, then d dark reads."""
-    late, missed, doubled, dark = STAND_IN[corner]
-    draw = random.Random(seed)
-    n = len(injected)
-    reads = [0] * (n + latency + 1 + d)
-    for k, bit in enumerate(injected):
-        if bit and draw.random() >= missed:
-            at = k + latency + (draw.random() < late)
-            reads[at] = 1
-            if draw.random() < doubled and at + 1 < len(reads):
-                reads[at + 1] = 1
-    for k in range(len(reads)):
-        if draw.random() < dark:
-            reads[k] = 1
-    return reads
+    """Seeded reads for the LFSR's frame `injected`, its L + 1 tail reads and d dark reads."""
+    slots = list(injected) + [0] * (latency + 1 + d)
+    stream = errormodel.hit_stream(figures()[corner], slots, seed)
+    # The model reads at the channel's own latency. We move its reads by whole slots to the latency
+    # under test, as the channel would show them at another sampling phase.
+    move = latency - figures()[corner]["latency"]
+    if move > 0:
+        stream = [0] * move + stream[:-move]
+    elif move < 0:
+        stream = stream[-move:] + [0] * -move
+    return stream
