@@ -4,7 +4,8 @@
 The detector pass (benches/channel.sp) and the test pass (benches/channel_test.sp, with the self-test
 sequencer in ngspice's d_cosim) run as two ngspice processes, because d_cosim holds one Icarus run a
 process and hangs on a second transient. Each deck gets signoff's header and netlist of this corner,
-the kit's standard cells, and the project's files by absolute path. Exits non-zero when a netlist or the
+the kit's standard cells, and the project's files by absolute path. HUEDISC_TRIM, where set, names
+another trim table for a recorded rerun (benches/rescap.sh). Exits non-zero when a netlist or the
 sequencer's build is missing, ngspice fails, or a waveform can't be read.
 """
 
@@ -20,6 +21,7 @@ import channel_check  # noqa: E402
 
 PASSES = (("detector", "benches/channel.sp", "power_mw"), ("test", "benches/channel_test.sp", "power_test_mw"))
 SEQUENCER = "build/rtl/selftest_cosim"
+TRIM = "spice/trim.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
@@ -45,8 +47,10 @@ def compose(deck, header, netlist, cells):
         found = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
         if found and not os.path.isabs(found.group(1)):
             path = os.path.join(ROOT, found.group(1))
+            if found.group(1) == TRIM and os.environ.get("HUEDISC_TRIM"):
+                path = os.environ["HUEDISC_TRIM"]
             if not os.path.exists(path):
-                raise BenchError(f"{deck}: no {found.group(1)}")
+                raise BenchError(f"{deck}: no {path}")
             line = f".include {path}"
         body.append(line)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {cells}", *body]) + "\n"

@@ -18,6 +18,30 @@ for corner in "${list[@]}"; do
   # signoff sim exits non-zero when a row is missed at this corner; the deck it wrote is what counts here
   signoff sim signoff/huedisc.toml "$bench" --corner "$corner" -j 1 --out "$out" || true
   dir=$out/spec/$bench/$corner
+  rc=$([ "$res" = low ] && echo -1 || echo 1)
+  swap=(-e "s#/parameters_res_[a-z]*\.spice#/parameters_res_$res.spice#"
+        -e "s#/parameters_cap_[a-z]*\.spice#/parameters_cap_$cap.spice#"
+        -e "s#/rescap/res_[a-z]*__cap_[a-z]*\.spice#/rescap/res_${res}__cap_${cap}.spice#"
+        -e "s#/rescap/res_[a-z]*__cap_[a-z]*__lin\.spice#/rescap/res_${res}__cap_${cap}__lin.spice#")
+  command=
+  [ -f signoff/huedisc.toml ] && command=$(python3 -c 'import sys, tomllib; b = [b for b in tomllib.load(open("signoff/huedisc.toml", "rb"))["bench"] if b["name"] == sys.argv[1]]; print(b[0].get("command", "") if b else "")' "$bench")
+  if [ -n "$command" ]; then
+    # a command bench: its header swapped, the trim table's trim_rc set, the command run again
+    [ -f "$dir/header.spice" ] && [ -f "$dir/cells.spice" ] || { echo "rescap.sh: signoff wrote no header in $dir"; exit 1; }
+    grep -q '^\.param trim_rc = 0$' spice/trim.spice || { echo "rescap.sh: the trim table has no trim_rc"; exit 1; }
+    rerun=$dir/rescap
+    rm -rf "$rerun" && mkdir -p "$rerun"
+    sed "${swap[@]}" "$dir/header.spice" >"$rerun/header.spice"
+    sed -e "s/^\.param trim_rc = 0\$/.param trim_rc = $rc/" spice/trim.spice >"$rerun/trim.spice"
+    vdd=$(sed -n -E 's/^\.param vdd=([0-9.]+).*/\1/p' "$dir/header.spice" | head -1)
+    SIGNOFF_HEADER=$rerun/header.spice SIGNOFF_NETLIST=$dir/cells.spice SIGNOFF_DIR=$rerun SIGNOFF_VDD=$vdd \
+      HUEDISC_TRIM=$rerun/trim.spice $command >"$rerun/rescap.log" 2>&1 || { echo "rescap.sh: $command failed, see $rerun/rescap.log"; exit 1; }
+    figures=$(sed -n -E 's/^([a-z_0-9]+)[[:space:]]*=[[:space:]]*([-+0-9.eE]+)[[:space:]]*$/\1 = \2/p' "$rerun/rescap.log")
+    [ -n "$figures" ] || { echo "rescap.sh: no figures in $rerun/rescap.log"; exit 1; }
+    echo "== $bench, $corner with res $res, cap $cap (schematic):"
+    echo "$figures"
+    continue
+  fi
   [ -f "$dir/run.sp" ] || { echo "rescap.sh: signoff wrote no deck in $dir"; exit 1; }
   for pattern in '/parameters_res_[a-z]*\.spice' '/parameters_cap_[a-z]*\.spice' \
                  '/rescap/res_[a-z]*__cap_[a-z]*\.spice' '/rescap/res_[a-z]*__cap_[a-z]*__lin\.spice'; do
@@ -26,12 +50,7 @@ for corner in "${list[@]}"; do
   if grep -q '^\.param trim_vth1' "$dir/run.sp"; then
     grep -q '^\.param trim_rc = 0$' "$dir/run.sp" || { echo "rescap.sh: the trim table in $dir/run.sp has no trim_rc"; exit 1; }
   fi
-  rc=$([ "$res" = low ] && echo -1 || echo 1)
-  sed -e "s#/parameters_res_[a-z]*\.spice#/parameters_res_$res.spice#" \
-      -e "s#/parameters_cap_[a-z]*\.spice#/parameters_cap_$cap.spice#" \
-      -e "s#/rescap/res_[a-z]*__cap_[a-z]*\.spice#/rescap/res_${res}__cap_${cap}.spice#" \
-      -e "s#/rescap/res_[a-z]*__cap_[a-z]*__lin\.spice#/rescap/res_${res}__cap_${cap}__lin.spice#" \
-      -e "s/^\.param trim_rc = 0\$/.param trim_rc = $rc/" \
+  sed "${swap[@]}" -e "s/^\.param trim_rc = 0\$/.param trim_rc = $rc/" \
       -e "1s/\$/, rerun on res $res, cap $cap/" "$dir/run.sp" >"$dir/rescap.sp"
   # the same ngspice settings as signoff's runs (their logs show hs a compatibility, one thread)
   printf 'set ngbehavior=hsa\nset num_threads=1\n' >"$dir/.spiceinit"

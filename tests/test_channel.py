@@ -9,7 +9,7 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from huedisc import channel, pattern  # noqa: E402
+from huedisc import channel, counting, pattern, wave  # noqa: E402
 import channel_check  # noqa: E402
 
 TIMING = channel.Timing()
@@ -65,25 +65,88 @@ def test_level_covers_each_event_from_falling_edge_to_falling_edge():
     assert len(rises) == 14  # 14 runs of events in the pattern
 
 
+TEST = channel.TestPass()
+TEST_TIMING = TEST.timing()
+FRAME = TEST.pattern()
+
+
+def make_test_pass(hit_bits, level_bits=None, counts=None, test=TEST, vdd=VDD):
+    """time, hit, level, sout, done of a test pass: hit as hit_wave, the level high over each slot whose
+    bit is 1, done high from t_done, and sout carrying the counts MSB first, one bit a slot after t_done."""
+    timing = test.timing()
+    times, hit = hit_wave(hit_bits, timing)
+    injected = timing.injected(FRAME)
+    level_bits = injected if level_bits is None else level_bits
+    counts = reference_counts(hit_bits) if counts is None else counts
+    chain = "".join(format(counts[name], f"0{test.width}b") for name in test.counters)
+    t_end = test.t_stop + 1e-9
+    grid = sorted(set(times + [timing.start(k) + d for k in range(len(injected)) for d in (-2.5e-9, 2.5e-9 - 1e-12, 2.5e-9)]
+                      + [test.t_done + k * test.slot / 2 for k in range(2 * len(chain) + 4)] + [t_end]))
+
+    def level_at(t):
+        k = int((t - timing.t_first + test.slot / 2) / test.slot + 1e-6)
+        return vdd * level_bits[k] if 0 <= k < len(level_bits) else 0.0
+
+    def sout_at(t):
+        if t < test.t_done:
+            return 0.0
+        i = int((t - test.t_done) // test.slot)
+        return vdd * int(chain[min(i, len(chain) - 1)])
+
+    hits = [wave.value_at(times, hit, min(t, times[-1])) for t in grid]
+    return grid, hits, [level_at(t) for t in grid], [sout_at(t) for t in grid], \
+        [vdd if t >= test.t_done else 0.0 for t in grid]
+
+
+def reference_counts(hit_bits, test=TEST):
+    first, tail = test.guard_pre, test.frame + test.latency + 1
+    injected = TEST_TIMING.injected(FRAME)
+    run = counting.count(injected[first:first + tail], hit_bits[first:first + tail], test.latency)
+    dark = sum(hit_bits[first + tail:first + tail + test.dark])
+    return {"events": run.events, "true": run.true, "missed": run.missed, "erroneous": run.erroneous,
+            "dark": dark}
+
+
+def write_test_pass(path, columns):
+    with open(path, "w") as handle:
+        handle.write(" time v(hit) v(level) v(sout) v(done)\n")
+        for row in zip(*columns):
+            handle.write(" " + " ".join(f"{x:.8e}" for x in row) + "\n")
+
+
 def test_clean_waveform_has_no_mismatch(tmp_path):
-    expected = TIMING.expected(PATTERN)
-    for name in ("detector", "dac"):
-        write(tmp_path / f"hit_{name}.txt", *hit_wave(expected))
+    write(tmp_path / "hit_detector.txt", *hit_wave(TIMING.expected(PATTERN)))
+    write_test_pass(tmp_path / "test_pass.txt", make_test_pass(TEST_TIMING.expected(FRAME)))
     out = io.StringIO()
     assert channel_check.check(str(tmp_path), VDD, out=out) == 0
-    assert "mismatches = 0" in out.getvalue()
+    for name in ("mismatches", "level_mismatches", "count_mismatches"):
+        assert f"\n{name} = 0" in out.getvalue()
+
+
+def test_test_pass_timing():
+    # start taken by the 105 ns edge, slot 0 1024 slots later, done after 64 + 2 + 16 more slots
+    assert TEST.t_edge == pytest.approx(105e-9)
+    assert TEST.t_frame == pytest.approx(5225e-9)
+    assert TEST.t_done == pytest.approx(5635e-9)
+    assert TEST_TIMING.t_first == pytest.approx(5185e-9)
+    assert TEST_TIMING.compared(FRAME) == 8 + 64 + 18
+    assert FRAME.bits[:16] == (1, 0, 0, 0, 1, 0, 1, 0, 1, 0, 0, 0, 0, 1, 1, 0)
+    text = channel.test_pass_stimulus(TEST)
+    assert ".param t_done=5635.0000n" in text
+    assert "Vstart_src start_src 0 PWL(0 0 102.5n 0 102.6n {vdd}" in text
 
 
 def test_hit_one_slot_late_or_inverted_is_caught(tmp_path):
     expected = TIMING.expected(PATTERN)
     late = [0] + expected[:-1]
     write(tmp_path / "hit_detector.txt", *hit_wave(late))
-    write(tmp_path / "hit_dac.txt", *hit_wave([1 - b for b in expected]))
+    inverted = [1 - b for b in TEST_TIMING.expected(FRAME)]
+    write_test_pass(tmp_path / "test_pass.txt", make_test_pass(inverted))
     out = io.StringIO()
     total = channel_check.check(str(tmp_path), VDD, out=out)
     # one slot late: every isolated event and each run's ends differ; inverted: every slot differs
-    assert "mismatches_dac = 78" in out.getvalue()
-    assert total > 78 + 20
+    assert "mismatches_dac = 90" in out.getvalue()
+    assert total > 90 + 20
 
 
 def test_undecided_and_missing_bits_count(tmp_path):
@@ -93,9 +156,52 @@ def test_undecided_and_missing_bits_count(tmp_path):
     first = expected.index(1)
     bits[first] = 0
     write(tmp_path / "hit_detector.txt", *hit_wave(bits))
-    write(tmp_path / "hit_dac.txt", *hit_wave(expected))
+    test_bits = list(TEST_TIMING.expected(FRAME))
+    counts = reference_counts(test_bits)
+    test_bits[30] = None
+    write_test_pass(tmp_path / "test_pass.txt", make_test_pass(test_bits, counts=counts))
     out = io.StringIO()
-    assert channel_check.check(str(tmp_path), VDD, out=out) == 2
+    assert channel_check.check(str(tmp_path), VDD, out=out) == 3
+    # an undecided hit leaves no slot-check count to compare with
+    assert "count_mismatches = 5" in out.getvalue()
+
+
+@pytest.mark.parametrize("change, wrong", [({"missed": 1}, 1), ({"true": -1, "missed": 1}, 2), ({"dark": 1}, 1)])
+def test_shifted_out_counts_are_compared(tmp_path, change, wrong):
+    write(tmp_path / "hit_detector.txt", *hit_wave(TIMING.expected(PATTERN)))
+    bits = TEST_TIMING.expected(FRAME)
+    counts = reference_counts(bits)
+    for name, step in change.items():
+        counts[name] += step
+    write_test_pass(tmp_path / "test_pass.txt", make_test_pass(bits, counts=counts))
+    out = io.StringIO()
+    assert channel_check.check(str(tmp_path), VDD, out=out) == 0
+    assert f"count_mismatches = {wrong}" in out.getvalue()
+
+
+def test_counts_follow_the_hits():
+    # a frame event missed and one stray hit in the frame and one in the dark frame
+    bits = list(TEST_TIMING.expected(FRAME))
+    first = bits.index(1)
+    bits[first] = 0
+    injected = TEST_TIMING.injected(FRAME)
+    stray = next(k for k in range(first + 3, len(bits)) if not (bits[k] or injected[k - 1] or injected[k - 2]))
+    bits[stray] = 1
+    bits[-3] = 1
+    counts = reference_counts(bits)
+    assert counts["events"] == sum(FRAME.bits)
+    assert (counts["missed"], counts["erroneous"], counts["dark"]) == (1, 1, 1)
+    assert counts["true"] == counts["events"] - 1
+
+
+def test_wrong_level_is_caught(tmp_path):
+    write(tmp_path / "hit_detector.txt", *hit_wave(TIMING.expected(PATTERN)))
+    levels = list(TEST_TIMING.injected(FRAME))
+    levels[10] = 1 - levels[10]
+    write_test_pass(tmp_path / "test_pass.txt", make_test_pass(TEST_TIMING.expected(FRAME), levels))
+    out = io.StringIO()
+    channel_check.check(str(tmp_path), VDD, out=out)
+    assert "level_mismatches = 1" in out.getvalue()
 
 
 def test_reading_point_follows_the_falling_edge():
@@ -108,21 +214,25 @@ def test_reading_point_follows_the_falling_edge():
     assert channel.detected(times, values, PATTERN, TIMING, VDD) != expected
 
 
-@pytest.mark.parametrize("damage", ["missing", "short", "garbled", "header"])
+@pytest.mark.parametrize("damage", ["missing", "short", "garbled", "header", "columns", "no_done"])
 def test_bad_waveform_files_fail(tmp_path, damage):
-    expected = TIMING.expected(PATTERN)
-    times, values = hit_wave(expected)
-    write(tmp_path / "hit_detector.txt", times, values)
+    write(tmp_path / "hit_detector.txt", *hit_wave(TIMING.expected(PATTERN)))
+    columns = make_test_pass(TEST_TIMING.expected(FRAME))
+    path = tmp_path / "test_pass.txt"
     if damage == "short":
-        cut = len(times) // 2
-        write(tmp_path / "hit_dac.txt", times[:cut], values[:cut])
+        cut = len(columns[0]) // 2
+        write_test_pass(path, [c[:cut] for c in columns])
     elif damage == "garbled":
-        write(tmp_path / "hit_dac.txt", times, values)
-        with open(tmp_path / "hit_dac.txt", "a") as handle:
-            handle.write(" 1.0e-6 nan\n")
+        write_test_pass(path, columns)
+        with open(path, "a") as handle:
+            handle.write(" 1.0e-5 0 0 nan 0\n")
     elif damage == "header":
-        with open(tmp_path / "hit_dac.txt", "w") as handle:
-            handle.write("1e-9 0\n2e-9 0\n")
+        with open(path, "w") as handle:
+            handle.write("1e-9 0 0 0 0\n2e-9 0 0 0 0\n")
+    elif damage == "columns":
+        write(path, columns[0], columns[1])
+    elif damage == "no_done":
+        write_test_pass(path, list(columns[:4]) + [[0.0] * len(columns[0])])
     with pytest.raises((OSError, ValueError)):
         channel_check.check(str(tmp_path), VDD, out=io.StringIO())
 
