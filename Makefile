@@ -4,6 +4,8 @@
 #   make plot                its picture, doc/discriminator_layout.png
 #   make sim BENCH=x CORNER=tt   one bench at one corner through signoff (while designing)
 #   make channel             the whole channel at tt: injected against detected slots, main figures
+#   make thresholds          VTH1, VTH2 placed by the model at 27 C, 1.80 V per process (spice/trim.spice),
+#                            then model/figures.json from the model at the four corners
 #   make test                what CI runs besides signoff: the project's own tests
 #   make signoff             signoff run, whole; only SIGNOFF PASS is signed off
 #   make records             the recorded runs that CI doesn't make (design review R9, R11, R12),
@@ -23,7 +25,7 @@ BENCH ?= channel
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: schematics netlists layout plot sim channel test signoff records record-decision record-peak record-charge record-channel-passives crossings clean
+.PHONY: schematics netlists layout plot sim channel thresholds test signoff records record-decision record-peak record-charge record-channel-passives crossings clean
 netlists: $(NETLISTS) $(STIM)
 
 # The drawn discriminator: Magic runs layout/discriminator.tcl in build/layout (GDS and .mag stay there).
@@ -80,6 +82,10 @@ sim: netlists layout
 channel: netlists layout
 	s=0; signoff sim signoff/huedisc.toml channel --corner tt -j $(JOBS) --out build/channel || s=$$?; \
 	cat build/channel/spec/channel/tt/post.log; exit $$s
+
+# Thresholds placed by the error model (model/place.py), once per process at room temperature.
+thresholds: netlists layout
+	$(PYTHON) model/place.py
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
