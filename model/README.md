@@ -1,36 +1,114 @@
-# model/: the error and noise model of huedisc (to be built; phase 3)
+# Error model of huedisc
 
-What is here now is only the project's shared Python (`model/huedisc/`): the test pattern reader and
-the channel bench's stimulus and slot comparison. The error model itself is not built yet; it stands
-in `signoff/pending` (rows `error_rate`, `error_rate_stretch`, `model_agreement`, and the part `model`).
+The model predicts how often the channel miscounts events that arrive at random phase, half the
+slots occupied, at one corner. It is the `model` command bench of `signoff/huedisc.toml`
+(`model/bench.py`), which simulates the front end and the discriminator at that corner through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (decks in `model/decks/`) and then counts, in Python, a long
+seeded pattern through the sampled pulse, the noise and the double-threshold register. The shared
+code is in `model/huedisc/`: `counting.py` (the counting rule), `errormodel.py` (the model's
+equations), `pattern.py` and `wave.py` (readers), `channel.py` (the channel bench's stimulus).
 
-The model, when built, is a command bench (`model` in signoff/huedisc.toml) that simulates the blocks
-at the same corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and reads like its equations:
+## Equations
 
-- the charge-amplifier pulse from the TIA's full `.ac` transimpedance and the gain stage's gain and
-  bandwidth at that corner, so its peak for 160 aC is an independent prediction of the transistor pulse
-  (`peak_model_mv` against `peak_spice_mv`, `peak_error_pct` <= 10%);
-- output noise and its correlation between samples from `.noise` (an estimate, said so: ngspice's
-  devices are silent in transient and it has no periodic noise analysis);
-- each comparator's offset from a transistor run;
-- a seeded random-phase pattern with half the slots occupied, counted by the counting rule of
-  architecture.md (window of L and L+1 slots, L following the sampling phase; every unmatched detection
-  in an injection run is erroneous; dark counts only with injection off; the last L+1 slots counted).
+The pulse of one event is the inverse transform of the chain's transfer and the event's charge:
 
-## Thresholds are placed once, at room temperature, and held (rule from the second review, case 2)
+    p(t) = F^-1 { Z_TIA(f) A(f) I(f) }
+
+with Z_TIA = (v(out) - v(vref)) / i(in) the TIA's transimpedance, A = (v(outp) - v(outn)) /
+(v(out) - v(vref)) the gain stage's gain with its followers and both comparators as load, both from
+`.ac` on a 2.5 MHz grid up to 10 GHz (and at 1 kHz for the DC value), and I(f) the spectrum of the
+detector's 90 nA x 1.8 ns trapezoid (0.1 ns edges, 162 aC). The deck holds the bias cell fed 10 uA,
+the trim table's selects, the 0.5 pF detector, the powered-down DAC and the discriminator with its
+clock held low, as the noise bench does. Nothing is fitted to the transient: the model's peak is an
+independent prediction of the transistor pulse, which the same deck runs as one event from the
+operating point.
+
+The differential output at the comparators' sampling instant of slot m (its rising clock edge less
+the comparators' lag of 0.25 ns, `benches/pulse.sp`) is
+
+    vd[m] = b + sum_k p(m T - t_lag - t_k) + n[m],     T = 5 ns,
+
+with b the operating-point level of outp - outn, t_k the start of event k and n a Gaussian series
+whose covariance at lag j is the output noise's autocorrelation at j slots,
+
+    R(jT) = integral S(f) cos(2 pi f j T) df,   S from .noise at vd, 10 kHz to 10 GHz.
+
+The comparators decide c1 = vd > VTH1 + off1 and c2 = vd > VTH2 + off2, where off1 and off2 are the
+comparators' trip points less their thresholds, bisected on the extracted discriminator at the same
+corner (`model/decks/offset.sp`). The register gives hit = prev ? c2 : c1, prev being the hit of the
+slot before. The single-threshold figure counts a detection wherever c1 rises.
+
+Hits are counted by `huedisc.counting.count` with L = 1. A detection in slot k matches the oldest
+unmatched event of slots k-2 .. k-1. An event whose phase puts its start after the first sampling
+instant (phase above T - t_lag) first shows two slots later, and the window covers it. In a run with
+injection every unmatched detection is erroneous, and dark counts come only from a run with nothing
+injected. The error rate is (missed + erroneous) / events.
+
+## Runs at each corner
+
+| run | pattern | figures |
+|---|---|---|
+| error rate | 40,000 slots with exactly 20,000 events at random, uniform phase in each slot | `error_rate_pct`, `missed_pct`, `erroneous_pct`, `error_rate_single_pct` |
+| dark counts | the same slot count, nothing injected | `dark_counts` |
+| phase sweep | the same kind of pattern with every event at one phase, 0 to 6 ns in 0.25 ns steps; past 5 ns the event falls in the next slot | `error_rate_phase_worst_pct` |
+| VTH2 sweep | the error-rate run with VTH1 stored and VTH2 stepped by 2 mV | `sweep_vth2.csv` |
+| 64-slot pattern | the committed pattern at the channel bench's phase (0.2 ns) | `pattern64_errors` |
+
+Every run uses fixed seeds, so a corner gives the same figures each time.
+
+The bench also prints `peak_model_mv`, `peak_spice_mv` and `peak_error_pct` (absolute, against the
+transistor pulse), the stored thresholds `vth1_mv` and `vth2_mv` it used, `level_mv`,
+`noise_rms_mv`, `noise_rho1`, `noise_rho2` (correlation one and two slots apart), `offset1_mv`,
+`offset2_mv` and `gain_drift_pct`. The drift figure is the spread of the model's peak over
+temperature within the corner's process and supply: the transimpedance is simulated again at -20,
+27 and 85 C, and `gain_drift_pct` = 100 (max/min - 1) of the three peaks. The budget is 15% ("the
+peak moves at most 15% over temperature in a process"). Both ss corners print the same figure,
+because they share process and supply.
+
+Every run writes into its folder `pulse.csv` (`t_ns,model_mv,spice_mv`, the pulse above its level
+from the event's start, 0-40 ns), `sweep_vth2.csv` (`vth2_mv,missed_pct,erroneous_pct,error_pct`),
+`sweep_phase.csv` (`phase_ns,error_pct,error_single_pct`), `summary.json` (the corner and every
+printed figure) and `figures.json` (the corner's figures for the logic bench, below).
+
+## Thresholds are placed once, at room temperature, and held
 
 VTH1 and VTH2 are set per die at test at room temperature and held over supply and temperature, like
-rf_sel and cf_sel. So the model:
+rf_sel and cf_sel. `make thresholds` (`model/place.py`) runs the model bench with `MODEL_PLACE=1` at
+27 C and 1.80 V on the corner of each process (ss_hot for ss, tt, ff_cold for ff, so with that
+process's passives). In that mode the bench also prints `vth1_placed_mv` and `vth2_placed_mv`:
 
-1. sweeps VTH1 (isolated events) and VTH2 (the random half-occupied pattern) to where missed = erroneous
-   ONLY at the room-temperature point of each process (trim_proc -1, 0, +1, at 27 C and that process's
-   nominal supply), and writes them into the trim table `spice/trim.spice` (a generated table, committed
-   with its generator);
-2. computes `error_rate_pct` at EVERY corner with those stored thresholds, never re-placing them at a
-   corner: at ss_cold and ss_hot one slow die keeps one pair, so a gain that falls with temperature
-   (gain ~ (gm/ID)*vcm, gm/ID at fixed current falling up to about 1.4x from -20 to 85 C) shows as missed
-   pile-ups hot and erroneous tails cold;
-3. prints the gain drift over temperature against a written budget.
+1. VTH1 is swept in 1 mV steps on 5,000 isolated events (one every eight slots) at random phase,
+   with VTH2 out of reach, so that only VTH1 decides, to where missed = erroneous;
+2. VTH2 is then swept on the random half-occupied pattern with that VTH1, to where missed = erroneous.
 
-A model that re-places the thresholds at each corner would hide that drift; its tests must include a
-case where the stored thresholds give a higher error rate than re-placed ones.
+Where missed and erroneous stay equal over a stretch of the sweep (both zero, say), the middle of the
+stretch is taken. This is the rule of Zaki and Nihtianov, "Characterization Challenges of a Low Noise
+Charge Detection ROIC" (sections III-B and IV). The generator writes the pairs into `spice/trim.spice`
+between its marker lines, keeping the pair of the slow die with low passives, and then runs the
+model at the four signoff corners with the stored pairs, never placing them again at a corner. A
+gain that moves with temperature therefore shows as missed counts on one side of room temperature
+and erroneous counts on the other.
+
+## Figures for the logic bench
+
+`model/figures.json` is generated by `model/place.py` and holds, for tt, ss_hot, ss_cold and ff_cold,
+the model pulse (`pulse_mv` every `pulse_step_ns`), `level_mv`, `noise_rms_mv`,
+`noise_correlation` (lags 0 to 32 slots), `offset1_mv`, `offset2_mv`, the stored `vth1_mv` and
+`vth2_mv`, `latency`, `lag_ns` and `slot_ns`.
+
+    from huedisc.errormodel import load_figures, hit_stream
+    figures = load_figures()["tt"]                 # corner -> figures
+    hits = hit_stream(figures, injected, seed=1)   # detected bit per slot, as counting.count takes it
+
+`hit_stream` draws the phases (uniform within each slot) and the noise from the seed, unless
+`phases` (ns after each slot's clock edge, one a slot) are given.
+
+## What is estimated
+
+The noise is an estimate. ngspice's devices are silent in transient and it has no periodic noise
+analysis, so the spectrum is taken by `.noise` at the operating point with the clock held low, and
+its correlation between samples comes from that spectrum. The comparators' own noise, the kick of
+their decisions on the shared inputs and the noise below 10 kHz are left out. The offsets are the
+nominal die's systematic ones (mismatch off); a die's random offset (sigma 2.95 and 1.85 mV on the
+extraction) adds to the trip point. The pulse is the small-signal answer at the operating point, so
+it carries none of the chain's compression on a large pulse: `peak_error_pct` measures that.
