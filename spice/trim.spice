@@ -48,20 +48,24 @@
 *   ff_cold          DAC       +17.2   185.0 102.9   8.2  -8.8   25.4 .. 202.1   128.4 .. 305.1
 *   ff 85 C 1.71 V   detector  +11.3   103.1  85.8  29.0  -7.1   40.4 .. 114.5   126.1 .. 200.2
 *   ff 85 C 1.71 V   DAC       +10.7    82.9  79.8  41.2   5.2   57.1 ..  93.6   136.9 .. 173.4
-* The slow and the fast die take the centre of the window common to the four they must serve, the
-* detector and DAC passes at both of their temperatures: ss 73.3 and 172.2 mV, 25.8 mV or more inside
-* each, and ff 75.3 and 155.2 mV. The typical die keeps the centre of its DAC pass's windows on an
-* earlier pulse (89.2 and 216.7 mV), still 40 mV or more inside. The fast die's DAC-pass windows at
-* 85 C and 1.71 V are the narrow ones, so its thresholds sit only 18 mV inside there. The ff 85 C
-* detector row was read again once the DAC's low rail was held in normal mode (MVLOFF); before, its
-* level was still rising when the event came. The level (the replica's and the gain stage's
-* systematic offset) is part of what the test program measures on each die.
+* The ff 85 C detector row was read again once the DAC's low rail was held in normal mode (MVLOFF);
+* before, its level was still rising when the event came. The level (the replica's and the gain
+* stage's systematic offset) is part of what the test program measures on each die.
+* Each process's pair is placed by the error model (model/place.py, make thresholds) at 27 C and
+* 1.80 V on that process's corner, each threshold where missed = erroneous: VTH1 on isolated events
+* at random phase, VTH2 on the random half-occupied pattern (model/README.md). ss 72.2 and 134.6 mV,
+* tt 104.6 and 180.7 mV, ff 104.8 and 148.2 mV. The pulse bench, rerun with these pairs at the four
+* signoff corners, puts the ss pair's VTH2 only 3.0 mV inside the detector window at ss_hot and
+* 11.8 mV below the DAC pass's window there; every other margin at those corners is 14 mV or more.
+* Against the rows for ff, 85 C, 1.71 V above (not rerun), the ff pair's VTH1 lies 9.7 mV inside the
+* detector window and 11.2 mV above the DAC pass's window.
 * A slow die with low passives has windows of its own, because its pulse has a 17% undershoot (tia_q
 * 1.28): VTH1 -17.8 .. 116.4 and VTH2 60.8 .. 185.4 mV (detector), -2.1 .. 93.7 and 60.5 .. 156.3 mV
 * (DAC), ss_hot with res and cap low (benches/rescap.sh pulse low low ss_hot). The slow die's pair
-* lies 16 mV above the DAC pass's VTH2 window there, and the VTH2 window common to that die and the
-* nominal slow die is only 10 mV wide. The test program places each die's pair from its own DAC pass,
-* so such a die takes the centres of its common windows, 45.8 and 108.6 mV. trim_rc names the die's
+* from the window centres (73.3 and 172.2 mV) lay 16 mV above the DAC pass's VTH2 window there, and
+* the VTH2 window common to that die and the nominal slow die is only 10 mV wide. The test program
+* places each die's pair from its own DAC pass, so such a die takes the centres of its common
+* windows, 45.8 and 108.6 mV, which the model's placement keeps. trim_rc names the die's
 * resistor corner (-1 low, 0 typical, +1 high); it is 0 in every signoff corner, and benches/rescap.sh
 * sets it for its reruns.
 .param trim_rc = 0

@@ -41,8 +41,8 @@ its settled value.
 Sources: `xschem/` (leaf cells `bias tia gain comparator dac`; bias, tia, gain and dac are written
 by their generators in `xschem/gen/`, whose tables hold the sizes and their reasons, `make schematics`), `spice/` (`discriminator`, the
 channel `huedisc`, the trim table), `layout/` (the discriminator in Magic Tcl, `make layout`),
-`benches/` (ngspice decks and their scripts), `model/` (the pattern reader and the channel bench's
-stimulus and slot check; the error model is still to come), `tests/` (the project's own tests, its
+`benches/` (ngspice decks and their scripts), `model/` (the error model and its bench, the counting
+rule, the pattern reader and the channel bench's stimulus and slot check), `tests/` (the project's own tests, its
 test pattern and the planted faults), `doc/` (review table, design failures, recorded runs).
 
 ![discriminator layout](doc/discriminator_layout.png)
@@ -73,7 +73,9 @@ ss_cold (1.71 V, -20 C), ff_cold (1.89 V, -20 C).
 | peak at ff, 85 C, 1.71 V, mV (project row, >= 100) | noise | | | | 111.0 | met |
 | ENC at ff, 85 C, 1.71 V, e- (project row, <= 200) | noise | | | | 166.6 | met |
 | DRC, LVS, offset on the extraction | discriminator.toml | | | | | SIGNOFF PASS |
-| error rate, model agreement, logic bench and reset, slack, routing | model, logic, flow | | | | | not built (pending) |
+| error rate, half the slots occupied at random phase, % (<= 8; stretch 4) | model | 7.02 | 7.84 | 6.14 | 12.31 | missed at ff_cold (pending); stretch missed |
+| model's peak against the transistors, % (<= 10) | model | 3.95 | 2.06 | 3.15 | 6.10 | met |
+| logic bench and reset, slack, routing | logic, flow | | | | | not built (pending) |
 
 Design-review figures from the same run: the pulse peaks 5.11 / 5.82 / 5.29 / 4.45 ns after the event
 (pulse), the stored thresholds lie at least 40.6 mV inside their windows for the detector pass and
