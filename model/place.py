@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Places VTH1 and VTH2 once per process at 27 C and 1.80 V with the model bench, writes them into the
-trim table, then runs the model at the four signoff corners and writes model/figures.json."""
+"""Thresholds placed per process at room temperature, then model/figures.json from the four corners."""
 
 import glob
 import json

@@ -1,9 +1,5 @@
-* Front end of the model bench: bias, tia and gain as in the noise bench, the discriminator as load
-* with its clock held low, the 0.5 pF detector and the trim table's selects. The top deck that
-* includes this body gives the corner's header, the netlist and spice/trim.spice.
-* Sweeps: the operating point, the transimpedance in -> vd by .ac (a linear grid for the inverse
-* transform and 1 kHz for its DC value), the output noise spectrum by .noise, and one 160 aC event
-* in a transient from the operating point.
+* Front end of the model bench with the channel's loads, as in benches/noise.sp; the top deck gives
+* the corner's header, the netlist and spice/trim.spice.
 
 * supply and the bias cell fed 10 uA
 vdd vdd 0 {vdd}

@@ -1,11 +1,7 @@
-* Offsets of the model bench: each comparator's trip point against its threshold, on the nominal die
-* of the corner (mismatch off, so this is the systematic offset of the drawn discriminator).
-* The discriminator is driven as in benches/offset.sp: signal and thresholds through 0.7 kOhm with
-* 40 fF a node, common mode 0.9 V, thresholds from the trim table. The clock comes straight from a
-* source with 60 ps edges, because a command bench gets no kit cells; the extraction holds the
-* discriminator's own clock buffers. Each comparator's trip point is bisected on vd over its
-* threshold +- 20 mV, 10 steps (0.04 mV), each step three clock cycles from the operating point,
-* c read just before the third falling edge.
+* The comparators' trip points on the nominal die (mismatch off), driven as in benches/offset.sp.
+* The clock comes straight from a source with 60 ps edges, because a command bench gets no kit cells;
+* the extraction holds the discriminator's own clock buffers. 10 bisection steps over +-20 mV give
+* 0.04 mV.
 .param vcm=0.9 vt1={trim_vth1} vt2={trim_vth2} vd={trim_vth1}
 vdd vdd 0 {vdd}
 vck clk 0 pulse(0 {vdd} 2n 60p 60p 2.44n 5n)

@@ -1,9 +1,4 @@
-"""The counting rule that the model, the logic bench and the channel check share.
-
-A detection in slot k matches the oldest unmatched event injected in slots k-L-1 .. k-L. With
-injection, events never matched are missed and unmatched detections are erroneous; with injection
-off every detection is a dark count.
-"""
+"""The counting rule shared by the model, the logic bench and the channel check."""
 
 import collections
 import dataclasses

@@ -1,13 +1,4 @@
-"""Error model of the channel: the pulse, the noise at the sampling instants and the double threshold.
-
-The differential output of the gain stage at sample m (the comparators' clock edge m*slot, less
-their lag) is
-    vd[m] = level + sum_k p(m*slot - lag - t_k) + n[m],
-with p the pulse of one event starting at t_k and n Gaussian noise whose covariance between samples
-is the output noise's autocorrelation at whole slots. The comparators give c1 = vd > VTH1 + off1
-and c2 = vd > VTH2 + off2, and hit = prev ? c2 : c1 with prev the hit of the sample before. Hits
-are counted against the injected slots by huedisc.counting at the channel's latency.
-"""
+"""The error model: sampled pulses, correlated noise and the double-threshold register."""
 
 import json
 import os
