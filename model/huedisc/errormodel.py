@@ -1,7 +1,6 @@
 """The error model: sampled pulses, correlated noise and the double-threshold register."""
 
 import json
-import os
 
 import numpy as np
 
@@ -295,6 +294,3 @@ def load_figures(path="model/figures.json"):
         raise ValueError(f"{path}: no corners")
     return {name: check_figures(figures, f"{path}: {name}") for name, figures in corners.items()}
 
-
-def default_path():
-    return os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "figures.json")

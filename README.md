@@ -78,14 +78,21 @@ ss_cold (1.71 V, -20 C), ff_cold (1.89 V, -20 C).
 | logic bench and reset, slack, routing | logic, flow | | | | | not built (pending) |
 
 Design-review figures from the same run: the pulse peaks 5.11 / 5.82 / 5.29 / 4.45 ns after the event
-(pulse), the stored thresholds lie at least 40.6 mV inside their windows for the detector pass and
-25.8 mV for the DAC pass (pulse), the TIA's closed-loop 1/omega0 2.50-3.47 ns and the chain's output
+(pulse), the TIA's closed-loop 1/omega0 2.50-3.47 ns and the chain's output
 tau 0.79-1.23 ns (noise), each for tt / ss_hot / ss_cold / ff_cold where four are given. Recorded runs
 that CI doesn't make are in `doc/records/` (`make records`, `make crossings`,
 `make record-channel-passives`): the DAC's charge over 30 mismatch samples at tt is 144.4-173.1 aC,
 30 of 30 within the row; at the crossings every block meets its rows (ENC 183.8 e- at ss_hot with res
 and cap low); and the whole channel at that crossing counts every slot in both passes with that die's
-own thresholds. What is not met, with its reason, is in `signoff/pending`; the design review's
+own thresholds.
+
+The model's two rows come from `signoff sim` runs on this design with the thresholds that the model
+placed at 27 C and 1.80 V (`make thresholds`, `model/README.md`); the rows above them come from the
+CI run with the thresholds placed before on the pulse bench's windows. With the model's pairs the
+pulse bench puts the slow die's VTH2 11.8 mV below the DAC pass's window at ss_hot and 3.0 mV inside
+the detector's, and the channel at ss_hot then miscounts 6 slots, all in the DAC pass, one after each
+pair and the triple (signoff sim, schematic front end, extracted discriminator). Every other margin
+at the four corners is 14 mV or more. What is not met, with its reason, is in `signoff/pending`; the design review's
 findings and their state are in `doc/design_review.rst`, design failures in `doc/failures.md`.
 
 ## Set up and use
