@@ -92,7 +92,8 @@ CI run with the thresholds placed before on the pulse bench's windows. With the 
 pulse bench puts the slow die's VTH2 11.8 mV below the DAC pass's window at ss_hot and 3.0 mV inside
 the detector's, and the channel at ss_hot then miscounts 6 slots, all in the DAC pass, one after each
 pair and the triple (signoff sim, schematic front end, extracted discriminator). Every other margin
-at the four corners is 14 mV or more. What is not met, with its reason, is in `signoff/pending`; the design review's
+at the four corners is 14 mV or more, and the channel counts every slot of both passes at tt, ss_cold
+and ff_cold with these pairs. What is not met, with its reason, is in `signoff/pending`; the design review's
 findings and their state are in `doc/design_review.rst`, design failures in `doc/failures.md`.
 
 ## Set up and use
