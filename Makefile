@@ -5,6 +5,8 @@
 #   make sim BENCH=x CORNER=tt   one bench at one corner through signoff (while designing)
 #   make channel             the whole channel at tt: injected against detected slots, main figures
 #   make logic               the self-test logic's cocotb bench and reset test (Icarus)
+#   make thresholds          VTH1, VTH2 placed by the model at 27 C, 1.80 V per process (spice/trim.spice),
+#                            then model/figures.json from the model at the four corners
 #   make test                what CI runs besides signoff: the project's own tests
 #   make signoff             signoff run, whole; only SIGNOFF PASS is signed off
 #   make records             the recorded runs that CI doesn't make (design review R9, R11, R12),
@@ -24,7 +26,7 @@ BENCH ?= channel
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: schematics netlists layout plot sim channel logic test signoff records record-decision record-peak record-charge record-channel-passives crossings clean
+.PHONY: schematics netlists layout plot sim channel logic thresholds test signoff records record-decision record-peak record-charge record-channel-passives crossings clean
 netlists: $(NETLISTS) $(STIM) build/rtl/selftest_cosim
 
 # The drawn discriminator: Magic runs layout/discriminator.tcl in build/layout (GDS and .mag stay there).
@@ -95,6 +97,10 @@ channel: netlists layout
 # the self-test logic: cocotb tests and the reset test, through signoff's logic bench
 logic:
 	signoff sim signoff/huedisc.toml logic --corner tt --out build/logic
+
+# Thresholds placed by the error model (model/place.py), once per process at room temperature.
+thresholds: netlists layout
+	$(PYTHON) model/place.py
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
