@@ -30,3 +30,6 @@ export PLACE_DENSITY = 0.55
 
 # synthesis
 export ADDER_MAP_FILE :=
+# Four-input or and nor gates stack four PMOS and take over 1 ns at the slow corner.
+export DONT_USE_CELLS += sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_* \
+    sky130_fd_sc_hd__nor4_* sky130_fd_sc_hd__nor4b_* sky130_fd_sc_hd__nor4bb_*

@@ -3,7 +3,7 @@
 create_clock -name clk -period 5.0 [get_ports clk]
 set_clock_uncertainty -setup 0.1 [get_clocks clk]
 
-set tester_inputs [get_ports {rst_n start shift frame_slots* dark_slots* latency*}]
+set tester_inputs [get_ports {rst_n start shift n_slots* d_slots* latency*}]
 set registered_outputs [get_ports {test_en sout done}]
 
 # The tester launches its inputs on the rising edge and they reach us 0.3-1.5 ns later.
