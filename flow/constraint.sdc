@@ -10,8 +10,9 @@ set registered_outputs [get_ports {test_en sout done}]
 set_input_delay -clock clk -max 1.5 $tester_inputs
 set_input_delay -clock clk -min 0.3 $tester_inputs
 
-# hit comes from the discriminator's DFF on the falling edge, behind its own clock buffer.
-set_input_delay -clock clk -clock_fall -max 1.0 [get_ports hit]
+# hit comes from the discriminator's DFF on the falling edge, behind its clock buffer and inverter:
+# OpenSTA puts it 0.38 ns after the edge at the fast view and 1.10 ns at the slow one (20 fF load).
+set_input_delay -clock clk -clock_fall -max 1.1 [get_ports hit]
 set_input_delay -clock clk -clock_fall -min 0.3 [get_ports hit]
 
 # inj_level leaves on the falling edge and is gated with the tester's strobe, which is high from
