@@ -165,26 +165,35 @@ def test_decision_without_the_1mv_edge(tmp_path):
     assert "t_decision_1mv_ns" not in figures
 
 
-# --- channel bench (benches/channel.sp): power from the IP supply over the compared slots
-# A resistor on the supply: 900 Ohm in the detector pass, 450 Ohm in the DAC pass, at 1.8 V.
-def channel_case():
+# --- channel bench (benches/channel.sp, benches/channel_test.sp): power from the IP supply over the
+# compared slots. A resistor on the supply: 900 Ohm in the detector pass, 450 Ohm in the test pass, at 1.8 V.
+def channel_case(deck, det):
     return f"""channel power on a resistor
-.param det=1 vdd=1.8
+.param det={det} vdd=1.8
 .csparam tstop=60e-9
 .csparam tfirst=20e-9
 .csparam twend=50e-9
 Vdd_ip vdd 0 pwl(0 0 1n 0 10n {{vdd}})
 rload vdd 0 {{450*(1+det)}}
 rhit hit 0 1k
-{control_block("channel.sp")}.end
+rlevel level 0 1k
+rsout sout 0 1k
+rdone done 0 1k
+{control_block(deck)}.end
 """
 
 
 def test_channel_power(tmp_path):
-    figures, log = run(tmp_path, channel_case())
+    figures, log = run(tmp_path, channel_case("channel.sp", 1))
     assert figures["power_mw"] == pytest.approx(3.6, rel=1e-3), log
-    assert figures["power_test_mw"] == pytest.approx(7.2, rel=1e-3)
-    assert (tmp_path / "hit_detector.txt").exists() and (tmp_path / "hit_dac.txt").exists()
+    assert (tmp_path / "hit_detector.txt").exists()
+
+
+def test_channel_test_pass_power(tmp_path):
+    figures, log = run(tmp_path, channel_case("channel_test.sp", 0))
+    assert figures["power_test_mw"] == pytest.approx(7.2, rel=1e-3), log
+    assert (tmp_path / "test_pass.txt").read_text().split()[:5] == ["time", "v(hit)", "v(level)", "v(sout)",
+                                                                    "v(done)"]
 
 
 # --- noise bench (benches/noise.sp): the rise budgets and the ENC from the groups' noise
