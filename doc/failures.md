@@ -338,3 +338,39 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
 - **Kick from the track order.** inp lay between csn and csp (8.5 fF) while inn had only csp beside
   it (4.3 fF), so the cascode nodes' common swing became a differential kick. Fix: thp csn inp inn
   csp thn (0.71 mV at ff_cold, decision bench, extracted).
+
+## Error model, self-test logic and flow
+
+- **The model's `.noise` saved nothing** ("no data saved for Noise analysis") while its deck had a
+  `.save` line. Fix: no `.save` in `model/decks/front.sp`.
+- **`wrdata drift_ac_$tc.txt` failed** ("tc.txt: no such variable"): ngspice reads `.txt` as part of the
+  variable's name. Fix: file names without an extension there.
+- **`reset` after `alterparam` put the temperature back to the deck's**, so the drift loop ran three
+  times at one temperature. Fix: the loop sets `option temp` and never resets.
+- **Placement took the lower edge of a flat stretch.** With little noise, missed = erroneous = 0 over
+  a range of VTH2, and the crossing search returned its first point. Fix: `crossing()` takes the middle
+  of the stretch.
+- **The slow die's model-placed VTH2 left the DAC pass's window at ss_hot.** Placed on the detector's
+  event at 27 C, VTH2 came to 134.6 mV, 11.8 mV below the DAC pass's window at ss_hot (146.4-198.4 mV,
+  pulse, schematic), and the channel there miscounted 6 slots of the DAC pass, one after each pair and
+  the triple. The DAC's event reaches the first sample later than the detector's, so a pair's tail
+  stays above that VTH2. Fix: the test pass has its own pair, placed by the model on the DAC's event at
+  the strobe's fixed phase.
+- **d_cosim hangs on a second transient.** After `reset` (or a second `tran`) the Icarus run behind
+  d_cosim does not restart: with `reset` ngspice waited forever, without it the outputs stayed frozen.
+  Fix: the channel bench runs its detector pass and its test pass as two ngspice processes
+  (`benches/channel.py`).
+- **An adc_bridge with a dead band gives Icarus two rising edges a clock edge.** With in_low 0.6 V
+  and in_high 1.2 V, the bridge passes through X, and 0 -> X -> 1 is two posedges in Verilog. Fix:
+  in_low = in_high = vdd/2. d_cosim's own output delay defaults to 1 ns; it is set to 10 ps.
+- **Bit order of d_cosim's vectors.** The instance lists each vector's bits MSB first, so the clock
+  landed on the wrong input at first. Fix: the wrapper's vectors and the instance's lists are written
+  in that order (`rtl/selftest_cosim.sv`).
+- **Cocotb's runner drops a PYTHONPATH passed in extra_env.** Fix: `benches/logic.py` puts the model's
+  path on `sys.path`.
+- **The cocotb bench released `hit` one slot early** when the last read repeated the one before (dark
+  3 instead of 4 in a zero-length frame). Fix: the driver holds `hit` to the end of the last read.
+- **The falling-edge check of inj_level drifted between tests**, because each cocotb test starts its
+  own clock. Fix: it measures from each run's start edge.
+- **Ripple adders.** The platform's adder map built half-adder chains that left a 16-bit count 1.2 ns
+  short at the slow Liberty view. Fix: an empty ADDER_MAP_FILE, so ABC builds the adders.

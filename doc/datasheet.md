@@ -1,0 +1,108 @@
+# huedisc datasheet
+
+huedisc is one readout channel for a single-electron p-i-n detector pixel in SKY130, supplied at
+1.71-1.89 V and specified from -20 to 85 C. It counts 160 aC (1000 e-) charge portions that arrive at
+most one per 5 ns slot, at random phase within the slot, at up to 1x10^8 events/s. The channel uses the
+double-threshold technique: the charge amplifier is kept narrowband for low noise, and a second, higher
+threshold recovers an event that piles up on the tail of the one before. A charge-injection DAC with
+an on-chip detector model and a self-test sequencer let a tester count the channel's errors without a
+detector.
+
+The IP holds the analog channel (`spice/huedisc.spice`, leaf cells in `xschem/`, the discriminator
+drawn in `layout/`) and the self-test sequencer (`rtl/selftest.sv`), which is routed separately through
+the kit's stock OpenROAD flow on sky130hd.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| in | in | TIA input, to the detector's pad; the DAC injects here too |
+| ibias | in | 10 uA bias reference current |
+| ib_dac | in | 90 nA DAC reference current |
+| clk | in | 200 MHz slot clock; the comparators sample on the rising edge, hit changes on the falling edge |
+| inj_level | in | self-test level from the sequencer, high over the slot of each injected event |
+| strobe | in | tester's 1.8 ns window in every slot; the DAC injects while inj_level AND strobe |
+| test_en | in | production test mode: powers the DAC and connects its 0.5 pF detector model to `in` |
+| rf_sel0, rf_sel1, cf_sel | in | RF and CF trim, from the trim table |
+| vcm | in | common mode of the gain stage's output and of the thresholds (0.9 V) |
+| vth1p, vth1n | in | threshold 1, vcm +- VTH1/2 |
+| vth2p, vth2n | in | threshold 2, vcm +- VTH2/2 |
+| hit | out | one slot high for each counted event |
+| c1, c2 | out | the two comparators' latched decisions (test pads) |
+| vdd, vss | supply | 1.71-1.89 V |
+
+## Operation
+
+A detector event pulls 90 nA out of `in` for 1.8 ns. The TIA (a cascoded common-source core with a
+13-segment poly RF and a MIM CF) turns the charge into a step of about Q/CF at `out` that decays with
+tau_F = RF x CF. The gain stage amplifies `out - vref` about 15 times, and source followers drive the
+two comparators. Each comparator is a differential-difference preamp ahead of a StrongARM latch and an
+SR latch, and decides whether `outp - outn` exceeds its threshold at the rising clock edge.
+
+The double-threshold register picks one decision each slot:
+
+    d = prev ? c2 : c1,   hit <= d on the falling edge,   prev = hit
+
+so after a counted event, the next slot counts only if the pulse stands above the higher threshold
+VTH2, which a pile-up reaches and a lone event's tail does not. An event starting in slot k shows as
+`hit` high over slot k+1 (latency L = 1 at the bench's phase of 0.2 ns), or over slot k+2 for an event
+late in its slot. The counting rule therefore takes a window of L and L+1 slots: a detection in slot k
+matches the oldest unmatched event of slots k-L-1 .. k-L.
+
+RF, CF and the thresholds are set per die at test, at room temperature, and held over supply and
+temperature. The trim table (`spice/trim.spice`) holds one setting per process:
+
+| process | rf_sel1:rf_sel0, cf_sel | tau_F at 27 C | VTH1 | VTH2 | VTH1, test mode | VTH2, test mode |
+|---|---|---|---|---|---|---|
+| ss | 00, 0 | 4.55 ns | TBD | TBD | TBD | TBD |
+| tt | 11, 0 | 4.69 ns | TBD | TBD | TBD | TBD |
+| ff | 11, 0 | 3.91 ns | TBD | TBD | TBD | TBD |
+
+The error model (`model/`) places VTH1 on isolated events and VTH2 on a random, half-occupied pattern,
+each where missed and erroneous counts are equal, at 27 C and 1.80 V for each process. The test-mode
+pair is placed the same way on the DAC's event at the strobe's fixed phase.
+
+## Production test
+
+The tester raises `start` of the self-test sequencer. The sequencer raises `test_en`, which powers the
+DAC and switches its 0.5 pF detector model onto `in`, and waits 1024 cycles (5.12 us) while the DAC and
+the TIA settle (the `dac_entry` bench shows the charge within 2% after 3 us at every corner). It then
+runs an injection frame of N slots. A 16-bit LFSR (x^16 + x^15 + x^13 + x^4 + 1, seed 0xACE1) occupies
+about half of them, and the sequencer raises `inj_level` on the falling edge before each occupied slot.
+The channel ANDs it with the tester's strobe, so each event is 90 nA for 1.8 ns, 0.2 ns after the
+rising edge. After L+1 tail slots a dark frame of D slots follows with injection off. The sequencer
+counts by the rule above and then holds the counts for read-out.
+
+| sequencer port | direction | bits | function |
+|---|---|---|---|
+| clk | in | 1 | the channel's clock; rising edge for the sequence and the counts, falling edge for inj_level |
+| rst_n | in | 1 | asserted asynchronously, released on the second rising edge |
+| start | in | 1 | a rising level starts a run |
+| n_slots | in | 16 | N, injection frame length, taken at start |
+| d_slots | in | 16 | D, dark frame length, taken at start |
+| latency | in | 2 | L, taken at start |
+| hit | in | 1 | the channel's hit, read on the rising edge that ends each slot |
+| shift | in | 1 | while done is high, each rising edge rotates the count chain by one bit |
+| test_en | out | 1 | high from the start edge to the end of the dark frame |
+| inj_level | out | 1 | injection level, changes only on falling edges |
+| sout | out | 1 | read-out: events, true, missed, erroneous, dark, 16 bits each, MSB first |
+| done | out | 1 | high once the counts are ready |
+
+The counters saturate at 65535. The error rate of the run is (missed + erroneous) / events, and dark
+counts come only from the dark frame.
+
+## Results
+
+TBD (filled from the final CI run).
+
+## Curves
+
+![pulse at every corner](pulse_corners.png)
+
+![error rate against VTH2](error_vth2.png)
+
+![error rate against the sampling phase](error_phase.png)
+
+![discriminator layout](discriminator_layout.png)
+
+![self-test sequencer, routed](selftest_layout.png)
