@@ -2,8 +2,8 @@
 // ENTRY_CYCLES for the DAC to settle, runs an injection frame of n_slots slots whose occupied slots the
 // LFSR picks (inj_level, set on the falling edge), the latency + 1 slots after it and a dark frame of
 // d_slots slots, then drops test_en and raises done. The rising edge that ends slot k takes hit as the
-// channel's read of slot k, the counts follow the window rule and saturate, and while done is high
-// shift rotates them out on sout, MSB first.
+// channel's read of slot k and counts it one slot later by the window rule, saturating, and while done
+// is high shift rotates the counts out on sout, MSB first.
 `timescale 1ns / 1ps
 
 module selftest #(
@@ -34,20 +34,23 @@ module selftest #(
 
   state_t      state, state_next;
   logic [15:0] left, left_next;  // slots of the phase after this one
-  logic        start_q;
+  logic        last, last_next;  // left == 0
+  logic        start_q, start_run;
   logic [15:0] frame_slots, dark_slots;
+  logic        frame_empty, frame_single, dark_empty, dark_single;
   logic [1:0]  lat;
   logic [15:0] lfsr;
   logic        feedback;
   logic        inject_follows;
   logic        occupied;
 
+  logic        hit_q, occupied_q, counting_q, dark_q;
   logic [3:0]  pending, pending_next;
   logic [4:0]  window;
   logic        oldest, newest, match_oldest, match_newest, expired;
 
   logic [COUNT_WIDTH-1:0] events, trues, missed, erroneous, dark;
-  logic [CHAIN-1:0]       chain;
+  logic [CHAIN-1:0]       chain, counted, chain_next;
 
   // reset: asserted at once, released on the second rising edge
   always_ff @(posedge clk or negedge rst_n)
@@ -55,90 +58,111 @@ module selftest #(
     else        reset_sync <= {reset_sync[0], 1'b1};
   assign reset_n = reset_sync[1];
 
+  assign start_run = (state == IDLE || state == DONE) && start && !start_q;
+
   // sequence of slots
+  // The end of a phase is the registered flag last, not a zero test of left, and the phase lengths
+  // come with their own empty and single flags, so no 16-bit compare lies ahead of state_next.
   always_comb begin
     state_next = state;
     left_next  = left - 16'd1;
+    last_next  = left == 16'd1;
     case (state)
       IDLE, DONE: begin
         left_next = left;
-        if (start && !start_q) begin
+        last_next = last;
+        if (start_run) begin
           state_next = ENTRY;
           left_next  = 16'(ENTRY_CYCLES - 1);
+          last_next  = ENTRY_CYCLES == 1;
         end
       end
       ENTRY:
-        if (left == 0) begin
-          if (frame_slots != 0) begin
+        if (last) begin
+          if (!frame_empty) begin
             state_next = INJECT;
             left_next  = frame_slots - 16'd1;
+            last_next  = frame_single;
           end else begin
             state_next = TAIL;
             left_next  = 16'(lat);
+            last_next  = lat == 0;
           end
         end
       INJECT:
-        if (left == 0) begin
+        if (last) begin
           state_next = TAIL;
           left_next  = 16'(lat);
+          last_next  = lat == 0;
         end
       TAIL:
-        if (left == 0) begin
-          if (dark_slots != 0) begin
+        if (last) begin
+          if (!dark_empty) begin
             state_next = DARK;
             left_next  = dark_slots - 16'd1;
+            last_next  = dark_single;
           end else begin
             state_next = DONE;
             left_next  = '0;
+            last_next  = 1'b1;
           end
         end
       DARK:
-        if (left == 0) begin
+        if (last) begin
           state_next = DONE;
           left_next  = '0;
+          last_next  = 1'b1;
         end
       default: begin
         state_next = IDLE;
         left_next  = '0;
+        last_next  = 1'b1;
       end
     endcase
   end
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      state       <= IDLE;
-      left        <= '0;
-      start_q     <= 1'b1;  // a start held high through reset launches no run
-      frame_slots <= '0;
-      dark_slots  <= '0;
-      lat         <= '0;
-      test_en     <= 1'b0;
+      state        <= IDLE;
+      left         <= '0;
+      last         <= 1'b1;
+      start_q      <= 1'b1;  // a start held high through reset launches no run
+      frame_slots  <= '0;
+      dark_slots   <= '0;
+      frame_empty  <= 1'b1;
+      frame_single <= 1'b0;
+      dark_empty   <= 1'b1;
+      dark_single  <= 1'b0;
+      lat          <= '0;
+      test_en      <= 1'b0;
+      done         <= 1'b0;
     end else begin
       state   <= state_next;
       left    <= left_next;
+      last    <= last_next;
       start_q <= start;
-      if (state_next == ENTRY && state != ENTRY) begin
-        frame_slots <= n_slots;
-        dark_slots  <= d_slots;
-        lat         <= latency;
+      if (start_run) begin
+        frame_slots  <= n_slots;
+        dark_slots   <= d_slots;
+        frame_empty  <= n_slots == 0;
+        frame_single <= n_slots == 1;
+        dark_empty   <= d_slots == 0;
+        dark_single  <= d_slots == 1;
+        lat          <= latency;
       end
       test_en <= state_next != IDLE && state_next != DONE;
+      done    <= state_next == DONE;
     end
 
   // LFSR: one step at the start of each injection slot, whose occupancy is then bit 0
+  assign inject_follows = (state == ENTRY && last && !frame_empty) || (state == INJECT && !last);
   assign feedback = lfsr[15] ^ lfsr[14] ^ lfsr[12] ^ lfsr[3];
   assign occupied = state == INJECT && lfsr[0];
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      lfsr           <= SEED;
-      inject_follows <= 1'b0;
-    end else begin
-      if (state_next == ENTRY && state != ENTRY) lfsr <= SEED;
-      else if (inject_follows)                   lfsr <= {lfsr[14:0], feedback};
-      inject_follows <= (state_next == ENTRY && left_next == 0 && frame_slots != 0)
-                     || (state_next == INJECT && left_next != 0);
-    end
+    if (!reset_n)            lfsr <= SEED;
+    else if (start_run)      lfsr <= SEED;
+    else if (inject_follows) lfsr <= {lfsr[14:0], feedback};
 
   // The level for the next slot is set half a slot ahead, so it is steady around the strobe that
   // the channel ANDs with it 0.2 ns after the rising edge.
@@ -147,13 +171,29 @@ module selftest #(
     else          inj_level <= inject_follows && feedback;
 
   // hit needs no synchronizer: the channel's DFF launches it on the falling edge of this clock.
-  // counting window: bit a is the unmatched event of slot k - a while slot k is read
-  assign window       = {pending, occupied};
+  // It reaches us late in the slot at the slow corner, so we store the read with its slot's phase
+  // and occupancy and count it on the next rising edge. The last read of a run is then counted on
+  // the first edge after done, and a shift on that edge rotates the updated counts.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      hit_q      <= 1'b0;
+      occupied_q <= 1'b0;
+      counting_q <= 1'b0;
+      dark_q     <= 1'b0;
+    end else begin
+      hit_q      <= hit;
+      occupied_q <= occupied;
+      counting_q <= state == INJECT || state == TAIL;
+      dark_q     <= state == DARK;
+    end
+
+  // counting window: bit a is the unmatched event of slot k - a while slot k is counted
+  assign window       = {pending, occupied_q};
   assign oldest       = window[{1'b0, lat} + 3'd1];
   assign newest       = window[{1'b0, lat}];
-  assign match_oldest = hit && oldest;
-  assign match_newest = hit && !oldest && newest;
-  assign expired      = oldest && !hit;
+  assign match_oldest = hit_q && oldest;
+  assign match_newest = hit_q && !oldest && newest;
+  assign expired      = oldest && !hit_q;
 
   always_comb begin
     pending_next = '0;
@@ -166,43 +206,26 @@ module selftest #(
     return (up && count != '1) ? count + 1'b1 : count;
   endfunction
 
+  assign counted = {bump(events, counting_q && occupied_q),
+                    bump(trues, counting_q && (match_oldest || match_newest)),
+                    bump(missed, counting_q && expired),
+                    bump(erroneous, counting_q && hit_q && !oldest && !newest),
+                    bump(dark, dark_q && hit_q)};
+  assign chain_next = (state == DONE && shift) ? {counted[CHAIN-2:0], counted[CHAIN-1]} : counted;
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      pending   <= '0;
-      events    <= '0;
-      trues     <= '0;
-      missed    <= '0;
-      erroneous <= '0;
-      dark      <= '0;
-    end else if (state_next == ENTRY && state != ENTRY) begin
-      pending   <= '0;
-      events    <= '0;
-      trues     <= '0;
-      missed    <= '0;
-      erroneous <= '0;
-      dark      <= '0;
+      pending <= '0;
+      {events, trues, missed, erroneous, dark} <= '0;
+    end else if (start_run) begin
+      pending <= '0;
+      {events, trues, missed, erroneous, dark} <= '0;
     end else begin
-      case (state)
-        INJECT, TAIL: begin
-          pending   <= pending_next;
-          events    <= bump(events, occupied);
-          trues     <= bump(trues, match_oldest || match_newest);
-          missed    <= bump(missed, expired);
-          erroneous <= bump(erroneous, hit && !oldest && !newest);
-        end
-        DARK:
-          dark <= bump(dark, hit);
-        DONE:
-          if (shift) {events, trues, missed, erroneous, dark} <= {chain[CHAIN-2:0], chain[CHAIN-1]};
-        default: ;
-      endcase
+      if (counting_q) pending <= pending_next;
+      {events, trues, missed, erroneous, dark} <= chain_next;
     end
 
   assign chain = {events, trues, missed, erroneous, dark};
   assign sout  = chain[CHAIN-1];
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) done <= 1'b0;
-    else          done <= state_next == DONE;
 
 endmodule

@@ -4,7 +4,7 @@ import cocotb
 
 from huedisc.lfsr import injected_slots
 
-from channel import model_hits
+from channel_hits import model_hits
 from selftest_bench import WIDTH, check, expected_counts, frame, setup
 
 

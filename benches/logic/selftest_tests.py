@@ -5,7 +5,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from huedisc.lfsr import injected_slots
 
-from channel import CORNERS, model_hits
+from channel_hits import CORNERS, model_hits
 from selftest_bench import (ENTRY_CYCLES, SLOT_PS, begin, check, expected_counts, finish, frame, hits_at, now,
                             read_counts, setup)
 

@@ -1,15 +1,17 @@
 """The channel's detections for the logic bench, from the error model."""
 
 import functools
+import pathlib
 
 from huedisc import errormodel
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+FIGURES = pathlib.Path(__file__).resolve().parents[2] / "model" / "figures.json"
 
 
 @functools.cache
 def figures():
-    return errormodel.load_figures(errormodel.default_path())
+    return errormodel.load_figures(FIGURES)
 
 
 def model_hits(corner, injected, latency, d, seed):
