@@ -37,12 +37,13 @@ module selftest #(
   logic        last, last_next;  // left == 0
   logic        start_q, start_run;
   logic [15:0] frame_slots, dark_slots;
-  logic        frame_empty, frame_single, dark_empty, dark_single;
+  logic        frame_empty, frame_empty_next, frame_single, dark_empty, dark_single;
   logic [1:0]  lat;
-  logic [15:0] lfsr;
-  logic        feedback;
+  logic [3:0]  lat_hot, lat_mask;  // bit latency, and bits 0 to latency
+  logic [15:0] lfsr, lfsr_next;
   logic        inject_follows;
   logic        occupied;
+  logic        level;
 
   logic        hit_q, occupied_q, counting_q, dark_q;
   logic [3:0]  pending, pending_next;
@@ -134,6 +135,8 @@ module selftest #(
       dark_empty   <= 1'b1;
       dark_single  <= 1'b0;
       lat          <= '0;
+      lat_hot      <= 4'b0001;
+      lat_mask     <= 4'b0001;
       test_en      <= 1'b0;
       done         <= 1'b0;
     end else begin
@@ -144,31 +147,48 @@ module selftest #(
       if (start_run) begin
         frame_slots  <= n_slots;
         dark_slots   <= d_slots;
-        frame_empty  <= n_slots == 0;
+        frame_empty  <= frame_empty_next;
         frame_single <= n_slots == 1;
         dark_empty   <= d_slots == 0;
         dark_single  <= d_slots == 1;
         lat          <= latency;
+        lat_hot      <= 4'b0001 << latency;
+        lat_mask     <= (4'b0010 << latency) - 4'd1;
       end
       test_en <= state_next != IDLE && state_next != DONE;
       done    <= state_next == DONE;
     end
 
   // LFSR: one step at the start of each injection slot, whose occupancy is then bit 0
-  assign inject_follows = (state == ENTRY && last && !frame_empty) || (state == INJECT && !last);
-  assign feedback = lfsr[15] ^ lfsr[14] ^ lfsr[12] ^ lfsr[3];
-  assign occupied = state == INJECT && lfsr[0];
+  function automatic logic follows(state_t phase, logic at_end, logic empty);
+    return (phase == ENTRY && at_end && !empty) || (phase == INJECT && !at_end);
+  endfunction
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)            lfsr <= SEED;
-    else if (start_run)      lfsr <= SEED;
-    else if (inject_follows) lfsr <= {lfsr[14:0], feedback};
+  function automatic logic feedback(logic [15:0] register);
+    return register[15] ^ register[14] ^ register[12] ^ register[3];
+  endfunction
+
+  assign inject_follows   = follows(state, last, frame_empty);
+  assign occupied         = state == INJECT && lfsr[0];
+  assign frame_empty_next = start_run ? n_slots == 0 : frame_empty;
+
+  assign lfsr_next = start_run ? SEED : inject_follows ? {lfsr[14:0], feedback(lfsr)} : lfsr;
 
   // The level for the next slot is set half a slot ahead, so it is steady around the strobe that
-  // the channel ANDs with it 0.2 ns after the rising edge.
+  // the channel ANDs with it 0.2 ns after the rising edge. We form it on the rising edge before, so
+  // the falling-edge flop takes it straight from a register and not through the LFSR's taps.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      lfsr  <= SEED;
+      level <= 1'b0;
+    end else begin
+      lfsr  <= lfsr_next;
+      level <= follows(state_next, last_next, frame_empty_next) && feedback(lfsr_next);
+    end
+
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) inj_level <= 1'b0;
-    else          inj_level <= inject_follows && feedback;
+    else          inj_level <= level;
 
   // hit needs no synchronizer: the channel's DFF launches it on the falling edge of this clock.
   // It reaches us late in the slot at the slow corner, so we store the read with its slot's phase
@@ -189,17 +209,13 @@ module selftest #(
 
   // counting window: bit a is the unmatched event of slot k - a while slot k is counted
   assign window       = {pending, occupied_q};
-  assign oldest       = window[{1'b0, lat} + 3'd1];
-  assign newest       = window[{1'b0, lat}];
+  assign oldest       = |(window[4:1] & lat_hot);
+  assign newest       = |(window[3:0] & lat_hot);
   assign match_oldest = hit_q && oldest;
   assign match_newest = hit_q && !oldest && newest;
   assign expired      = oldest && !hit_q;
 
-  always_comb begin
-    pending_next = '0;
-    for (int a = 0; a < 4; a++)
-      if (a <= int'(lat)) pending_next[a] = window[a] && !(match_newest && a == int'(lat));
-  end
+  assign pending_next = lat_mask & window[3:0] & ~({4{match_newest}} & lat_hot);
 
   // counts, saturating at all ones, and their rotation
   function automatic logic [COUNT_WIDTH-1:0] bump(logic [COUNT_WIDTH-1:0] count, logic up);

@@ -134,9 +134,14 @@ async def read_counts(dut, width=WIDTH, rounds=1):
             await RisingEdge(dut.clk)
             await Timer(1, unit="ps")
             dut.shift.value = 0
-        values = [int("".join(map(str, bits[i * width:(i + 1) * width])), 2) for i in range(5)]
-        words.append(dict(zip(NAMES, values)))
+        words.append(decode(bits, width))
     return words if rounds > 1 else words[0]
+
+
+def decode(bits, width=WIDTH):
+    """The five counts from 5 * width bits shifted out MSB first."""
+    values = [int("".join(map(str, bits[i * width:(i + 1) * width])), 2) for i in range(5)]
+    return dict(zip(NAMES, values))
 
 
 def expected_counts(injected, detected, latency, n, d, width=WIDTH):

@@ -6,8 +6,8 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from huedisc.lfsr import injected_slots
 
 from channel_hits import CORNERS, model_hits
-from selftest_bench import (ENTRY_CYCLES, SLOT_PS, begin, check, expected_counts, finish, frame, hits_at, now,
-                            read_counts, setup)
+from selftest_bench import (ENTRY_CYCLES, SLOT_PS, WIDTH, begin, check, decode, drive_hits, expected_counts,
+                            finish, frame, hits_at, now, read_counts, setup)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -240,6 +240,39 @@ async def readout_rotates(dut):
     for _ in range(10):
         await RisingEdge(dut.clk)
         assert int(dut.sout.value) == held and int(dut.done.value) == 1
+
+
+@cocotb.test()
+async def shift_held_through_done(dut):
+    """With shift high from the start edge on, the counts leave from the first edge after done.
+
+    The last read of a run is counted on that edge, so each case puts a hit in it (a dark hit, and
+    with D = 0 the late match of the frame's last event).
+    """
+    await setup(dut)
+    for n, d, latency in ((12, 3, 1), (14, 0, 1), (48, 2, 2)):
+        reads = n + latency + 1 + d
+        injected = injected_slots(n)
+        detected = [0] * reads
+        for k, bit in enumerate(injected):
+            if bit:
+                detected[k + latency + (k % 2)] = 1
+        detected[-1] = 1
+        run = await begin(dut, n, d, latency)
+        dut.shift.value = 1
+        hits = cocotb.start_soon(drive_hits(run, detected))
+        await RisingEdge(dut.done)
+        assert now() == run.t_slot(reads), f"done rose {now() - run.t_start} ps after the start edge"
+        bits = []
+        for _ in range(5 * WIDTH):
+            await FallingEdge(dut.clk)
+            bits.append(int(dut.sout.value))
+        dut.shift.value = 0
+        await hits
+        for watcher in run.watchers:
+            watcher.cancel()
+        assert not run.errors, run.errors
+        check(decode(bits), expected_counts(injected, detected, latency, n, d))
 
 
 @cocotb.test()
