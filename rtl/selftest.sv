@@ -2,8 +2,8 @@
 // ENTRY_CYCLES for the DAC to settle, runs an injection frame of n_slots slots whose occupied slots the
 // LFSR picks (inj_level, set on the falling edge), the latency + 1 slots after it and a dark frame of
 // d_slots slots, then drops test_en and raises done. The rising edge that ends slot k takes hit as the
-// channel's read of slot k and counts it one slot later by the window rule, saturating, and while done
-// is high shift rotates the counts out on sout, MSB first.
+// channel's read of slot k, and the next edge counts it by the window rule, saturating. While done is
+// high, shift rotates the counts out on sout, MSB first.
 `timescale 1ns / 1ps
 
 module selftest #(
@@ -62,8 +62,8 @@ module selftest #(
   assign start_run = (state == IDLE || state == DONE) && start && !start_q;
 
   // sequence of slots
-  // The end of a phase is the registered flag last, not a zero test of left, and the phase lengths
-  // come with their own empty and single flags, so no 16-bit compare lies ahead of state_next.
+  // A phase ends on the registered flag last rather than on a zero test of left, and the lengths carry
+  // registered empty and single flags. This keeps every 16-bit compare off the path into state_next.
   always_comb begin
     state_next = state;
     left_next  = left - 16'd1;
