@@ -374,3 +374,15 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   own clock. Fix: it measures from each run's start edge.
 - **Ripple adders.** The platform's adder map built half-adder chains that left a 16-bit count 1.2 ns
   short at the slow Liberty view. Fix: an empty ADDER_MAP_FILE, so ABC builds the adders.
+- **Setup at the slow Liberty view (ss, 1.60 V, 100 C, 5% derate) failed by 1.244 ns** on the first
+  sequencer. Cause: the 16-bit zero test of the slot counter fed the next state, which cleared and
+  enabled every counter; the decremented count fed the LFSR's step; hit reached the saturating counters
+  through a half-cycle path; a latency mux4 took 1.5 ns. Fix: registered phase-end flags, the run's
+  start decoded from the state, hit stored on the edge that ends its slot and counted one edge later,
+  latency held one-hot, and the level formed a slot ahead so the falling-edge flop takes it from a
+  register (+0.262 ns, flow, routed). A first restructure reached only +0.050 ns, limited by the LFSR's
+  feedback into the falling-edge flop. The worst path left is that flop to its port (clock tree 0.73 ns,
+  the kit's falling-edge reset flop 0.87 ns, the output buffer 0.24 ns).
+- **The logic bench stopped importing on main** once `benches/channel.py` existed: it shadowed
+  `benches/logic/channel.py` on the bench's path. Fix: the logic bench's module is
+  `benches/logic/channel_hits.py`.
