@@ -14,6 +14,7 @@ huedisc channel, detector pass: the 64-slot pattern through the whole channel fr
 * Writes hit_detector.txt for the slot check and prints power_mw (IP supply only, over the compared
 * slots).
 .param det=1
+.param vth1_v={trim_vth1} vth2_v={trim_vth2}
 Vten_src ten_src 0 0
 .include spice/trim.spice
 .include spice/huedisc.spice

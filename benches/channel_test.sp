@@ -2,8 +2,9 @@ huedisc channel, test pass: the self-test sequencer runs the channel from its DA
 * The sequencer (rtl/selftest.sv, compiled with its d_cosim wrapper rtl/selftest_cosim.sv: frames of 64
 * injection and 16 dark slots, latency 1) drives test_en and the self-test level through the bench's
 * kit buffers; the channel ANDs the level with the tester's 1.8 ns strobe. The bench's detector is
-* removed (det = 0); test_en connects the DAC's own 0.5 pF detector model. The sequencer takes the
-* channel's clk and hit and shifts its counts out on sout once done rises.
+* removed (det = 0); test_en connects the DAC's own 0.5 pF detector model. The thresholds are the
+* trim table's test pair, which the tester applies. The sequencer takes the channel's clk and hit and
+* shifts its counts out on sout once done rises.
 * The run starts from a supply ramp. test_en rises at 105 ns and the sequencer waits 1024 cycles before
 * its first injection slot, so the DAC enters test mode as in the dac_entry bench; compared slots start
 * 8 slots before the frame (build/stim/test_pass.inc).
@@ -11,6 +12,7 @@ huedisc channel, test pass: the self-test sequencer runs the channel from its DA
 * the steering switches' edges, and at ff_cold a DAC event reached half its height.
 * Writes test_pass.txt (hit, level, sout, done) for the slot check and prints power_test_mw.
 .param det=0
+.param vth1_v={trim_vth1_test} vth2_v={trim_vth2_test}
 .include spice/trim.spice
 .include spice/huedisc.spice
 .include build/stim/test_pass.inc

@@ -2,13 +2,14 @@ huedisc pulse: one 160 aC event through bias, tia, gain and the discriminator, t
 * The whole channel (spice/huedisc.spice) with the bench front of the channel deck (benches/rig.inc).
 * Pass 1 (det = 1): one detector event (90 nA x 1.8 ns, 0.5 pF) at t_event1 = 840.2 ns, test_en low.
 * Pass 2 (det = 0): the bench detector removed, test_en high, one DAC event at the same time.
+* Each pass sees its own threshold pair from the trim table: the normal pair, then the test pair.
 * The differential pulse is vd = v(outp) - v(outn) at the gain stage's output, loaded by both comparators.
 * Figures (pass 1): peak_mv (peak of vd above its level in the 20 ns before the event), t_peak_ns (from the
 *   event's start), width_vth1_ns (time vd stays above the trim table's VTH1, R3), undershoot_pct (how far
 *   vd falls below its pre-event level after the peak, in % of the peak, 0 where it never does, R2),
 *   kick_mv (R6, defined below);
 *   (pass 2) dac_peak_ratio = the DAC event's peak over the detector event's (R5, R7).
-* Pass 1 also writes vd (pulse_vd.txt) and the trim table's thresholds with the timing (pulse_meta.txt)
+* Pass 1 also writes vd (pulse_vd.txt) and both threshold pairs with the timing (pulse_meta.txt)
 * for the post script benches/pulse_margins.py, which prints vth1_margin_mv and vth2_margin_mv.
 * The comparators decide on their input as it was t_lag before the clock edge: 0.21-0.26 ns through
 * 0.7 kOhm, the followers' output impedance (a 50 mV/ns ramp into the discriminator, bisected on the
@@ -19,6 +20,7 @@ huedisc pulse: one 160 aC event through bias, tia, gain and the discriminator, t
 .include spice/huedisc.spice
 .include build/stim/single.inc
 .param det=1
+.param vth1_v={det > 0.5 ? trim_vth1 : trim_vth1_test} vth2_v={det > 0.5 ? trim_vth2 : trim_vth2_test}
 Vten_src ten_src 0 {vdd*(1-det)}
 .include benches/rig.inc
 
@@ -69,7 +71,7 @@ print kick_mv
 set wr_singlescale
 set wr_vecnames
 wrdata pulse_vd.txt vd
-echo "tev1=$&tev1 vth1=$&trim_vth1_cs vth2=$&trim_vth2_cs slot=$&tslot phase=$&tphase lag=$&tlag" > pulse_meta.txt
+echo "tev1=$&tev1 vth1=$&trim_vth1_cs vth2=$&trim_vth2_cs vth1_test=$&trim_vth1_test_cs vth2_test=$&trim_vth2_test_cs slot=$&tslot phase=$&tphase lag=$&tlag" > pulse_meta.txt
 set det_peak_mv = "$&peak_mv"
 alterparam det=0
 reset

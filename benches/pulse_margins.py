@@ -1,7 +1,8 @@
 """Post script of the pulse bench: how far the stored thresholds sit inside their double-threshold windows.
 
 The deck writes pulse_vd.txt and pulse_vd_dac.txt (wrdata of vd = outp - outn in the detector pass and
-in the DAC pass, with wr_singlescale and wr_vecnames) and pulse_meta.txt (one line of name=value pairs: tev1, vth1, vth2, slot, phase, lag) into $SIGNOFF_DIR.
+in the DAC pass, with wr_singlescale and wr_vecnames) and pulse_meta.txt (one line of name=value pairs:
+tev1, vth1, vth2, vth1_test, vth2_test, slot, phase, lag) into $SIGNOFF_DIR.
 Sample n of an event lies n slots after its slot's clock edge, less the comparators' sampling lag:
 t_n = tev1 - phase + n*slot - lag. With P_n the pulse above its level at t_n and the level b taken as
 the mean of vd over the 20 ns before the event, a lone event, a pair and a triple are each counted once
@@ -13,7 +14,7 @@ the mean of vd over the 20 ns before the event, a lone event, a pair and a tripl
            (lone: P2; pair: P2+P3; triple: P2+P3+P4).
 Prints the window edges, the samples and vth1_margin_mv, vth2_margin_mv: the smaller distance of each
 stored threshold to its window's edges, negative when it lies outside; the same with _dac for the DAC
-pass, whose event comes at the same time.
+pass, whose event comes at the same time and which is judged against the test pair (vth1_test, vth2_test).
 """
 
 import os
@@ -22,7 +23,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 from huedisc import wave  # noqa: E402
 
-META_KEYS = ("tev1", "vth1", "vth2", "slot", "phase", "lag")
+META_KEYS = ("tev1", "vth1", "vth2", "vth1_test", "vth2_test", "slot", "phase", "lag")
 SAMPLES = 6
 
 
@@ -86,10 +87,10 @@ def margin(threshold, window):
     return min(threshold - lo, hi - threshold)
 
 
-def measure_pass(times, values, meta, suffix, out):
+def measure_pass(times, values, meta, suffix, out, pair=("vth1", "vth2")):
     base, p = samples(times, values, meta)
     w1, w2 = windows(base, p)
-    m1, m2 = margin(meta["vth1"], w1), margin(meta["vth2"], w2)
+    m1, m2 = margin(meta[pair[0]], w1), margin(meta[pair[1]], w2)
     print(f"# samples above the level{suffix} (mV): " + " ".join(f"{1000 * x:.1f}" for x in p), file=out)
     print(f"level{suffix}_mv = {1000 * base:.3f}", file=out)
     print(f"vth1_lo{suffix}_mv = {1000 * w1[0]:.3f}", file=out)
@@ -102,12 +103,13 @@ def measure_pass(times, values, meta, suffix, out):
 
 
 def measure(folder, out=sys.stdout):
-    """Margins of the detector pass (returned) and of the DAC pass (printed with _dac)."""
+    """Margins of the detector pass against the normal pair (returned) and of the DAC pass against the
+    test pair (printed with _dac)."""
     meta = read_meta(os.path.join(folder, "pulse_meta.txt"))
     detector = read_wave(os.path.join(folder, "pulse_vd.txt"))
     dac = read_wave(os.path.join(folder, "pulse_vd_dac.txt"))
     margins = measure_pass(*detector, meta, "", out)
-    measure_pass(*dac, meta, "_dac", out)
+    measure_pass(*dac, meta, "_dac", out, pair=("vth1_test", "vth2_test"))
     return margins
 
 

@@ -2,8 +2,8 @@
 * kit buffers for clock, strobe, self-test level and test_en, trim selects and thresholds from the
 * trim table through a source impedance, the detector's 0.5 pF, the channel and its loads. The deck
 * that includes it supplies the sources of clk_src, strobe_src, level_src, ten_src and Idet on det_in
-* (build/stim/*.inc, from benches/stimulus.py, or the self-test sequencer), and sets det (1: detector
-* pass; 0: DAC pass).
+* (build/stim/*.inc, from benches/stimulus.py, or the self-test sequencer), sets det (1: detector
+* pass; 0: DAC pass) and the threshold pair vth1_v, vth2_v (the trim table's normal or test pair).
 .param vcm_v=0.9
 * Source impedance of the threshold sources: the gain stage's follower output impedance (1/gm of a
 * follower, 0.55-0.8 kOhm over the corners), so the threshold pair sees what the signal pair sees.
@@ -32,13 +32,13 @@ Rcf cf_src cf_sel 1k
 * vcm and the thresholds vcm +- VTH/2 through the source impedance.
 Vvcm vcm_src 0 {vcm_v}
 Rvcm vcm_src vcm 1k
-Vth1p th1p_src 0 {vcm_v + trim_vth1/2}
+Vth1p th1p_src 0 {vcm_v + vth1_v/2}
 Rth1p th1p_src vth1p {rsrc}
-Vth1n th1n_src 0 {vcm_v - trim_vth1/2}
+Vth1n th1n_src 0 {vcm_v - vth1_v/2}
 Rth1n th1n_src vth1n {rsrc}
-Vth2p th2p_src 0 {vcm_v + trim_vth2/2}
+Vth2p th2p_src 0 {vcm_v + vth2_v/2}
 Rth2p th2p_src vth2p {rsrc}
-Vth2n th2n_src 0 {vcm_v - trim_vth2/2}
+Vth2n th2n_src 0 {vcm_v - vth2_v/2}
 Rth2n th2n_src vth2n {rsrc}
 
 xdut det_in ibias ib_dac clk level strobe test_en rf_sel0 rf_sel1 cf_sel vcm vth1p vth1n vth2p vth2n

@@ -16,6 +16,8 @@ from huedisc import wave  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
 PATTERN64 = os.path.join(ROOT, "tests", "cases", "pattern64.txt")
+# a trim table other than the project's, for trials of a setting (as benches/channel.py takes it)
+TRIM = os.environ.get("HUEDISC_TRIM") or os.path.join(ROOT, "spice", "trim.spice")
 
 EVENTS = 20000
 PHASES_NS = np.round(np.arange(0.0, 6.0 + 1e-9, 0.25), 3)
@@ -23,9 +25,12 @@ CORRELATION_LAGS = 32
 PULSE_SPAN_NS = 80.0
 PULSE_STEP_NS = 0.1
 DRIFT_TEMPS = (-20, 27, 85)
+TEST_PHASE = 0.2e-9    # the tester's strobe opens this long after the rising edge
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__and2_1")
 
 # fixed seeds, one a use
 SEED_PATTERN, SEED_NOISE, SEED_DARK, SEED_PHASE, SEED_PLACE, SEED_PATTERN64 = 11, 12, 13, 14, 15, 16
+SEED_TEST, SEED_TEST_NOISE, SEED_TEST_PLACE = 17, 18, 19
 
 
 class ModelError(Exception):
@@ -34,18 +39,40 @@ class ModelError(Exception):
 
 # ---------------------------------------------------------------- simulations
 
-def write_deck(folder, name, title, body):
+def write_deck(folder, name, title, body, extra=()):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     for key, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
         if not value or not os.path.exists(value):
             raise ModelError(f"{key} is missing ({value!r})")
     lines = [title, f".include {header}", f".include {netlist}",
-             f".include {os.path.join(ROOT, 'spice', 'trim.spice')}",
-             f".include {os.path.join(DECKS, body)}"]
+             f".include {TRIM}"]
+    lines += [f".include {path}" for path in extra] + [f".include {os.path.join(DECKS, body)}"]
     path = os.path.join(folder, name + ".sp")
     with open(path, "w", encoding="ascii") as handle:
         handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def write_kit(folder):
+    """The kit's strobe buffer and AND gate, cut from the PDK's library, because a command bench gets
+    no kit cells from signoff."""
+    library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
+                           "spice", "sky130_fd_sc_hd.spice")
+    try:
+        with open(library, encoding="ascii", errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ModelError(f"the kit's cell library: {error}") from None
+    cells = []
+    for name in KIT_CELLS:
+        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
+        if not found:
+            raise ModelError(f"{library} has no {name}")
+        cells.append(found.group(0))
+    path = os.path.join(folder, "kit.spice")
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write("\n".join(cells) + "\n")
     return path
 
 
@@ -122,17 +149,27 @@ def model_pulse(freq, transfer, transfer_dc):
     return grid, np.interp(grid, t, p)
 
 
-def spice_pulse(folder, t_event=10e-9):
-    """(grid, pulse above its level, level) of the transient's vd, event at t_event."""
-    t, vd = read_columns(os.path.join(folder, "front_tran.txt"), ["time", "vd"], min_rows=100)
-    if t[0] > 2e-9 or t[-1] < t_event + 40e-9:
-        raise ModelError("front_tran.txt does not cover the event")
+def spice_pulse(folder, t_event=10e-9, name="front_tran.txt", span=PULSE_SPAN_NS * 0.5):
+    """(grid, pulse above its level, level) of the transient's vd, event at t_event, span in ns."""
+    t, vd = read_columns(os.path.join(folder, name), ["time", "vd"], min_rows=100)
+    if t[0] > 2e-9 or t[-1] < t_event + span * 1e-9:
+        raise ModelError(f"{name} does not cover the event")
     before = (t >= 2e-9) & (t <= t_event)
     level = float(np.mean(vd[before]))
     if np.ptp(vd[before]) > 1e-3:
         raise ModelError(f"vd moves {1e3 * np.ptp(vd[before]):.2f} mV before the event: not at its operating point")
-    grid = np.arange(0, PULSE_SPAN_NS * 0.5 + PULSE_STEP_NS / 2, PULSE_STEP_NS) * 1e-9
+    grid = np.arange(0, span + PULSE_STEP_NS / 2, PULSE_STEP_NS) * 1e-9
     return grid, np.interp(grid + t_event, t, vd) - level, level
+
+
+def noise_of(folder, name):
+    """(rms, correlation over CORRELATION_LAGS slots) of the output noise that .noise wrote."""
+    freq, density = read_columns(os.path.join(folder, name), ["frequency", "sv"], min_rows=16)
+    try:
+        covariance = em.autocovariance(freq, density, np.arange(CORRELATION_LAGS + 1) * em.SLOT)
+    except ValueError as error:
+        raise ModelError(f"{name}: {error}") from None
+    return float(np.sqrt(covariance[0])), covariance / covariance[0]
 
 
 # ---------------------------------------------------------------- the corner
@@ -142,15 +179,21 @@ def simulate(folder):
         handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     write_deck(folder, "front", "model: front end, op, .noise, .ac and one event", "front.sp")
     write_deck(folder, "offset", "model: the comparators' trip points", "offset.sp")
+    write_deck(folder, "test", "model: front end in test mode, op, .noise and one DAC event", "front_test.sp",
+               extra=(write_kit(folder),))
     front = start(folder, "front")
     offset = start(folder, "offset")
+    test = start(folder, "test")
     front_log = finish(folder, "front", *front, ["op_done", "noise_done", "ac_done", "tran_done", "drift_done"])
     offset_log = finish(folder, "offset", *offset, ["offset2 ="])
+    test_log = finish(folder, "test", *test, ["op_done", "noise_done", "tran_done"])
 
     sim = {}
     sim["vth1_mv"] = 1e3 * value(front_log, "stored_vth1", "front")
     sim["vth2_mv"] = 1e3 * value(front_log, "stored_vth2", "front")
     sim["op_level_mv"] = 1e3 * value(front_log, "op_vd", "front")
+    sim["vth1_test_mv"] = 1e3 * value(test_log, "stored_vth1_test", "test")
+    sim["vth2_test_mv"] = 1e3 * value(test_log, "stored_vth2_test", "test")
     for n in (1, 2):
         if not re.search(rf"^bracket{n} = 1 1\s*$", offset_log, re.M):
             raise ModelError(f"offset: the search for comparator {n} did not bracket its trip point")
@@ -161,13 +204,9 @@ def simulate(folder):
     sim["drift"] = {tc: float(np.max(model_pulse(*read_transfer(folder, f"drift_ac_{tc}", f"drift_dc_{tc}"))[1]))
                     for tc in DRIFT_TEMPS}
 
-    freq, density = read_columns(os.path.join(folder, "front_noise.txt"), ["frequency", "sv"], min_rows=16)
-    try:
-        covariance = em.autocovariance(freq, density, np.arange(CORRELATION_LAGS + 1) * em.SLOT)
-    except ValueError as error:
-        raise ModelError(f"front_noise.txt: {error}") from None
-    sim["noise_rms"] = float(np.sqrt(covariance[0]))
-    sim["noise_correlation"] = covariance / covariance[0]
+    sim["noise_rms"], sim["noise_correlation"] = noise_of(folder, "front_noise.txt")
+    sim["test"] = spice_pulse(folder, name="test_tran.txt", span=PULSE_SPAN_NS)
+    sim["test_noise_rms"], sim["test_noise_correlation"] = noise_of(folder, "test_noise.txt")
     return sim
 
 
@@ -183,6 +222,26 @@ def figures_of(sim):
         "offset1_mv": round(sim["offset1_mv"], 4), "offset2_mv": round(sim["offset2_mv"], 4),
         "vth1_mv": round(sim["vth1_mv"], 4), "vth2_mv": round(sim["vth2_mv"], 4),
     })
+
+
+def figures_in_test(sim, figures):
+    """The corner's figures in production test: the transistor DAC event, the noise with the DAC's
+    buffer running and the test pair; the offsets are the comparators' own."""
+    _, pulse, level = sim["test"]
+    return em.check_figures(dict(
+        figures, pulse_mv=[round(1e3 * v, 4) for v in pulse], level_mv=round(level * 1e3, 4),
+        noise_rms_mv=round(sim["test_noise_rms"] * 1e3, 4),
+        noise_correlation=[round(float(r), 6) for r in sim["test_noise_correlation"]],
+        vth1_mv=round(sim["vth1_test_mv"], 4), vth2_mv=round(sim["vth2_test_mv"], 4)))
+
+
+def error_rate_in_test(figures):
+    """The test pass's error rate: the half-occupied pattern with every event at the strobe's phase."""
+    busy = em.random_pattern(EVENTS, np.random.default_rng(SEED_TEST))
+    clean = em.sample_pulses(figures, busy, np.full(len(busy), TEST_PHASE))
+    noise = em.noise_samples(figures, len(busy), np.random.default_rng(SEED_TEST_NOISE))
+    double, _ = em.run(figures, clean, noise, busy)
+    return em.percent(double)
 
 
 def error_runs(figures, folder):
@@ -251,6 +310,7 @@ def main():
         raise ModelError("SIGNOFF_DIR must name the run's folder (model/bench.py runs under signoff)")
     sim = simulate(folder)
     figures = figures_of(sim)
+    test = figures_in_test(sim, figures)
     write_pulse_csv(folder, sim)
 
     peak_model = max(figures["pulse_mv"])
@@ -272,11 +332,18 @@ def main():
         "noise_rho1": figures["noise_correlation"][1], "noise_rho2": figures["noise_correlation"][2],
         "offset1_mv": figures["offset1_mv"], "offset2_mv": figures["offset2_mv"],
         "pattern64_errors": counted["pattern64_errors"],
+        "vth1_test_mv": test["vth1_mv"], "vth2_test_mv": test["vth2_mv"],
+        "error_rate_test_pct": error_rate_in_test(test),
+        "level_test_mv": test["level_mv"], "peak_test_mv": max(test["pulse_mv"]),
+        "noise_rms_test_mv": test["noise_rms_mv"],
     })
     if os.environ.get("MODEL_PLACE"):
         vth1, vth2 = em.place(figures, SEED_PLACE)
         printed["vth1_placed_mv"] = vth1
         printed["vth2_placed_mv"] = vth2
+        vth1, vth2 = em.place(test, SEED_TEST_PLACE, phase=TEST_PHASE)
+        printed["vth1_test_placed_mv"] = vth1
+        printed["vth2_test_placed_mv"] = vth2
 
     print("# The noise is an estimate: ngspice's devices are silent in transient, so its spectrum comes from")
     print("# .noise at the operating point with the clock held low, and its correlation between samples from")
@@ -291,6 +358,8 @@ def main():
         json.dump(summary, handle, indent=1)
     with open(os.path.join(folder, "figures.json"), "w", encoding="ascii") as handle:
         json.dump(figures, handle)
+    with open(os.path.join(folder, "figures_test.json"), "w", encoding="ascii") as handle:
+        json.dump(test, handle)
 
 
 if __name__ == "__main__":

@@ -44,13 +44,14 @@ def signoff_model(corner, out, place=False, at=()):
 
 
 def table_lines(pairs):
-    """The two .param lines of the trim table; the slow die with low passives keeps its own pair."""
+    """The .param lines of the trim table, the normal pair and the test pair; the slow die with low
+    passives keeps its own pair in both modes (the centres of its windows common to both passes)."""
     def choose(key):
         slow, typical, fast = (pairs[p][key] / 1000 for p in ("ss", "tt", "ff"))
-        low_passives = {"vth1": 0.0458, "vth2": 0.1086}[key]
-        return (f".param trim_{key}    = {{trim_proc < -0.5 ? (trim_rc < -0.5 ? {low_passives:.4f} : {slow:.4f}) : "
+        low_passives = {"vth1": 0.0458, "vth2": 0.1086}[key.split("_")[0]]
+        return (f".param trim_{key:<9} = {{trim_proc < -0.5 ? (trim_rc < -0.5 ? {low_passives:.4f} : {slow:.4f}) : "
                 f"(trim_proc > 0.5 ? {fast:.4f} : {typical:.4f})}}")
-    return [choose("vth1"), choose("vth2")]
+    return [choose(key) for key in ("vth1", "vth2", "vth1_test", "vth2_test")]
 
 
 def write_table(pairs):
@@ -68,9 +69,11 @@ def main():
     pairs = {}
     for process, corner in PROCESSES:
         summary, _ = signoff_model(corner, f"{OUT}/{process}_27", place=True, at=("temp=27", "vdd=1.8"))
-        pairs[process] = {"vth1": round(summary["vth1_placed_mv"], 1), "vth2": round(summary["vth2_placed_mv"], 1)}
+        pairs[process] = {key: round(summary[key + "_placed_mv"], 1)
+                          for key in ("vth1", "vth2", "vth1_test", "vth2_test")}
         print(f"{process}: VTH1 {pairs[process]['vth1']:.1f} mV, VTH2 {pairs[process]['vth2']:.1f} mV "
-              f"(error rate {summary['error_rate_pct']:.2f}% with the pair stored before)", flush=True)
+              f"(error rate {summary['error_rate_pct']:.2f}% with the pair stored before); in test, "
+              f"VTH1 {pairs[process]['vth1_test']:.1f} mV, VTH2 {pairs[process]['vth2_test']:.1f} mV", flush=True)
     write_table(pairs)
 
     corners = {}

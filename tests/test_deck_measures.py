@@ -71,6 +71,8 @@ def pulse_case(kick_early, kick_late, top=0.100):
 .csparam tev1=100e-9
 .csparam trim_vth1_cs=0.05
 .csparam trim_vth2_cs=0.08
+.csparam trim_vth1_test_cs=0.06
+.csparam trim_vth2_test_cs=0.09
 .csparam tslot=5e-9
 .csparam tphase=0.2e-9
 .csparam tlag=0.25e-9
@@ -111,6 +113,50 @@ def test_pulse_without_undershoot(tmp_path):
     text = text.replace("114n {-0.01*(1+det)/2}", "114n {0.0*(1+det)/2}")
     figures, log = run(tmp_path, text)
     assert figures["undershoot_pct"] == 0, log
+
+
+def test_pulse_meta_carries_both_pairs(tmp_path):
+    run(tmp_path, pulse_case(0, 0))
+    meta = dict(word.split("=", 1) for word in (tmp_path / "pulse_meta.txt").read_text().split())
+    assert [float(meta[k]) for k in ("vth1", "vth2", "vth1_test", "vth2_test")] == [0.05, 0.08, 0.06, 0.09]
+
+
+# --- threshold pair of each deck: its own .param line, then the rig's threshold sources
+def deck_pair_lines(deck):
+    lines = open(os.path.join(ROOT, "benches", deck)).read().splitlines()
+    found = [line for line in lines if line.startswith(".param vth1_v")]
+    assert len(found) == 1, f"{deck} must set vth1_v and vth2_v once"
+    return found[0]
+
+
+def rig_threshold_lines():
+    lines = open(os.path.join(ROOT, "benches", "rig.inc")).read().splitlines()
+    return "\n".join(line for line in lines if line.startswith((".param vcm_v", ".param rsrc", "Vth", "Rth")))
+
+
+def pair_case(deck, det):
+    return f"""threshold pair of {deck}
+.param det={det}
+.param trim_vth1=0.05 trim_vth2=0.08 trim_vth1_test=0.06 trim_vth2_test=0.09
+{deck_pair_lines(deck)}
+{rig_threshold_lines()}
+rl1 vth1p vth1n 1g
+rl2 vth2p vth2n 1g
+.control
+op
+let vt1_mv = 1000 * (v(vth1p) - v(vth1n))
+let vt2_mv = 1000 * (v(vth2p) - v(vth2n))
+print vt1_mv vt2_mv
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("deck, det, pair", [("channel.sp", 1, (50, 80)), ("channel_test.sp", 0, (60, 90)),
+                                             ("pulse.sp", 1, (50, 80)), ("pulse.sp", 0, (60, 90))])
+def test_threshold_pair_of_each_deck(tmp_path, deck, det, pair):
+    figures, log = run(tmp_path, pair_case(deck, det))
+    assert (figures["vt1_mv"], figures["vt2_mv"]) == pytest.approx(pair, abs=1e-3), log
 
 
 # --- decision bench (benches/decision.sp)

@@ -181,6 +181,19 @@ def test_threshold_placement_lands_where_missed_equals_erroneous():
     assert 20 < vth1 < 200 and vth1 < vth2 < 400
 
 
+def test_placement_at_one_phase_takes_the_middle_of_each_window():
+    # with hardly any noise both counts stay zero across each window at 0.2 ns, so each threshold
+    # lands in the middle of the window that pulse_margins.py would compute from the same samples
+    figures = quiet(synthetic())
+    t = np.arange(len(figures["pulse_mv"])) * 0.1
+    p1, p2, p3, p4, p5, p6 = (float(np.interp(n * 5 - 0.25 - 0.2, t, figures["pulse_mv"])) for n in range(1, 7))
+    lo1, hi1 = max(p3, p4, p5, p3 + p4, p4 + p5, p3 + p4 + p5, p4 + p5 + p6), p1
+    lo2, hi2 = max(p2, p2 + p3, p2 + p3 + p4), min(p1 + p2, p1 + p2 + p3)
+    vth1, vth2 = em.place(figures, seed=7, events=2000, isolated_events=500, step_mv=1.0, phase=0.2e-9)
+    assert vth1 == pytest.approx((lo1 + hi1) / 2, abs=1.0)
+    assert vth2 == pytest.approx((lo2 + hi2) / 2, abs=1.0)
+
+
 def test_stored_thresholds_lose_to_replaced_ones_when_the_gain_drifts():
     room = synthetic(rms=15.0)
     stored = em.place(room, seed=7, events=4000, isolated_events=2000, step_mv=2.0)

@@ -17,13 +17,17 @@ SLOT, PHASE, LAG = 5e-9, 0.2e-9, 0.25e-9
 LEVEL = 0.010
 
 
-def write_case(folder, pulse, level=LEVEL, vth1=0.080, vth2=0.150, lag=LAG, meta_extra="", dac_pulse=None):
+def write_case(folder, pulse, level=LEVEL, vth1=0.080, vth2=0.150, lag=LAG, meta_extra="", dac_pulse=None,
+               test_pair=None):
     """A piecewise-linear vd through the given samples (V above the level) at the sampling instants,
-    for the detector pass and the DAC pass (the same pulse unless dac_pulse is given)."""
+    for the detector pass and the DAC pass (the same pulse unless dac_pulse is given); the test pair
+    is the normal pair unless given."""
+    vth1_test, vth2_test = test_pair or (vth1, vth2)
     write_wave(os.path.join(folder, "pulse_vd.txt"), pulse, level, lag)
     write_wave(os.path.join(folder, "pulse_vd_dac.txt"), dac_pulse or pulse, level, lag)
     with open(os.path.join(folder, "pulse_meta.txt"), "w") as handle:
-        handle.write(f"tev1={TEV:.6e} vth1={vth1} vth2={vth2} slot={SLOT} phase={PHASE} lag={lag} {meta_extra}\n")
+        handle.write(f"tev1={TEV:.6e} vth1={vth1} vth2={vth2} vth1_test={vth1_test} vth2_test={vth2_test} "
+                     f"slot={SLOT} phase={PHASE} lag={lag} {meta_extra}\n")
 
 
 def write_wave(path, pulse, level, lag):
@@ -160,6 +164,25 @@ def test_dac_pass_has_its_own_margins(tmp_path):
     assert p.returncode == 0, p.stderr
     assert "vth1_margin_mv = 23.000" in p.stdout and "vth2_margin_mv = 20.000" in p.stdout
     assert "vth1_margin_dac_mv = 10.000" in p.stdout and "vth2_margin_dac_mv = 10.000" in p.stdout
+
+
+# The DAC pass is judged against the test pair: with VTH1 70 and VTH2 140 mV in test mode the same
+# DAC samples give min(13, 20) = 13 and min(18, 20) = 18 mV, while the detector pass keeps 23 and 20.
+def test_dac_pass_takes_the_test_pair(tmp_path):
+    write_case(str(tmp_path), PULSE, dac_pulse=[0.080, 0.070, 0.030, 0.012, 0.005, 0.002],
+               test_pair=(0.070, 0.140))
+    p = run_main(tmp_path)
+    assert p.returncode == 0, p.stderr
+    assert "vth1_margin_mv = 23.000" in p.stdout and "vth2_margin_mv = 20.000" in p.stdout
+    assert "vth1_margin_dac_mv = 13.000" in p.stdout and "vth2_margin_dac_mv = 18.000" in p.stdout
+
+
+def test_meta_without_test_pair_fails(tmp_path):
+    write_case(str(tmp_path), PULSE)
+    (tmp_path / "pulse_meta.txt").write_text(
+        f"tev1={TEV} vth1=0.08 vth2=0.15 slot=5e-9 phase=2e-10 lag=2.5e-10\n")
+    p = run_main(tmp_path)
+    assert p.returncode != 0 and "vth1_test" in p.stderr
 
 
 def test_missing_dac_pass_fails(tmp_path):

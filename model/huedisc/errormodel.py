@@ -242,28 +242,41 @@ def sweep(figures, vd_clean, noise, injected, thresholds, which):
     return rows
 
 
-def place(figures, seed, events=20000, isolated_events=5000, step_mv=1.0):
+def place(figures, seed, events=20000, isolated_events=5000, step_mv=1.0, phase=None):
     """(VTH1, VTH2) in mV where missed = erroneous: VTH1 on isolated events at random phase with the
     second threshold out of reach (so only VTH1 decides), then VTH2 on the random half-occupied
-    pattern with that VTH1."""
+    pattern with that VTH1.
+
+    With a phase (s after the clock edge) every event comes at that phase, as the DAC's events do in
+    production test, and VTH1 is swept once more on the half-occupied pattern with VTH2 placed: at
+    one phase both counts stay zero across a whole window, and only that pattern's pairs and triples
+    bound VTH1 from below."""
     rng = np.random.default_rng(seed)
     slot = figures["slot_ns"] * 1e-9
     peak = max(figures["pulse_mv"])
 
+    def phases(count_):
+        return random_phases(count_, rng, slot) if phase is None else np.full(count_, phase)
+
     lone = isolated_pattern(isolated_events)
-    clean = sample_pulses(figures, lone, random_phases(len(lone), rng, slot))
+    clean = sample_pulses(figures, lone, phases(len(lone)))
     noise = noise_samples(figures, len(lone), rng)
     grid1 = np.arange(step_mv, peak + 4 * figures["noise_rms_mv"], step_mv)
     rows = sweep(figures, clean, noise, lone, grid1, 1)
     vth1 = crossing(grid1, [r.missed for r in rows], [r.erroneous for r in rows])
 
     busy = random_pattern(events, rng)
-    clean = sample_pulses(figures, busy, random_phases(len(busy), rng, slot))
+    clean = sample_pulses(figures, busy, phases(len(busy)))
     noise = noise_samples(figures, len(busy), rng)
-    grid2 = np.arange(vth1, 2 * peak + 4 * figures["noise_rms_mv"], step_mv)
+    # at one phase VTH2's window can begin below VTH1, so its sweep starts from the bottom
+    grid2 = np.arange(vth1 if phase is None else step_mv, 2 * peak + 4 * figures["noise_rms_mv"], step_mv)
     placed = dict(figures, vth1_mv=vth1)
     rows = sweep(placed, clean, noise, busy, grid2, 2)
     vth2 = crossing(grid2, [r.missed for r in rows], [r.erroneous for r in rows])
+
+    if phase is not None:
+        rows = [run(figures, clean, noise, busy, vth1=value, vth2=vth2)[0] for value in grid1]
+        vth1 = crossing(grid1, [r.missed for r in rows], [r.erroneous for r in rows])
     return float(vth1), float(vth2)
 
 
