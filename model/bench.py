@@ -341,7 +341,10 @@ def main():
         vth1, vth2 = em.place(figures, SEED_PLACE)
         printed["vth1_placed_mv"] = vth1
         printed["vth2_placed_mv"] = vth2
-        vth1, vth2 = em.place(test, SEED_TEST_PLACE, phase=TEST_PHASE)
+        # At the strobe's fixed phase the DAC's event leaves a window in which every pattern counts right,
+        # and noise would pull the pair to the pile-up side of it; the pair takes each window's middle,
+        # which leaves the most room for the drift over temperature.
+        vth1, vth2 = em.place(test, SEED_TEST_PLACE, phase=TEST_PHASE, noisy=False)
         printed["vth1_test_placed_mv"] = vth1
         printed["vth2_test_placed_mv"] = vth2
 

@@ -194,6 +194,14 @@ def test_placement_at_one_phase_takes_the_middle_of_each_window():
     assert vth2 == pytest.approx((lo2 + hi2) / 2, abs=1.0)
 
 
+def test_placement_without_noise_takes_the_middle_of_each_window():
+    # the noisy figures placed with noisy=False land where the quiet ones do
+    noisy = synthetic()
+    quiet_pair = em.place(quiet(noisy), seed=7, events=2000, isolated_events=500, step_mv=1.0, phase=0.2e-9)
+    pair = em.place(noisy, seed=7, events=2000, isolated_events=500, step_mv=1.0, phase=0.2e-9, noisy=False)
+    assert pair == pytest.approx(quiet_pair, abs=1.0)
+
+
 def test_stored_thresholds_lose_to_replaced_ones_when_the_gain_drifts():
     room = synthetic(rms=15.0)
     stored = em.place(room, seed=7, events=4000, isolated_events=2000, step_mv=2.0)

@@ -242,7 +242,7 @@ def sweep(figures, vd_clean, noise, injected, thresholds, which):
     return rows
 
 
-def place(figures, seed, events=20000, isolated_events=5000, step_mv=1.0, phase=None):
+def place(figures, seed, events=20000, isolated_events=5000, step_mv=1.0, phase=None, noisy=True):
     """(VTH1, VTH2) in mV where missed = erroneous: VTH1 on isolated events at random phase with the
     second threshold out of reach (so only VTH1 decides), then VTH2 on the random half-occupied
     pattern with that VTH1.
@@ -250,7 +250,8 @@ def place(figures, seed, events=20000, isolated_events=5000, step_mv=1.0, phase=
     With a phase (s after the clock edge) every event comes at that phase, as the DAC's events do in
     production test, and VTH1 is swept once more on the half-occupied pattern with VTH2 placed: at
     one phase both counts stay zero across a whole window, and only that pattern's pairs and triples
-    bound VTH1 from below."""
+    bound VTH1 from below. Without noise (noisy=False) both counts stay zero across each window, and
+    each threshold takes its window's middle."""
     rng = np.random.default_rng(seed)
     slot = figures["slot_ns"] * 1e-9
     peak = max(figures["pulse_mv"])
@@ -258,16 +259,19 @@ def place(figures, seed, events=20000, isolated_events=5000, step_mv=1.0, phase=
     def phases(count_):
         return random_phases(count_, rng, slot) if phase is None else np.full(count_, phase)
 
+    def noise_of(count_):
+        return noise_samples(figures, count_, rng) if noisy else np.zeros(count_)
+
     lone = isolated_pattern(isolated_events)
     clean = sample_pulses(figures, lone, phases(len(lone)))
-    noise = noise_samples(figures, len(lone), rng)
+    noise = noise_of(len(lone))
     grid1 = np.arange(step_mv, peak + 4 * figures["noise_rms_mv"], step_mv)
     rows = sweep(figures, clean, noise, lone, grid1, 1)
     vth1 = crossing(grid1, [r.missed for r in rows], [r.erroneous for r in rows])
 
     busy = random_pattern(events, rng)
     clean = sample_pulses(figures, busy, phases(len(busy)))
-    noise = noise_samples(figures, len(busy), rng)
+    noise = noise_of(len(busy))
     # at one phase VTH2's window can begin below VTH1, so its sweep starts from the bottom
     grid2 = np.arange(vth1 if phase is None else step_mv, 2 * peak + 4 * figures["noise_rms_mv"], step_mv)
     placed = dict(figures, vth1_mv=vth1)
