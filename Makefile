@@ -95,7 +95,7 @@ sim: netlists layout
 # the whole channel at tt; the slot check's own printout shows injected against detected slots
 channel: netlists layout
 	s=0; signoff sim signoff/huedisc.toml channel --corner tt -j $(JOBS) --out build/channel || s=$$?; \
-	cat build/channel/spec/channel/tt/post.log; exit $$s
+	cat build/channel/spec/channel/tt/command.log; exit $$s
 
 # the self-test logic: cocotb tests and the reset test, through signoff's logic bench
 logic:

@@ -38,12 +38,24 @@ self-test sequencer waits 1024 cycles (5.12 us) before its first trigger. The `d
 opens a window at nine delays after `test_en` rises and prints when the charge comes within 2% of
 its settled value.
 
+The channel's production test is run by a self-test sequencer in SystemVerilog (`rtl/selftest.sv`).
+It raises `test_en`, waits those 1024 cycles, injects an LFSR pattern with about half the slots
+occupied, counts true, missed, erroneous and dark counts by the counting rule, and shifts the counts
+out. The channel bench runs it in ngspice's d_cosim (Icarus) on the transistor channel, and the kit's
+stock OpenROAD flow routes it on sky130hd at a 5 ns clock (`flow/`). An error model (`model/`) takes
+the pulse, the noise and the comparators' offsets from block simulations at each corner, places the
+thresholds once per process at room temperature, and predicts the error rate with random event
+phases. The datasheet is `doc/datasheet.md`.
+
 Sources: `xschem/` (leaf cells `bias tia gain comparator dac`; bias, tia, gain and dac are written
 by their generators in `xschem/gen/`, whose tables hold the sizes and their reasons, `make schematics`), `spice/` (`discriminator`, the
 channel `huedisc`, the trim table), `layout/` (the discriminator in Magic Tcl, `make layout`),
-`benches/` (ngspice decks and their scripts), `model/` (the error model and its bench, the counting
-rule, the pattern reader and the channel bench's stimulus and slot check), `tests/` (the project's own tests, its
-test pattern and the planted faults), `doc/` (review table, design failures, recorded runs).
+`rtl/` (the self-test sequencer and its d_cosim wrapper), `flow/` (the stock flow's configuration and
+the script that runs it and times the result), `benches/` (ngspice decks and their scripts, the logic's
+cocotb bench in `benches/logic/`), `model/` (the error model and its bench, the counting rule, the
+pattern reader and the channel bench's stimulus and slot check), `tests/` (the project's own tests,
+its test inputs and the planted faults), `doc/` (datasheet, review table, design failures, recorded
+runs, plots).
 
 ![discriminator layout](doc/discriminator_layout.png)
 
@@ -98,15 +110,21 @@ findings and their state are in `doc/design_review.rst`, design failures in `doc
 
 ## Set up and use
 
-On a fresh machine with the tools of this project's image (make, xschem, ngspice, Magic, KLayout, the
-SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command this project needs):
+On a fresh machine with the tools of this project's image (make, xschem, ngspice, Magic, KLayout,
+Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command this project needs) and the Python packages pytest,
+numpy and cocotb (`.ci/run` installs them):
 
-    make channel    # the whole channel at tt: the 64-slot pattern from the detector model, then from
-                    # the DAC in test mode; prints injected against detected slots and the main figures
+    make channel    # the whole channel at tt: the 64-slot pattern from the detector model, then the
+                    # self-test sequencer's LFSR frame from the DAC in test mode; prints injected against
+                    # detected slots, the shifted-out counts and the main figures
     make test       # what CI runs besides signoff: netlists, then the project's own tests
 
 `make sim BENCH=pulse CORNER=ss_hot` runs one bench at one corner; `make layout` draws the
-discriminator into `build/layout/`; `make signoff` runs `signoff run` whole; `make records` and
+discriminator into `build/layout/`; `make logic` runs the sequencer's cocotb bench and reset test;
+`make flow` routes the sequencer; `make thresholds` places the thresholds with the model and writes
+them into the trim table and `model/figures.json`; `make plots` draws the datasheet's curves from the
+model's run folders (it needs matplotlib); `make signoff` runs `signoff run` whole; `make records` and
 `make crossings` make the recorded runs in `doc/records/`. CI (`.ci/run`) installs what it uses,
 builds the netlists and the layout, runs `make test`, prints `signoff/pending` and runs `signoff run`
 on each configuration in `signoff/` (`huedisc.toml`, the channel; `discriminator.toml`, the drawn
