@@ -53,6 +53,7 @@ injected. The error rate is (missed + erroneous) / events.
 | phase sweep | the same kind of pattern with every event at one phase, 0 to 6 ns in 0.25 ns steps; past 5 ns the event falls in the next slot | `error_rate_phase_worst_pct` |
 | VTH2 sweep | the error-rate run with VTH1 stored and VTH2 stepped by 2 mV | `sweep_vth2.csv` |
 | 64-slot pattern | the committed pattern at the channel bench's phase (0.2 ns) | `pattern64_errors` |
+| test pass | the error-rate run's size in test mode, every event at the strobe's phase (0.2 ns), with the stored test pair | `error_rate_test_pct` |
 
 Every run uses fixed seeds, so a corner gives the same figures each time.
 
@@ -88,6 +89,40 @@ between its marker lines, keeping the pair of the slow die with low passives, an
 model at the four signoff corners with the stored pairs, never placing them again at a corner. A
 gain that moves with temperature therefore shows as missed counts on one side of room temperature
 and erroneous counts on the other.
+
+## The test pair
+
+In production test the DAC injects through the channel's strobe gate, test_en connects the DAC's
+own 0.5 pF and turns its dump buffer on, and the tester applies a threshold pair of its own. A third
+deck (`model/decks/front_test.sp`) holds the channel in that mode: the operating point, `.noise` at
+vd with the strobe low, and one DAC event through kit buffers and the AND gate, as `benches/rig.inc`
+drives it. The kit cells are cut from the PDK's library into the run folder, because a command bench
+gets none from signoff. The test pulse is that transistor event above its level. We take it rather
+than an inverse transform because the DAC's current is not the detector's trapezoid. At tt its samples
+at the 0.2 ns phase are 153.5, 113.9, 43.5 and 5.7 mV, against 153.6, 114.6, 43.9 and 5.7 mV in the
+pulse bench's DAC pass. The offsets are the normal pair's, since the trip points move by a fraction
+of a millivolt with the threshold.
+
+The test pair is placed in the same run as the normal pair (`MODEL_PLACE=1`, 27 C and 1.80 V on each
+process), with every event at the strobe's phase:
+
+1. VTH1 on isolated events with VTH2 out of reach;
+2. VTH2 on the half-occupied pattern with that VTH1, swept from the bottom, because at one phase the
+   VTH2 window can begin below VTH1;
+3. VTH1 again on the half-occupied pattern with VTH2 placed, so that pairs and triples bound it too.
+
+At one phase both counts stay zero across a noiseless window, and the rule then gives its middle.
+The bench prints `vth1_test_placed_mv` and `vth2_test_placed_mv`, and `model/place.py` writes them as
+`trim_vth1_test` and `trim_vth2_test`. At every corner it prints the stored test pair
+(`vth1_test_mv`, `vth2_test_mv`), `error_rate_test_pct`, `level_test_mv`, `peak_test_mv` and
+`noise_rms_test_mv`, and writes `figures_test.json` beside `figures.json`.
+
+Note that the test mode is about twice as noisy as normal operation (60.9 against 28.9 mV rms at
+tt), mostly between 10 and 100 MHz. The dump buffer's input pair (XMP1, 32/2) hangs on `in` through
+XMGS, and the pair, its tail (XMPT, XMPB) and the test_en switch XMSWC in series with CDET each give
+about 20 mV rms at the output (`.noise` contributions at tt). The test pass therefore miscounts
+13-22% of random noisy events at the four corners, although its noiseless samples sit inside both
+windows.
 
 ## Figures for the logic bench
 
