@@ -22,7 +22,9 @@
 * (4.94 ns at 85 C, 4.54 ns at -20 C), tt code 3 (4.69 ns; code 4, 4.58 ns, gave a 17% smaller peak). The
 * fast die takes code 3 as well (3.33 ns at -20 C, 3.91 ns at 27 C), short of 4 ns: with code 7 (CF2 in)
 * and a 70/1 gain-stage load its peak at 85 C and 1.71 V was 92 mV against the 100 mV row (pulse,
-* schematic); code 3 with the 74/1 load gives 104 mV there.
+* schematic); code 3 with the 74/1 load gives 104 mV there. No code brings the fast die's error rate
+* under 8%: with both pairs placed again at 27 C for each code, the model gives 10.6-15.9% at ff_cold
+* and 20.6-24.2% at ff, 85 C, 1.71 V, where the peak has fallen to half and VTH1 misses the events.
 * The slow die stays at code 0 although code 1 gave 3 e- less ENC with slow transistors and low passives:
 * at ss_hot code 1 closed the DAC pass's VTH1 window (74.0 .. 73.1 mV, pulse, schematic).
 *
@@ -54,11 +56,15 @@
 * Each process's pair is placed by the error model (model/place.py, make thresholds) at 27 C and
 * 1.80 V on that process's corner, each threshold where missed = erroneous: VTH1 on isolated events
 * at random phase, VTH2 on the random half-occupied pattern (model/README.md). ss 72.2 and 134.6 mV,
-* tt 104.6 and 180.7 mV, ff 104.8 and 148.2 mV. The pulse bench, rerun with these pairs at the four
-* signoff corners, puts the ss pair's VTH2 only 3.0 mV inside the detector window at ss_hot and
-* 11.8 mV below the DAC pass's window there; every other margin at those corners is 14 mV or more.
-* Against the rows for ff, 85 C, 1.71 V above (not rerun), the ff pair's VTH1 lies 9.7 mV inside the
-* detector window and 11.2 mV above the DAC pass's window.
+* tt 104.6 and 180.8 mV, ff 104.8 and 148.2 mV. The tester applies a test pair of its own
+* (trim_vth1_test, trim_vth2_test) for the DAC pass, placed on the DAC's transistor event at the
+* strobe's fixed phase of 0.2 ns. At one phase the event leaves a window in which every pattern is
+* counted right, so the pair is placed without noise and takes each window's middle: ss 68.0 and
+* 161.5 mV, tt 99.5 and 213.5 mV, ff 94.0 and 194.0 mV. The same rule with the test mode's noise (the
+* DAC's dump buffer doubles it) put the ss VTH2 at 144.2 mV, 2.2 mV below the DAC pass's window at
+* ss_hot (pulse, schematic), and the channel's test pass there miscounted 3 slots. The ff test pair
+* lies outside the DAC pass's windows of ff, 85 C, 1.71 V in the rows above (VTH1 0.4 mV above,
+* VTH2 20.6 mV above); production test runs at room temperature and nominal supply.
 * A slow die with low passives has windows of its own, because its pulse has a 17% undershoot (tia_q
 * 1.28): VTH1 -17.8 .. 116.4 and VTH2 60.8 .. 185.4 mV (detector), -2.1 .. 93.7 and 60.5 .. 156.3 mV
 * (DAC), ss_hot with res and cap low (benches/rescap.sh pulse low low ss_hot). The slow die's pair
