@@ -39,8 +39,8 @@ Review of the plan (R1-R12)
      - serious
      - trim per die at test, held over supply and temperature: ``spice/trim.spice`` maps ``trim_proc`` to
        rf_sel, cf_sel, VTH1 and VTH2 for every bench
-     - ``pulse`` at every corner, ``function``
-     - one ladder of eight rf_sel and cf_sel codes with tau_F steps of 1.02-1.13x; tau_F 4.26-4.94 ns after trim (trim table's basis); the detector pass of ``function`` at every corner (channel, CI)
+     - ``pulse`` at every corner, ``function``; the model's ``error_rate`` at every corner
+     - one ladder of eight rf_sel and cf_sel codes with tau_F steps of 1.02-1.13x; tau_F 4.26-4.94 ns after trim (trim table's basis); ``function`` at every corner in both passes (channel, CI); error rate 6.99 / 7.83 / 6.14 / 12.31% at tt / ss_hot / ss_cold / ff_cold (model, CI): the fast die misses (pending ``error_rate``, finding P2)
    * - R4
      - the thresholds' common mode was not tied to the gain stage's output common mode, which runs
        0.75-1.06 V over the corners and scales VTH by -40 to +50%
@@ -90,8 +90,8 @@ Review of the plan (R1-R12)
      - serious
      - pattern files declare their event count and checksum; readers fail on zero events, a mismatch or a
        bad line; stated settle time and guard slots
-     - ``tests/test_pattern.py``, ``tests/test_channel.py``; ``channel`` guard slots
-     - tests pass (make test); 78 compared slots a pass after an 800 ns settle
+     - ``tests/test_pattern.py``, ``tests/test_channel.py``, ``tests/test_counting.py`` (windows of L and L+1, every phase of the sweep, the phase crossing a slot edge, garbled input); ``channel`` guard slots; the sequencer's counts against the slot check (``selftest_counts``)
+     - tests pass (make test); 78 compared slots in the detector pass after an 800 ns settle, 90 in the test pass (8 guard slots, the 64-slot LFSR frame, 2 tail and 16 dark slots); the counting rule is one module for the model, the logic bench and the channel check
    * - R11
      - the DAC mirror at 90 nA in weak inversion: sigma 5%, 16% at 3 sigma
      - serious
@@ -230,14 +230,61 @@ Second review of the plan (cases 1-3)
      - serious
      - thresholds placed at room temperature per process, stored in the trim table and held; the error
        rate at every corner with the stored values
-     - ``pulse`` margins at both temperatures of each process; the model's error rate (not built yet)
-     - one threshold pair per process serves both temperatures of the slow die in the channel; the model is not built yet (pending)
+     - the model's ``error_rate`` at every corner with the stored pairs; ``tests/test_errormodel.py`` (stored thresholds lose to re-placed ones when the gain drifts); ``function``
+     - the model places each pair at 27 C and 1.80 V (``make thresholds``) and every corner uses the stored pair; the drift shows at the fast die, whose peak halves from -20 to 85 C (finding P2)
    * - 3
      - only the comparator would be drawn, not the discriminator
      - serious
      - the discriminator drawn from two comparators and the kit cells, with all their wiring
      - ``signoff/discriminator.toml``; ``offset``, ``decision``, ``channel`` on the extraction
      - drawn and extracted (R17); offset sigma 2.95 and 1.85 mV for comparators 1 and 2 (offset, CI, extracted)
+
+Findings of the model, the self-test logic and the flow (P1-P5)
+----------------------------------------------------------------
+
+The error model, the sequencer in the channel and the flow were run at the signoff corners. These
+findings come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 16 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result now
+   * - P1
+     - the slow die's pair placed by the model on the detector's event (VTH2 134.6 mV) lay 11.8 mV below the DAC pass's VTH2 window at ss_hot, and the channel's DAC pass miscounted 6 slots there; a test pair placed with the test mode's noise (144.2 mV) still missed by 2.2 mV and miscounted 3 slots (channel, ss_hot)
+     - serious
+     - the tester applies a test pair of its own, placed at 27 C on the DAC's transistor event at the strobe's phase, each threshold in the middle of its noiseless window (ss 68.0 / 161.5 mV)
+     - ``function`` (both passes, every corner); ``pulse`` margins of the DAC pass against the test pair
+     - see the README's results (channel, CI)
+   * - P2
+     - the fast die's error rate is 12.31% at ff_cold and 10.37% at ff 27 C; its peak falls from 241 to 121 mV from -20 to 85 C at 1.89 V (model)
+     - serious
+     - none found: all eight rf_sel and cf_sel codes were tried with both pairs placed again (best 10.55% at ff_cold, code 7); a pair per die can't follow a 2:1 drift
+     - ``error_rate`` (pending, with the attempts); ``gain_drift_pct``
+     - unmet at ff_cold; met at tt, ss_hot and ss_cold; the peak's drift over temperature is 6.4% (ss), 22.3% (tt) and 99.2% (ff) against the 15% aim (model)
+   * - P3
+     - the sequencer's setup slack at the slow Liberty view was -1.244 ns (16-bit compares feeding the next state and every counter's enable, hit through a half-cycle path into the counters)
+     - serious
+     - registered phase-end flags, hit stored on the edge that ends its slot and counted one edge later, latency held one-hot, the level formed a slot ahead
+     - ``flow`` (setup_slack, hold_slack, route_violations)
+     - see the README's results (flow, CI)
+   * - P4
+     - ngspice's d_cosim keeps one Icarus run a process: a second transient (the channel bench's second pass) hung or froze the sequencer
+     - moderate
+     - the channel bench runs its two passes as two ngspice processes (``benches/channel.py``)
+     - ``channel``
+     - both passes at every corner (channel, CI)
+   * - P5
+     - in test mode the DAC's dump buffer doubles the output noise (52 against 27 mV rms at ss_hot, model), so the test pass's own error rate with random noise is 13-22%
+     - moderate
+     - none in this cut; the noiseless channel bench and the window-middle test pair make the function rows, and the figure is printed (``error_rate_test_pct``)
+     - ``model``
+     - printed at every corner (model, CI)
 
 Where the design differs from the plan
 --------------------------------------
@@ -259,6 +306,12 @@ Where the design differs from the plan
   trigger; the ``dac_entry`` bench holds that wait (project rows ``dac_entry`` and ``charge_entry``).
   The DAC's low rail is held at vss while ``test_en`` is low: left floating, it rose by leakage and
   MSI's leakage from ``in`` moved the TIA's output at ff, 85 C, 1.71 V.
+- The tester applies a threshold pair of its own in the DAC pass (``trim_vth1_test``,
+  ``trim_vth2_test``), placed on the DAC's event, whose first sample comes later and lower than the
+  detector's (finding P1).
+- The self-test sequencer raises ``test_en`` itself and waits 1024 cycles before its first
+  injection, and the channel bench's test pass is the sequencer's own LFSR frame, not the 64-slot
+  pattern, which the detector pass keeps.
 - The trim table takes the die's resistor corner as well as its process (``trim_rc``). A slow die
   with low passives undershoots by 17%, and no single slow-die VTH2 serves it and the nominal slow die
   (their common window is 10 mV wide). The test program places each die's pair from its own DAC
