@@ -151,8 +151,8 @@ flow:
 $(FLOW_GDS): rtl/selftest.sv flow/config.mk flow/constraint.sdc flow/run.py flow/sta.tcl flow/route.tcl
 	$(PYTHON) flow/run.py
 flow-plot: doc/selftest_layout.png
-doc/selftest_layout.png: $(FLOW_GDS) flow/plot_layout.py
-	$(PYTHON_EXE) flow/plot_layout.py $< $@
+doc/selftest_layout.png: $(FLOW_GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ --routing
 
 # Datasheet plots from model bench run folders, one a corner (CI's by default). Needs matplotlib
 # (pip install matplotlib==3.11.2), which CI doesn't install.

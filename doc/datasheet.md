@@ -54,13 +54,17 @@ temperature. The trim table (`spice/trim.spice`) holds one setting per process:
 
 | process | rf_sel1:rf_sel0, cf_sel | tau_F at 27 C | VTH1 | VTH2 | VTH1, test mode | VTH2, test mode |
 |---|---|---|---|---|---|---|
-| ss | 00, 0 | 4.55 ns | TBD | TBD | TBD | TBD |
-| tt | 11, 0 | 4.69 ns | TBD | TBD | TBD | TBD |
-| ff | 11, 0 | 3.91 ns | TBD | TBD | TBD | TBD |
+| ss | 00, 0 | 4.55 ns | 72.2 mV | 134.6 mV | 68.0 mV | 161.5 mV |
+| tt | 11, 0 | 4.69 ns | 104.6 mV | 180.8 mV | 99.5 mV | 213.5 mV |
+| ff | 11, 0 | 3.91 ns | 104.8 mV | 148.2 mV | 94.0 mV | 194.0 mV |
 
 The error model (`model/`) places VTH1 on isolated events and VTH2 on a random, half-occupied pattern,
-each where missed and erroneous counts are equal, at 27 C and 1.80 V for each process. The test-mode
-pair is placed the same way on the DAC's event at the strobe's fixed phase.
+each where missed and erroneous counts are equal, at 27 C and 1.80 V for each process. In test mode
+every event comes at the strobe's fixed phase, and the DAC's event reaches its first sample later and
+lower than a detector's, so the tester applies a pair of its own. It is placed on the DAC's event at
+27 C, each threshold in the middle of the window in which every pattern is counted right. A die of
+the slow process with low passives takes 45.8 and 108.6 mV in both modes, because its pulse
+undershoots by 17%.
 
 ## Production test
 
