@@ -260,7 +260,7 @@ findings come from those runs.
      - serious
      - the tester applies a test pair of its own, placed at 27 C on the DAC's transistor event at the strobe's phase, each threshold in the middle of its noiseless window (ss 68.0 / 161.5 mV)
      - ``function`` (both passes, every corner); ``pulse`` margins of the DAC pass against the test pair
-     - see the README's results (channel, CI)
+     - ``function`` met at every corner in both passes, and the sequencer's counts equal the slot check's (channel, CI); the test pairs lie at least 15.1 mV inside the DAC pass's windows (ss_hot, VTH2) and the stored pairs at least 3.0 mV inside the detector's (ss_hot, VTH2; pulse, CI); the fast die's test pair is outside the DAC windows of ff, 85 C, 1.71 V read from the trim table (pending ``test_pair_fast_hot_low``)
    * - P2
      - the fast die's error rate is 12.31% at ff_cold and 10.37% at ff 27 C; its peak falls from 241 to 121 mV from -20 to 85 C at 1.89 V (model)
      - serious
@@ -272,7 +272,7 @@ findings come from those runs.
      - serious
      - registered phase-end flags, hit stored on the edge that ends its slot and counted one edge later, latency held one-hot, the level formed a slot ahead
      - ``flow`` (setup_slack, hold_slack, route_violations)
-     - see the README's results (flow, CI)
+     - setup +0.262 ns at the slow view and +1.385 ns at the fast one, hold +0.153 ns, no violation, 1272 cells (flow, CI); the logic bench's 21 tests and the reset test pass (logic, CI)
    * - P4
      - ngspice's d_cosim keeps one Icarus run a process: a second transient (the channel bench's second pass) hung or froze the sequencer
      - moderate
@@ -284,7 +284,7 @@ findings come from those runs.
      - moderate
      - none in this cut; the noiseless channel bench and the window-middle test pair make the function rows, and the figure is printed (``error_rate_test_pct``)
      - ``model``
-     - printed at every corner (model, CI)
+     - 16.9 / 20.7 / 11.3 / 17.9% at tt / ss_hot / ss_cold / ff_cold (model, CI)
 
 Where the design differs from the plan
 --------------------------------------

@@ -62,19 +62,22 @@ runs, plots).
 ## Results
 
 The figures below come from the signoff tables of the CI run on this design (`.ci/run` on a clean
-clone: `signoff run signoff/huedisc.toml` and `signoff run signoff/discriminator.toml`). The front end,
-the bias cell and the DAC are simulated from their xschem schematics, and the discriminator from its
-drawn layout's extraction (Magic, capacitance only). Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C),
-ss_cold (1.71 V, -20 C), ff_cold (1.89 V, -20 C).
+clone, commit fabfca5: `signoff run signoff/huedisc.toml`
+and `signoff run signoff/discriminator.toml`). The front end, the bias cell and the DAC are simulated
+from their xschem schematics, and the discriminator from its drawn layout's extraction (Magic,
+capacitance only). Model figures come from the error model at the same corner; the logic's rows from
+its RTL in Icarus and its routed netlist. Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold
+(1.71 V, -20 C), ff_cold (1.89 V, -20 C).
 
 | row (limit) | bench | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
 | function_tt: mismatched slots, both passes (0) | channel | 0 | | | | met |
-| function: mismatched slots (0) | channel | 0 | 0 | 0 | 0 | met |
+| function: mismatched slots, detector pass and test pass (0) | channel | 0 | 0 | 0 | 0 | met |
+| sequencer's shifted-out counts against the slot check, counters (project row, 0) | channel | 0 | 0 | 0 | 0 | met |
 | ENC, e- rms (<= 200; stretch 150) | noise | 147.6 | 169.8 | 139.1 | 135.3 | met; stretch missed at ss_hot |
-| peak for 160 aC, mV (>= 100) | pulse | 195.5 | 157.7 | 146.8 | 227.0 | met |
-| offset sigma, comparator 1, mV (<= 3.5) | offset, 30 samples, extracted | 2.95 | | | | met |
-| offset sigma, comparator 2, mV (project row, <= 3.5) | offset, 30 samples, extracted | 1.85 | | | | met |
+| peak for 160 aC, mV (>= 100) | pulse | 195.5 | 157.6 | 146.8 | 227.0 | met |
+| offset sigma, comparator 1, mV (<= 3.5) | offset, 30 samples, extracted | 2.94 | | | | met |
+| offset sigma, comparator 2, mV (project row, <= 3.5) | offset, 30 samples, extracted | 1.86 | | | | met |
 | decision, 10 mV, ns (<= 1.5) | decision, extracted | | | 1.27 | | met |
 | injected charge, aC (136-184) | dac | 162.4 | 153.4 | 165.5 | 168.9 | met |
 | DAC entry after test_en, us (project row, <= 5.12) | dac_entry | 3.0 | 3.0 | 3.0 | 2.0 | met |
@@ -84,29 +87,37 @@ ss_cold (1.71 V, -20 C), ff_cold (1.89 V, -20 C).
 | start-up, us (<= 10) | startup | 0.26 | 0.41 | 0.68 | 0.13 | met |
 | peak at ff, 85 C, 1.71 V, mV (project row, >= 100) | noise | | | | 111.0 | met |
 | ENC at ff, 85 C, 1.71 V, e- (project row, <= 200) | noise | | | | 166.6 | met |
-| DRC, LVS, offset on the extraction | discriminator.toml | | | | | SIGNOFF PASS |
-| error rate, half the slots occupied at random phase, % (<= 8; stretch 4) | model | 7.02 | 7.84 | 6.14 | 12.31 | missed at ff_cold (pending); stretch missed |
+| error rate, half the slots occupied at random phase, % (<= 8; stretch 4) | model | 6.99 | 7.84 | 6.14 | 12.31 | missed at ff_cold (pending, out of reach by trim); stretch missed |
 | model's peak against the transistors, % (<= 10) | model | 3.95 | 2.06 | 3.15 | 6.10 | met |
-| logic bench and reset, slack, routing | logic, flow | | | | | not built (pending) |
+| logic bench, failed tests (0) | logic | 0 | | | | met |
+| reset test, unknown output bits (0) | logic | 0 | | | | met |
+| setup slack, slow and fast Liberty, 5% derate, ns (>= 0) | flow | 0.262 | | | | met (slow view; 1.385 at the fast) |
+| hold slack, ns (>= 0) | flow | 0.153 | | | | met (slow view; 0.195 at the fast) |
+| routing and DRC violations (0) | flow | 0 | | | | met |
+| DRC, LVS, offset on the extraction | discriminator.toml | | | | | SIGNOFF PASS |
 
-Design-review figures from the same run: the pulse peaks 5.11 / 5.82 / 5.29 / 4.45 ns after the event
-(pulse), the TIA's closed-loop 1/omega0 2.50-3.47 ns and the chain's output
-tau 0.79-1.23 ns (noise), each for tt / ss_hot / ss_cold / ff_cold where four are given. Recorded runs
-that CI doesn't make are in `doc/records/` (`make records`, `make crossings`,
-`make record-channel-passives`): the DAC's charge over 30 mismatch samples at tt is 144.4-173.1 aC,
-30 of 30 within the row; at the crossings every block meets its rows (ENC 183.8 e- at ss_hot with res
-and cap low); and the whole channel at that crossing counts every slot in both passes with that die's
-own thresholds.
+`signoff run signoff/huedisc.toml` ends SIGNOFF OPEN: the error rate at ff_cold is the only failing
+row, and it stands in `signoff/pending` with the eight trim settings tried for the fast die (best
+10.55% at ff_cold). Its planted faults (the open clock branch in the layout, the DAC's switch gate,
+the gain stage's loads doubled, which the model's agreement row catches at ff_cold, and an LFSR tap)
+are all caught.
 
-The model's two rows come from `signoff sim` runs on this design with the thresholds that the model
-placed at 27 C and 1.80 V (`make thresholds`, `model/README.md`); the rows above them come from the
-CI run with the thresholds placed before on the pulse bench's windows. With the model's pairs the
-pulse bench puts the slow die's VTH2 11.8 mV below the DAC pass's window at ss_hot and 3.0 mV inside
-the detector's, and the channel at ss_hot then miscounts 6 slots, all in the DAC pass, one after each
-pair and the triple (signoff sim, schematic front end, extracted discriminator). Every other margin
-at the four corners is 14 mV or more, and the channel counts every slot of both passes at tt, ss_cold
-and ff_cold with these pairs. What is not met, with its reason, is in `signoff/pending`; the design review's
-findings and their state are in `doc/design_review.rst`, design failures in `doc/failures.md`.
+Other figures from the same run: the pulse peaks 5.11 / 5.81 / 5.30 / 4.45 ns after the event
+(pulse); the stored pairs lie at least 3.0 mV (ss_hot, VTH2) inside their detector-pass windows and
+the test pairs at least 15.1 mV (ss_hot, VTH2) inside the DAC pass's (pulse); the model's single
+threshold miscounts 59-67% of the events where the double threshold miscounts 6-12%, and its error
+rate at the worst sampling phase is 16-25%; the peak moves 6.4% (ss), 22.3% (tt) and 99.2% (ff) over
+-20 to 85 C (model, `gain_drift_pct`, against a 15% aim); the test pass draws 6.90 mW at tt. Each
+channel test pass counts 28 events of the LFSR's 64-slot frame, 28 true, none missed, erroneous or
+dark, and the sequencer shifts out the same. The sequencer takes 1272 cells on a 28,591 um2 die.
+Recorded runs that CI doesn't make are in `doc/records/` (`make records`, `make crossings`,
+`make record-channel-passives`), made on the design before the model placed the thresholds: the
+DAC's charge over 30 mismatch samples at tt is 144.4-173.1 aC, 30 of 30 within the row; at the
+crossings every block meets its rows (ENC 183.8 e- at ss_hot with res and cap low); and the whole
+channel at that crossing counted every slot in both passes with that die's own thresholds. What is
+not met, with its reason, is in `signoff/pending`; the design review's findings and their state are in
+`doc/design_review.rst`, design failures in `doc/failures.md`, and the datasheet is
+`doc/datasheet.md`.
 
 ## Set up and use
 

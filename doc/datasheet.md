@@ -97,7 +97,39 @@ counts come only from the dark frame.
 
 ## Results
 
-TBD (filled from the final CI run).
+Each figure below names its bench and comes from the CI run on commit fabfca5 (`signoff run
+signoff/huedisc.toml`). The front end, the bias cell and the DAC are simulated from their xschem
+schematics with estimated wire loads, and the discriminator from its extracted layout. Model figures
+come from the error model, which takes its pulse, noise and offsets from simulations of the same
+netlists at the same corner.
+
+| figure | bench, netlist | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| miscounted slots, detector pass and test pass | channel, schematic and extracted | 0 | 0 | 0 | 0 | 0 |
+| sequencer's counts against the slot check | channel, schematic and extracted, RTL in d_cosim | 0 | 0 | 0 | 0 | 0 |
+| ENC, e- rms | noise, schematic | 200 | 147.6 | 169.8 | 139.1 | 135.3 |
+| peak for 160 aC, mV | pulse, schematic and extracted | >= 100 | 195.5 | 157.6 | 146.8 | 227.0 |
+| peak after the event's start, ns | pulse, schematic and extracted | | 5.11 | 5.81 | 5.30 | 4.45 |
+| injected charge, aC | dac, schematic | 136-184 | 162.4 | 153.4 | 165.5 | 168.9 |
+| DAC settled after test_en, us | dac_entry, schematic | 5.12 | 3.0 | 3.0 | 3.0 | 2.0 |
+| power, mW | channel, schematic and extracted | 8 (tt) | 6.80 | 5.61 | 4.41 | 8.49 |
+| worst loop phase margin, deg | stability, schematic and extracted | >= 45 | 53.7 | 58.3 | 55.7 | 51.1 |
+| bias start-up, us | startup, schematic | 10 | 0.26 | 0.41 | 0.68 | 0.13 |
+| error rate, half the slots occupied, random phase, % | model | 8 | 6.99 | 7.84 | 6.14 | **12.31** |
+| error rate with a single threshold, % | model | | 64.2 | 67.3 | 63.9 | 59.4 |
+| model's peak against the transistors, % | model | 10 | 3.95 | 2.06 | 3.15 | 6.10 |
+
+The comparators' offset sigma is 2.94 mV (comparator 1) and 1.86 mV (comparator 2) over 30 fixed-seed
+mismatch samples at tt, and the decision time with 10 mV overdrive is 1.27 ns at ss_cold (offset and
+decision, extracted). At fast transistors, 85 C and 1.71 V, the peak is 111.0 mV and the ENC 166.6 e-
+(noise, schematic). The sequencer, routed by the stock OpenROAD flow on sky130hd at 5 ns, has 0.262 ns
+setup slack at the slow Liberty view and 0.153 ns hold slack with a 5% derate, with no routing
+violation; its cocotb bench and the Icarus reset test pass.
+
+The fast die misses the error-rate limit. Its peak halves from -20 to 85 C, so one threshold pair
+placed at room temperature can't serve both ends (8.57-14.66% at ff 27 C over the eight trim codes,
+model). The ENC stretch aim (150 e-) is missed at ss_hot, and the error rate's stretch aim (4%) at
+every corner. `signoff/pending` lists these and the design aims not met, each with its reason.
 
 ## Curves
 
