@@ -104,14 +104,17 @@ pulse bench's DAC pass. The offsets are the normal pair's, since the trip points
 of a millivolt with the threshold.
 
 The test pair is placed in the same run as the normal pair (`MODEL_PLACE=1`, 27 C and 1.80 V on each
-process), with every event at the strobe's phase:
+process), with every event at the strobe's phase and without noise:
 
 1. VTH1 on isolated events with VTH2 out of reach;
 2. VTH2 on the half-occupied pattern with that VTH1, swept from the bottom, because at one phase the
    VTH2 window can begin below VTH1;
 3. VTH1 again on the half-occupied pattern with VTH2 placed, so that pairs and triples bound it too.
 
-At one phase both counts stay zero across a noiseless window, and the rule then gives its middle.
+At one phase both counts stay zero across a noiseless window, and the rule then gives its middle,
+which leaves the most room for noise and for the window's drift over temperature. With the test
+mode's noise the same rule put the slow die's VTH2 at 144.2 mV, on the pile-up side, 2.2 mV below the
+DAC pass's window at ss_hot, and the channel's test pass there miscounted 3 slots.
 The bench prints `vth1_test_placed_mv` and `vth2_test_placed_mv`, and `model/place.py` writes them as
 `trim_vth1_test` and `trim_vth2_test`. At every corner it prints the stored test pair
 (`vth1_test_mv`, `vth2_test_mv`), `error_rate_test_pct`, `level_test_mv`, `peak_test_mv` and
@@ -121,8 +124,8 @@ Note that the test mode is about twice as noisy as normal operation (60.9 agains
 tt), mostly between 10 and 100 MHz. The dump buffer's input pair (XMP1, 32/2) hangs on `in` through
 XMGS, and the pair, its tail (XMPT, XMPB) and the test_en switch XMSWC in series with CDET each give
 about 20 mV rms at the output (`.noise` contributions at tt). The test pass therefore miscounts
-13-22% of random noisy events at the four corners, although its noiseless samples sit inside both
-windows.
+11-21% of random noisy events at the four corners (`error_rate_test_pct`, model), although its
+noiseless samples sit inside both windows.
 
 ## Figures for the logic bench
 
