@@ -354,8 +354,12 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   event at 27 C, VTH2 came to 134.6 mV, 11.8 mV below the DAC pass's window at ss_hot (146.4-198.4 mV,
   pulse, schematic), and the channel there miscounted 6 slots of the DAC pass, one after each pair and
   the triple. The DAC's event reaches the first sample later than the detector's, so a pair's tail
-  stays above that VTH2. Fix: the test pass has its own pair, placed by the model on the DAC's event at
-  the strobe's fixed phase.
+  stays above that VTH2. First fix: the test pass got its own pair, placed by the same rule on the
+  DAC's transistor event at the strobe's fixed phase with the test mode's noise; its ss VTH2 came to
+  144.2 mV, still 2.2 mV below that window, and the test pass miscounted 3 slots at ss_hot (channel,
+  signoff sim). Cause: the DAC's dump buffer doubles the noise in test mode, which pulls the
+  missed = erroneous point to the pile-up side. Fix: the test pair is placed without noise and takes
+  each fixed-phase window's middle (ss 68.0 and 161.5 mV, 15.1 mV inside at ss_hot, pulse, CI).
 - **d_cosim hangs on a second transient.** After `reset` (or a second `tran`) the Icarus run behind
   d_cosim does not restart: with `reset` ngspice waited forever, without it the outputs stayed frozen.
   Fix: the channel bench runs its detector pass and its test pass as two ngspice processes
@@ -386,3 +390,12 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
 - **The logic bench stopped importing on main** once `benches/channel.py` existed: it shadowed
   `benches/logic/channel.py` on the bench's path. Fix: the logic bench's module is
   `benches/logic/channel_hits.py`.
+- **The fast die misses the error rate at every trim code.** Cause: its peak halves from -20 to
+  85 C (241 to 121 mV at 1.89 V, model), so a pair placed at 27 C misses about a fifth of the events
+  hot, and the tall, short pulse cold double-counts events whose first two samples both stand above
+  their thresholds. Attempts, each code with both pairs placed again at ff 27 C, error rate at
+  ff_cold / ff 85 C 1.71 V / ff 27 C (model): code 0 15.93 / 24.20 / 14.66%, code 1 14.89 / 22.91 /
+  13.19%, code 2 13.66 / 22.88 / 11.83%, code 3 12.31 / 22.49 / 10.37% (kept), code 4 13.89 / 20.77 /
+  12.32%, code 5 12.71 / 20.59 / 10.85%, code 6 11.61 / 20.96 / 9.64%, code 7 10.55 / 22.88 / 8.57%;
+  and thresholds alone on a 10 mV grid, no better than 11.7% at ff_cold. Fix: open; the gain of the
+  fast die must hold over temperature.
