@@ -17,24 +17,17 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 import channel_check  # noqa: E402
+from huedisc import command  # noqa: E402
 
 PASSES = (("detector", "benches/channel.sp", "power_mw"), ("test", "benches/channel_test.sp", "power_test_mw"))
 SEQUENCER = "build/rtl/selftest_cosim"
 TRIM = "spice/trim.spice"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 class BenchError(Exception):
     """The bench can't give its figures."""
-
-
-def kit_cells():
-    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
-                        "spice", "sky130_fd_sc_hd.spice")
-    if not os.path.exists(path):
-        raise BenchError(f"no kit standard cells at {path}")
-    return path
 
 
 def compose(deck, header, netlist, cells):
@@ -88,10 +81,9 @@ def main():
     if not os.path.exists(sequencer):
         raise BenchError(f"no {SEQUENCER}: run make netlists")
     shutil.copy(sequencer, os.path.join(workdir, "selftest_cosim"))
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+    command.write_spiceinit(workdir)
 
-    cells = kit_cells()
+    cells = command.kit_library()
     for name, deck, power in PASSES:
         log = run(name, compose(deck, header, netlist, cells), workdir)
         print(f"{power} = {figure(log, power):.4f}")

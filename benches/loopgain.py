@@ -32,6 +32,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'model'))
+from huedisc import command  # noqa: E402
+
 
 class LoopGainError(Exception):
     """A loop gain that can't be measured: the bench must fail."""
@@ -364,8 +367,7 @@ def main():
     for c in ('bias', 'tia', 'gain', 'dac', 'discriminator'):
         if c not in subckts:
             raise LoopGainError('no subcircuit %s in %s' % (c, netlist))
-    with open(os.path.join(workdir, '.spiceinit'), 'w') as f:
-        f.write('set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n')
+    command.write_spiceinit(workdir)
 
     pm_results, peak_results = {}, {}
     for group, cell, breaks, x, y, cases, kind in LOOPS:

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
 from huedisc import errormodel as em  # noqa: E402
-from huedisc import wave  # noqa: E402
+from huedisc import command, wave  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
@@ -26,7 +26,6 @@ PULSE_SPAN_NS = 80.0
 PULSE_STEP_NS = 0.1
 DRIFT_TEMPS = (-20, 27, 85)
 TEST_PHASE = 0.2e-9    # the tester's strobe opens this long after the rising edge
-KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__and2_1")
 
 # fixed seeds, one a use
 SEED_PATTERN, SEED_NOISE, SEED_DARK, SEED_PHASE, SEED_PLACE, SEED_PATTERN64 = 11, 12, 13, 14, 15, 16
@@ -51,28 +50,6 @@ def write_deck(folder, name, title, body, extra=()):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w", encoding="ascii") as handle:
         handle.write("\n".join(lines) + "\n")
-    return path
-
-
-def write_kit(folder):
-    """The kit's strobe buffer and AND gate, cut from the PDK's library, because a command bench gets
-    no kit cells from signoff."""
-    library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
-                           "spice", "sky130_fd_sc_hd.spice")
-    try:
-        with open(library, encoding="ascii", errors="replace") as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ModelError(f"the kit's cell library: {error}") from None
-    cells = []
-    for name in KIT_CELLS:
-        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-        if not found:
-            raise ModelError(f"{library} has no {name}")
-        cells.append(found.group(0))
-    path = os.path.join(folder, "kit.spice")
-    with open(path, "w", encoding="ascii") as handle:
-        handle.write("\n".join(cells) + "\n")
     return path
 
 
@@ -175,12 +152,11 @@ def noise_of(folder, name):
 # ---------------------------------------------------------------- the corner
 
 def simulate(folder):
-    with open(os.path.join(folder, ".spiceinit"), "w", encoding="ascii") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    command.write_spiceinit(folder)
     write_deck(folder, "front", "model: front end, op, .noise, .ac and one event", "front.sp")
     write_deck(folder, "offset", "model: the comparators' trip points", "offset.sp")
     write_deck(folder, "test", "model: front end in test mode, op, .noise and one DAC event", "front_test.sp",
-               extra=(write_kit(folder),))
+               extra=(command.kit_library(),))
     front = start(folder, "front")
     offset = start(folder, "offset")
     test = start(folder, "test")
