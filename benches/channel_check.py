@@ -23,10 +23,6 @@ def show(bits):
     return "".join("x" if b is None else str(b) for b in bits)
 
 
-def level(v, vdd):
-    return 1 if v > 0.7 * vdd else 0 if v < 0.3 * vdd else None
-
-
 def compare(name, injected, expected, bits, out):
     wrong = channel.mismatches(bits, expected)
     print(f"{name} pass, injected slots: {show(injected)}", file=out)
@@ -53,9 +49,9 @@ def read_test_pass(path):
 
 def shifted_counts(times, sout, done, vdd, test):
     """The counters read off sout, or None for a counter with an undecided bit."""
-    if level(wave.value_at(times, done, test.read_times()[0]), vdd) != 1:
+    if channel.logic_level(wave.value_at(times, done, test.read_times()[0]), vdd) != 1:
         raise ValueError(f"done is not high at {test.read_times()[0] * 1e9:.1f} ns, where the read-out starts")
-    bits = [level(wave.value_at(times, sout, t), vdd) for t in test.read_times()]
+    bits = [channel.logic_level(wave.value_at(times, sout, t), vdd) for t in test.read_times()]
     counts = {}
     for n, name in enumerate(test.counters):
         word = bits[n * test.width:(n + 1) * test.width]
@@ -73,7 +69,8 @@ def check_test(folder, vdd, test=channel.TestPass(), out=sys.stdout):
 
     # the level, in the middle of each compared slot's strobe
     middle = timing.phase + timing.width / 2
-    levels = [level(wave.value_at(times, lvl, timing.start(k) + middle), vdd) for k in range(len(injected))]
+    levels = [channel.logic_level(wave.value_at(times, lvl, timing.start(k) + middle), vdd)
+              for k in range(len(injected))]
     wrong_levels = channel.mismatches(levels, injected)
     print(f"test pass, self-test level:  {show(levels)}", file=out)
 

@@ -143,12 +143,17 @@ def read_wrdata(path):
 value_at = wave.value_at
 
 
+def logic_level(v, vdd):
+    """1 above 70% of vdd, 0 below 30%, None (undecided) between."""
+    return 1 if v > 0.7 * vdd else 0 if v < 0.3 * vdd else None
+
+
 def detected(times, values, pattern, timing, vdd):
     """hit in each compared slot: 1, 0, or None where it is between 30% and 70% of vdd (undecided)."""
     bits = []
     for k in range(timing.compared(pattern)):
         v = value_at(times, values, timing.start(k) + timing.read_at)
-        bits.append(1 if v > 0.7 * vdd else 0 if v < 0.3 * vdd else None)
+        bits.append(logic_level(v, vdd))
     return bits
 
 

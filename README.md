@@ -6,7 +6,9 @@ huedisc is one readout channel for a single-electron p-i-n detector pixel, in SK
 low noise, and a second, higher threshold that recovers events piling up on the tail of the one
 before. A charge-injection DAC with an on-chip detector model lets a tester run the channel without
 a detector. It is analog IP: transistor-level leaf cells in xschem, the levels above in SPICE, the
-discriminator drawn in Magic Tcl, benches as plain ngspice decks.
+discriminator drawn in Magic Tcl, benches as plain ngspice decks. The project needs `signoff`, the
+sign-off command of this machine, which runs the benches at the corners and judges each figure
+against the locked limits; only a last line of SIGNOFF PASS is signed off.
 
 ```
  detector (90 nA x 1.8 ns ∥ 0.5 pF)                          vth1p/n    vth2p/n
@@ -102,14 +104,16 @@ row, and it stands in `signoff/pending` with the eight trim settings tried for t
 the gain stage's loads doubled, which the model's agreement row catches at ff_cold, and an LFSR tap)
 are all caught.
 
-Other figures from the same run: the pulse peaks 5.11 / 5.81 / 5.30 / 4.45 ns after the event
+Other figures from the same run (front end schematic, discriminator extracted, or model, as named):
+the pulse peaks 5.11 / 5.81 / 5.30 / 4.45 ns after the event at tt / ss_hot / ss_cold / ff_cold
 (pulse); the stored pairs lie at least 3.0 mV (ss_hot, VTH2) inside their detector-pass windows and
-the test pairs at least 15.1 mV (ss_hot, VTH2) inside the DAC pass's (pulse); the model's single
-threshold miscounts 59-67% of the events where the double threshold miscounts 6-12%, and its error
-rate at the worst sampling phase is 16-25%; the peak moves 6.4% (ss), 22.3% (tt) and 99.2% (ff) over
--20 to 85 C (model, `gain_drift_pct`, against a 15% aim); the test pass draws 6.90 mW at tt. Each
-channel test pass counts 28 events of the LFSR's 64-slot frame, 28 true, none missed, erroneous or
-dark, and the sequencer shifts out the same. The sequencer takes 1272 cells on a 28,591 um2 die.
+the test pairs at least 15.1 mV (ss_hot, VTH2) inside the DAC pass's (pulse, every corner); the
+model's single threshold miscounts 59-67% of the events where the double threshold miscounts 6-12%,
+and its error rate at the worst sampling phase is 16-25% (model, every corner); the peak moves 6.4%
+(ss), 22.3% (tt) and 99.2% (ff) over -20 to 85 C (model, `gain_drift_pct`, against a 15% aim); the
+test pass draws 6.90 mW at tt (channel). Each channel test pass counts 28 events of the LFSR's 64-slot
+frame, 28 true, none missed, erroneous or dark, and the sequencer shifts out the same (channel, every
+corner). The routed sequencer has 1272 cells on a 28,591 um2 die (flow).
 Recorded runs that CI doesn't make are in `doc/records/` (`make records`, `make crossings`,
 `make record-channel-passives`), made on the design before the model placed the thresholds: the
 DAC's charge over 30 mismatch samples at tt is 144.4-173.1 aC, 30 of 30 within the row; at the
