@@ -3,10 +3,12 @@
 
 The detector pass (benches/channel.sp) and the test pass (benches/channel_test.sp, with the self-test
 sequencer in ngspice's d_cosim) run as two ngspice processes, because d_cosim holds one Icarus run a
-process and hangs on a second transient. Each deck gets signoff's header and netlist of this corner,
-the kit's standard cells, and the project's files by absolute path. HUEDISC_TRIM, where set, names
-another trim table for a recorded rerun (benches/rescap.sh). Exits non-zero when a netlist or the
-sequencer's build is missing, ngspice fails, or a waveform can't be read.
+process and hangs on a second transient. With --detector the detector pass runs alone, for the
+crossings of the ranges (signoff/crossings.toml), where production test does not run. Each deck gets
+signoff's header and netlist of this corner, the kit's standard cells, and the project's files by
+absolute path. HUEDISC_TRIM, where set, names another trim table for a recorded rerun
+(benches/rescap.sh). Exits non-zero when a netlist or the sequencer's build is missing, ngspice
+fails, or a waveform can't be read.
 """
 
 import os
@@ -69,7 +71,17 @@ def figure(log, name):
     return float(found[0])
 
 
-def main():
+def passes(arguments):
+    """The passes to run: both, or the detector pass alone with --detector."""
+    if not arguments:
+        return PASSES
+    if arguments == ["--detector"]:
+        return PASSES[:1]
+    raise BenchError(f"unknown arguments {arguments}: the only option is --detector")
+
+
+def main(arguments):
+    chosen = passes(arguments)
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     workdir, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
     for key, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", workdir)):
@@ -77,21 +89,25 @@ def main():
             raise BenchError(f"{key} is missing ({value!r})")
     if not vdd:
         raise BenchError("SIGNOFF_VDD is not set")
-    sequencer = os.path.join(ROOT, SEQUENCER)
-    if not os.path.exists(sequencer):
-        raise BenchError(f"no {SEQUENCER}: run make netlists")
-    shutil.copy(sequencer, os.path.join(workdir, "selftest_cosim"))
+    if len(chosen) > 1:
+        sequencer = os.path.join(ROOT, SEQUENCER)
+        if not os.path.exists(sequencer):
+            raise BenchError(f"no {SEQUENCER}: run make netlists")
+        shutil.copy(sequencer, os.path.join(workdir, "selftest_cosim"))
     command.write_spiceinit(workdir)
 
     cells = command.kit_library()
-    for name, deck, power in PASSES:
+    for name, deck, power in chosen:
         log = run(name, compose(deck, header, netlist, cells), workdir)
         print(f"{power} = {figure(log, power):.4f}")
-    channel_check.check(workdir, float(vdd))
+    if len(chosen) > 1:
+        channel_check.check(workdir, float(vdd))
+    else:
+        channel_check.check_detector_pass(workdir, float(vdd))
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, OSError, ValueError) as error:
         sys.exit(f"channel.py: {error}")

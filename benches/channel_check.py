@@ -6,8 +6,9 @@ frame (model/huedisc/channel.py, TestPass), checks that the self-test level was 
 frame's occupied slots, and compares the counts that the sequencer shifted out with the counts of the
 same hits by the counting rule (model/huedisc/counting.py). Prints mismatches_detector, mismatches_dac,
 mismatches (their sum), level_mismatches and count_mismatches (counters whose shifted-out value differs
-from the slot check's, every counter when a bit is undecided). A missing or unreadable file, an
-unreadable pattern or a waveform that ends too early raises, so the bench fails.
+from the slot check's, every counter when a bit is undecided); the detector pass checked alone
+(channel.py --detector) prints mismatches_detector only. A missing or unreadable file, an unreadable
+pattern or a waveform that ends too early raises, so the bench fails.
 """
 
 import os
@@ -90,6 +91,12 @@ def check_test(folder, vdd, test=channel.TestPass(), out=sys.stdout):
     for name in test.counters:
         print(f"test pass, {name}: shifted out {shifted[name]}, slot check {reference[name]}", file=out)
     return slots, len(wrong_levels), len(wrong_counts)
+
+
+def check_detector_pass(folder, vdd, pattern_path=PATTERN, out=sys.stdout):
+    detector = check_detector(folder, vdd, pattern_path, out=out)
+    print(f"mismatches_detector = {detector}", file=out)
+    return detector
 
 
 def check(folder, vdd, pattern_path=PATTERN, out=sys.stdout):

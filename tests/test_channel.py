@@ -1,5 +1,6 @@
 """The channel bench's stimulus and slot comparison (benches/channel_check.py), on waveforms made here."""
 
+import importlib
 import io
 import os
 import sys
@@ -11,6 +12,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from huedisc import channel, counting, pattern, wave  # noqa: E402
 import channel_check  # noqa: E402
+
+bench = importlib.import_module("channel")
 
 TIMING = channel.Timing()
 PATTERN = pattern.read(os.path.join(ROOT, "tests", "cases", "pattern64.txt"))
@@ -121,6 +124,37 @@ def test_clean_waveform_has_no_mismatch(tmp_path):
     assert channel_check.check(str(tmp_path), VDD, out=out) == 0
     for name in ("mismatches", "level_mismatches", "count_mismatches"):
         assert f"\n{name} = 0" in out.getvalue()
+
+
+def test_detector_pass_alone(tmp_path):
+    # one event missed and one stray hit in an empty slot; no test_pass.txt is needed
+    bits = list(TIMING.expected(PATTERN))
+    first = bits.index(1)
+    bits[first] = 0
+    stray = bits.index(0, first + 4)
+    bits[stray] = 1
+    write(tmp_path / "hit_detector.txt", *hit_wave(bits))
+    out = io.StringIO()
+    assert channel_check.check_detector_pass(str(tmp_path), VDD, out=out) == 2
+    printed = out.getvalue()
+    assert printed.endswith("\nmismatches_detector = 2\n")
+    assert f"slots that differ: [{first}, {stray}]" in printed
+    for name in ("mismatches_dac", "mismatches =", "level_mismatches", "count_mismatches", "test pass"):
+        assert name not in printed
+
+
+def test_detector_pass_alone_needs_its_waveform(tmp_path):
+    write_test_pass(tmp_path / "test_pass.txt", make_test_pass(TEST_TIMING.expected(FRAME)))
+    with pytest.raises(OSError):
+        channel_check.check_detector_pass(str(tmp_path), VDD, out=io.StringIO())
+
+
+def test_bench_runs_both_passes_unless_told():
+    assert [name for name, _, _ in bench.passes([])] == ["detector", "test"]
+    assert bench.passes(["--detector"]) == (("detector", "benches/channel.sp", "power_mw"),)
+    for arguments in (["--test"], ["--detector", "--detector"], ["detector"]):
+        with pytest.raises(bench.BenchError):
+            bench.passes(arguments)
 
 
 def test_test_pass_timing():
