@@ -14,8 +14,8 @@ P = dict(
     seg_l=41.0, cf1=2.0, cf2=1.0,
     rb1_l=120, rb2_l=330, rb3_l=430,
     # gain
-    pair_w=96, pair_nf=48, tail_units=24, fol_units=12,
-    rl_l=74.0, fol_w=40, fol_nf=20, sink_w=24, sink_l=1.0, p2b='pfet_01v8', p2b_l=0.5, p2b_w=16.0, rvc_l=60.0, an_w=10.0, anl_w=7.5, ap_w=40.0, apl_w=4.0, q_w=40.0, qf_w=12.0, rqr_l=80.0, cq=6.0, qfs_w=60.0, rvn_l=54.0, m2_t='nfet_01v8_lvt', qm_w=4.0, qm_l=1.0, qm_t='nfet_01v8_lvt', rqm_l=3.0, qt_w=15.0, cg3=16.0, cg2=10.0, ct=14.0, b1_body='out', cc=30.0, nout=5, nvss=5, sw_w=1.0, cn=1.8,
+    pair_w=96, pair_nf=24, tail_units=24, fol_units=12, cas_w=144, cas_nf=48, sink_nf=4,
+    rl_l=73.0, fol_w=36, fol_nf=18, sink_w=24, sink_l=1.0, p2b='pfet_01v8', p2b_l=0.5, p2b_w=16.0, rvc_l=70.0, an_w=10.0, anl_w=7.5, ap_w=40.0, apl_w=4.0, q_w=40.0, qf_w=12.0, rqr_l=80.0, cq=6.0, qfs_w=60.0, rvn_l=54.0, m2_t='nfet_01v8_lvt', qm_w=4.0, qm_l=1.0, qm_t='nfet_01v8_lvt', rqm_l=3.0, qt_w=15.0, cg3=16.0, cg2=10.0, ct=14.0, b1_body='out', cc=30.0, nout=5, nvss=5, sw_w=1.0, cn=1.8,
 )
 
 
@@ -124,18 +124,18 @@ def gain(p, path):
             [('i', 'inp'), ('i', 'inn'), ('o', 'outp'), ('o', 'outn'), ('i', 'vcm'), ('i', 'vbtail'), ('io', 'vdd'), ('io', 'vss')])
     u, l = P['ru_w'], P['ru_l']
     s.mos('MT', 'pfet_01v8_lvt', u * p['tail_units'], l, p['tail_units'], 'tail', 'vbtail', 'vdd', 'vdd', 'tail: 24 reference units (0.29 mA at tt, 0.49 mA at ff, 85 C), gm of the pair follows 1/RB; 36 units left the pair in triode at ff, 85 C, 1.71 V')
-    s.mos('MPA', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'xn', 'inp', 'tail', 'vdd', 'input device (inp) 96/0.35 lvt at 0.15 mA: gm 1.6 mS near weak inversion, so its Vdsat stays small where the constant-gm tail current is highest; body on vdd, which raises the tail node by the body effect and gives the pair and cascode 0.1 V more at ff, 85 C, 1.71 V; an event lowers dn, so outp-outn goes positive')
-    s.mos('MCN', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'dn', 'vc', 'xn', 'xn', 'cascode, same size as the pair: removes the Miller multiplication of Cgd on out; body on its source')
+    s.mos('MPA', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'xn', 'inp', 'tail', 'vdd', 'input device (inp) 96/0.35 lvt at 0.15 mA: gm 1.6 mS near weak inversion, so its Vdsat stays small where the constant-gm tail current is highest; body on vdd, which raises the tail node by the body effect and gives the pair and cascode 0.1 V more at ff, 85 C, 1.71 V; 4 um fingers: 4 fF less on out than 2 um and 3-4% more gain; an event lowers dn, so outp-outn goes positive')
+    s.mos('MCN', 'pfet_01v8_lvt', p['cas_w'], l, p['cas_nf'], 'dn', 'vc', 'xn', 'xn', 'cascode 144/0.35 lvt, 3 um fingers: removes the Miller multiplication of Cgd on out; 1.5 times the pair width for a Vdsat 30 mV under the pair, so pair and cascode both keep 100 mV at ff, 85 C, 1.71 V (96 wide left the cascode 33 mV there); L=0.5 doubled its gm/gds but its gate capacitance on xn slowed the chain and cost noise; body on its source, since on vdd it added 14 fF on dn')
     s.mos('MPB', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'xp', 'inn', 'tail', 'vdd', 'input device (inn), separate instance for mismatch, body on vdd')
-    s.mos('MCP', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'dp', 'vc', 'xp', 'xp', 'cascode, same size as the pair: removes the Miller multiplication of Cgd on out; body on its source')
-    s.res('RVC', 1, p['rvc_l'], 'vc', 'vss', 'vss', 'RVC: vc = Iref x RVC, about 0.25 V, leaves the pair and the cascode each 0.35 V or more')
+    s.mos('MCP', 'pfet_01v8_lvt', p['cas_w'], l, p['cas_nf'], 'dp', 'vc', 'xp', 'xp', 'cascode, matched to MCN')
+    s.res('RVC', 1, p['rvc_l'], 'vc', 'vss', 'vss', 'RVC 70/1: vc = Iref x RVC, 0.33-0.53 V over the corners; it rises with Iref x R at 85 C as dn does, and sets xn midway between the pair and the cascode limits at ff, 85 C, 1.71 V (pair 132 mV, cascode 106 mV there)')
     s.mos('MVCB', 'pfet_01v8_lvt', u, l, 1, 'vc', 'vbtail', 'vdd', 'vdd', 'one reference unit into RVC')
-    s.res('RLP', 1, p['rl_l'], 'dp', 'vss', 'vss', 'load RL 74/1 (24 kOhm), res_high_po W=1 like RB: G = gm x RL is a resistor ratio, 14-16 with the followers at the corners and 11 at ff, 85 C, 1.71 V')
-    s.res('RLN', 1, p['rl_l'], 'dn', 'vss', 'vss', 'load RL 74/1 (24 kOhm), res_high_po W=1 like RB: G = gm x RL is a resistor ratio, 14-16 with the followers at the corners and 11 at ff, 85 C, 1.71 V')
-    s.mos('MSP', 'nfet_01v8', p['sink_w'], p['sink_l'], 1, 'dp', 'cmfb', 'vss', 'vss', 'DC sink beside RL, gate from the CMFB: RL carries only part of the pair current, so RL and G can be large at a low dp (0.28 V at ss, -20 C)')
-    s.mos('MSN', 'nfet_01v8', p['sink_w'], p['sink_l'], 1, 'dn', 'cmfb', 'vss', 'vss', 'DC sink beside RL, gate from the CMFB: RL carries only part of the pair current, so RL and G can be large at a low dp (0.28 V at ss, -20 C)')
-    s.mos('MFP', 'pfet_01v8_lvt', p['fol_w'], 0.35, p['fol_nf'], 'vss', 'dp', 'outp', 'outp', 'PMOS source follower 40/0.35 lvt, body on its source: narrower than the pair for a larger Vgs, which lowers dn and leaves the pair and cascode more room at 85 C')
-    s.mos('MFN', 'pfet_01v8_lvt', p['fol_w'], 0.35, p['fol_nf'], 'vss', 'dn', 'outn', 'outn', 'PMOS source follower 40/0.35 lvt, body on its source: narrower than the pair for a larger Vgs, which lowers dn and leaves the pair and cascode more room at 85 C')
+    s.res('RLP', 1, p['rl_l'], 'dp', 'vss', 'vss', 'load RL 73/1 (24 kOhm), res_high_po W=1 like RB: G = gm x RL is a resistor ratio, chain gain 15.4-17.9 at the corners; at ff, 85 C, 1.71 V it falls to 13.1 (17.4 at -20 C), since the pair and cascode output resistance and the sinks fall to about RL there (noise bench)')
+    s.res('RLN', 1, p['rl_l'], 'dn', 'vss', 'vss', 'load RL 73/1 (24 kOhm), res_high_po W=1 like RB: G = gm x RL is a resistor ratio, chain gain 15.4-17.9 at the corners; at ff, 85 C, 1.71 V it falls to 13.1 (17.4 at -20 C), since the pair and cascode output resistance and the sinks fall to about RL there (noise bench)')
+    s.mos('MSP', 'nfet_01v8', p['sink_w'], p['sink_l'], p['sink_nf'], 'dp', 'cmfb', 'vss', 'vss', 'DC sink beside RL, gate from the CMFB: RL carries only part of the pair current, so RL and G can be large at a low dn (0.27 V at ss, -20 C); 4 fingers halve its drain junction on dn (longer or wider sinks slowed the chain)')
+    s.mos('MSN', 'nfet_01v8', p['sink_w'], p['sink_l'], p['sink_nf'], 'dn', 'cmfb', 'vss', 'vss', 'DC sink beside RL, gate from the CMFB: RL carries only part of the pair current, so RL and G can be large at a low dn (0.27 V at ss, -20 C); 4 fingers halve its drain junction on dn (longer or wider sinks slowed the chain)')
+    s.mos('MFP', 'pfet_01v8_lvt', p['fol_w'], 0.35, p['fol_nf'], 'vss', 'dp', 'outp', 'outp', 'PMOS source follower 36/0.35 lvt, body on its source: narrower than the pair for a larger Vgs, which lowers dn (0.47 V at ff, 85 C, 1.71 V) and leaves the pair and cascode room there; narrower still puts the sinks under 100 mV at ss, -20 C')
+    s.mos('MFN', 'pfet_01v8_lvt', p['fol_w'], 0.35, p['fol_nf'], 'vss', 'dn', 'outn', 'outn', 'PMOS source follower 36/0.35 lvt, body on its source: narrower than the pair for a larger Vgs, which lowers dn (0.47 V at ff, 85 C, 1.71 V) and leaves the pair and cascode room there; narrower still puts the sinks under 100 mV at ss, -20 C')
     s.mos('MBP', 'pfet_01v8_lvt', u * p['fol_units'], l, p['fol_units'], 'outp', 'vbtail', 'vdd', 'vdd', 'follower bias, 12 reference units (0.15-0.2 mA over the corners)')
     s.mos('MBN', 'pfet_01v8_lvt', u * p['fol_units'], l, p['fol_units'], 'outn', 'vbtail', 'vdd', 'vdd', 'follower bias, 12 reference units (0.15-0.2 mA over the corners)')
     s.res('RSP', 0.35, 100, 'outp', 'cm', 'vss', 'CM sense 100 kOhm at the follower outputs')
