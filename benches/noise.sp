@@ -78,12 +78,17 @@ let p_load = p_load + onoise_total.m.xtia.xm4.msky130_fd_pr__pfet_01v8^2
 let p_load = p_load + onoise_total.m.xtia.xmqt.msky130_fd_pr__pfet_01v8^2
 let p_load = p_load + onoise_total.m.xtia.xmqa.msky130_fd_pr__pfet_01v8_lvt^2
 let p_load = p_load + onoise_total.m.xtia.xmqb.msky130_fd_pr__pfet_01v8_lvt^2
-let p_load = p_load + onoise_total.m.xtia.xmqm1.msky130_fd_pr__nfet_01v8_lvt^2
-let p_load = p_load + onoise_total.m.xtia.xmqm2.msky130_fd_pr__nfet_01v8_lvt^2
+let p_load = p_load + onoise_total.m.xtia.xmqm1.msky130_fd_pr__nfet_03v3_nvt^2
+let p_load = p_load + onoise_total.m.xtia.xmqm2.msky130_fd_pr__nfet_03v3_nvt^2
 let p_load = p_load + onoise_total.m.xtia.xmqf.msky130_fd_pr__pfet_01v8_lvt^2
 let p_load = p_load + onoise_total.m.xtia.xmqfs.msky130_fd_pr__pfet_01v8^2
-let p_load = p_load + onoise_total.m.xtia.xmap.msky130_fd_pr__pfet_01v8_lvt^2
-let p_load = p_load + onoise_total.m.xtia.xmapl.msky130_fd_pr__nfet_01v8^2
+let p_load = p_load + onoise_total.m.xtia.xmba.msky130_fd_pr__nfet_01v8_lvt^2
+let p_load = p_load + onoise_total.m.xtia.xmbb.msky130_fd_pr__nfet_01v8_lvt^2
+let p_load = p_load + onoise_total.m.xtia.xmbt.msky130_fd_pr__nfet_01v8^2
+let p_load = p_load + onoise_total.m.xtia.xmbm1.msky130_fd_pr__pfet_01v8_lvt^2
+let p_load = p_load + onoise_total.m.xtia.xmbm2.msky130_fd_pr__pfet_01v8_lvt^2
+let p_load = p_load + onoise_total.m.xtia.xmbf.msky130_fd_pr__nfet_01v8_lvt^2
+let p_load = p_load + onoise_total.m.xtia.xmbfs.msky130_fd_pr__nfet_01v8^2
 let p_load = p_load + onoise_total.m.xtia.xmbsp.msky130_fd_pr__pfet_01v8^2
 let p_load = p_load + onoise_total.m.xtia.xmbsn.msky130_fd_pr__nfet_01v8^2
 let p_bias = 0
@@ -102,8 +107,7 @@ let p_bias = p_bias + onoise_total.m.xbias.xmp1.msky130_fd_pr__pfet_01v8^2
 let p_bias = p_bias + onoise_total.m.xbias.xmn0.msky130_fd_pr__nfet_01v8^2
 let p_bias = p_bias + onoise_total.m.xbias.xmn2.msky130_fd_pr__nfet_01v8^2
 let p_bias = p_bias + onoise_total.m.xbias.xmn2b.msky130_fd_pr__nfet_01v8^2
-let p_bias = p_bias + onoise_total.m.xbias.xmp2a.msky130_fd_pr__pfet_01v8_lvt^2
-let p_bias = p_bias + onoise_total.m.xbias.xmp2b.msky130_fd_pr__pfet_01v8^2
+let p_bias = p_bias + onoise_total.m.xbias.xmvr.msky130_fd_pr__nfet_01v8_lvt^2
 let p_bias = p_bias + onoise_total.m.xbias.xmvn.msky130_fd_pr__pfet_01v8_lvt^2
 let p_gain = 0
 let p_gain = p_gain + onoise_total.m.xgain.xmt.msky130_fd_pr__pfet_01v8_lvt^2

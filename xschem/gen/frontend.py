@@ -5,17 +5,20 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sch import Sch, fmt
 
 P = dict(
-    ru_w=4.0, ru_l=0.35, rb_l=40.0, rb_w=1.0,
+    ru_w=4.0, ru_l=0.35, rb_l=40.0, rb_w=1.0, rvp_l=50.0, n2b_l=2, vr_w=1.0, rvn1_l=150.0, rvn2_l=150.0,
     # TIA
-    m1_w=120, m1_nf=16, m1_l=0.25,
-    m2_w=144, m2_nf=48, m2_l=0.35,
-    m3_w=128, m3_nf=32, m3_l=0.35,
-    m4_w=720, m4_nf=48, m4_l=0.5,
-    seg_l=41.0, cf1=2.0, cf2=1.0,
-    rb1_l=120, rb2_l=330, rb3_l=430,
+    m1_w=120, m1_nf=16, m1_l=0.25, m2_t='nfet_01v8_lvt', m2_w=144, m2_nf=48, m2_l=0.35, m3_w=192,
+    m3_nf=48, m3_l=0.35, m4_w=720, m4_nf=48, m4_l=0.5, seg_l=41.0, cf1=2.0, cf2=1.0, rb1_l=120,
+    rb2_l=330, rb3_l=430, nout=5, nvss=5, b1_body='out', sw_w=1.0, ct=14.0,
+    # NMOS booster
+    qt_w=30.0, q_w=80.0, qm_t='nfet_03v3_nvt', qm_w=7.2, qm_l=0.9, rqm_l=1.5, rqx_l=70.0, rqy_l=130.0,
+    cqx=5.0, qf_w=14.0, qfs_w=60.0, cq=6.0,
+    # PMOS booster
+    pb_w=48.0, pbt=6, pbm_w=24.0, pbm_l=0.5, czp=11.0, pbf_w=16.0, pbf_l=0.5, pbf_n=2, apl_w=4.0,
+    anl_w=7.5,
     # gain
-    pair_w=96, pair_nf=24, tail_units=24, fol_units=12, cas_w=144, cas_nf=48, sink_nf=4,
-    rl_l=73.0, fol_w=36, fol_nf=18, sink_w=24, sink_l=1.0, p2b='pfet_01v8', p2b_l=0.5, p2b_w=16.0, rvc_l=70.0, an_w=10.0, anl_w=7.5, ap_w=40.0, apl_w=4.0, q_w=40.0, qf_w=12.0, rqr_l=80.0, cq=6.0, qfs_w=60.0, rvn_l=54.0, m2_t='nfet_01v8_lvt', qm_w=4.0, qm_l=1.0, qm_t='nfet_01v8_lvt', rqm_l=3.0, qt_w=15.0, cg3=16.0, cg2=10.0, ct=14.0, b1_body='out', cc=30.0, nout=5, nvss=5, sw_w=1.0, cn=1.8,
+    pair_w=96, pair_nf=24, tail_units=24, fol_units=12, cas_w=144, cas_nf=48, sink_w=24, sink_l=1.0,
+    sink_nf=4, rl_l=73.0, fol_w=36, fol_nf=18, rvc_l=70.0, cc=30.0,
 )
 
 
@@ -39,13 +42,14 @@ def bias(p, path):
         s.mos('MN1%s' % 'ABCD'[k], 'nfet_01v8', 2, 2, 1, 'vbp', 'nb', 'vss', 'vss', 'Iref into the vbp diode, unit %d of 4' % (k + 1))
     s.mos('MP1', 'pfet_01v8', p['m4_w'] / p['m4_nf'], p['m4_l'], 1, 'vbp', 'vbp', 'vdd', 'vdd',
           'vbp diode: one finger of the TIA load M4 (48 fingers), so the core carries 48 x 4 x Iref (2.1 mA at tt)')
-    s.mos('MN0', 'nfet_01v8', 2, 1, 1, 'ibias', 'ibias', 'vss', 'vss', 'diode for the bench 10 uA; feeds the vcasp diodes only')
-    s.mos('MN2', 'nfet_01v8', 2, 1, 1, 'vcasp', 'ibias', 'vss', 'vss', '10 uA into the vcasp diodes')
-    s.mos('MN2B', 'nfet_01v8', 2, 1, 1, 'vcasp', 'ibias', 'vss', 'vss', 'second unit: 20 uA')
-    s.mos('MP2A', 'pfet_01v8_lvt', 1.0, 0.5, 1, 'cp1', 'vcasp', 'vdd', 'vdd', 'vcasp diode, unit 1 of 2 in series')
-    s.mos('MP2B', p['p2b'], p['p2b_w'], p['p2b_l'], 1, 'vcasp', 'vcasp', 'cp1', 'vdd', 'vcasp diode, unit 2 of 2 in series')
-    s.mos('MVN', 'pfet_01v8_lvt', u, l, 1, 'vcasn', 'vbtail', 'vdd', 'vdd', 'one reference unit into RVN')
-    s.res('RVN', 1, p['rvn_l'], 'vcasn', 'vss', 'vss', 'vcasn = Iref x RVN, 0.26-0.43 V over the corners: the level the NMOS booster holds at the drain of M1. High enough that M1 keeps about 0.35 V at ss, 85 C, where the booster noise reaches out through the gds of M1; low enough for M2 at ff, 85 C, 1.71 V, since Iref x R rises there')
+    s.mos('MN0', 'nfet_01v8', 2, 1, 1, 'ibias', 'ibias', 'vss', 'vss', 'diode for the bench 10 uA')
+    s.mos('MN2', 'nfet_01v8', 2, 1, 1, 'vcasp', 'ibias', 'vss', 'vss', 'a copy of ibias into RVP')
+    s.mos('MN2B', 'nfet_01v8', 2, p['n2b_l'], 1, 'vcasp', 'nb', 'vss', 'vss', 'a copy of Iref into RVP, so the drop grows with the Vdsat of M4 as the constant-gm current does')
+    s.res('RVP', 1, p['rvp_l'], 'vdd', 'vcasp', 'vss', 'RVP: vdd - vcasp = (10 uA + Iref) x RVP, the level below vdd that the PMOS booster holds at the drain of M4')
+    s.mos('MVN', 'pfet_01v8_lvt', u, l, 1, 'vgr', 'vbtail', 'vdd', 'vdd', 'one reference unit into the Vgs replica')
+    s.mos('MVR', 'nfet_01v8_lvt', p['vr_w'], 0.25, 1, 'vgr', 'vgr', 'vss', 'vss', 'Vgs replica of M1: lvt, L=0.25, near the current density of M1, so vgr sits near the level of in at every corner')
+    s.res('RVN1', 0.35, p['rvn1_l'], 'vgr', 'vcasn', 'vss', 'divider top')
+    s.res('RVN2', 0.35, p['rvn2_l'], 'vcasn', 'vss', 'vss', 'divider bottom: vcasn is a fixed fraction of Vgs(M1)')
     s.write(path)
 
 
@@ -62,16 +66,24 @@ def tia(p, path):
     s.mos('MQT', 'pfet_01v8', p['qt_w'], p['m4_l'], 1, 'qt', 'vbpf', 'vdd', 'vdd', 'NMOS booster tail, one M4 finger (44 uA at tt)')
     s.mos('MQA', 'pfet_01v8_lvt', p['q_w'], 0.5, 1, 'z', 'n1', 'qt', 'vdd', 'NMOS booster pair 40/0.5 lvt in weak inversion: holds n1 at vcasnf, so M1 and M2 multiply their output resistance by the booster gain; wide for low noise, which reaches out through the gds of M1. Body on vdd: the body effect lifts qt about 0.1 V, so MQB keeps saturation above the degenerated mirror at the four corners (with the body on qt it sat in triode and n1 stood 30-70 mV off vcasnf); at ff, 85 C, 1.71 V it is still in triode and n1 stands 37 mV high')
     s.mos('MQB', 'pfet_01v8_lvt', p['q_w'], 0.5, 1, 'qb', 'vcasnf', 'qt', 'vdd', 'NMOS booster pair, reference vcasnf, body on vdd like MQA')
-    s.mos('MQM1', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'qb', 'qb', 'qs1', 'vss', 'booster mirror diode 4/1 lvt: its low Vgs keeps the pair out of triode at 1.71 V')
-    s.mos('MQM2', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'z', 'qb', 'qs2', 'vss', 'booster mirror output')
+    s.mos('MQM1', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'qb', 'qg', 'qs1', 'vss', 'booster mirror diode 4/1 lvt: its low Vgs keeps the pair out of triode at 1.71 V')
+    s.mos('MQM2', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'z', 'qg', 'qs2', 'vss', 'booster mirror output')
+    s.res('RQX', 0.35, p['rqx_l'], 'qb', 'qg', 'vss', 'mirror gate divider, top')
+    s.res('RQY', 0.35, p['rqy_l'], 'qg', 'vss', 'vss', 'mirror gate divider, bottom')
+    s.mim('CQX', p['cqx'], p['cqx'], 'qb', 'qg', 'divider compensation')
     s.res('RQM1', 0.35, p['rqm_l'], 'qs1', 'vss', 'vss', 'mirror degeneration, about 3.4 kOhm (0.1 V at ss, 85 C): the mirror was the largest load share of the ENC at ss, 85 C with res and cap low (92 e-); 5 um cut more but left 99 mV of peak at ff, 85 C, 1.71 V')
     s.res('RQM2', 0.35, p['rqm_l'], 'qs2', 'vss', 'vss', 'mirror degeneration, matched to RQM1')
     s.mos('MQF', 'pfet_01v8_lvt', p['qf_w'], 0.35, 1, 'vss', 'z', 'vg2', 'vg2', 'level shift from z up to the gate of M2 (about 0.7 V), lvt with its body on its source, 12 um wide for a larger shift: the booster needs Vgs(M2) < Vsg(MQA) + Vsg(MQF) at 85 C')
     s.mos('MQFS', 'pfet_01v8', p['qfs_w'], p['m4_l'], 1, 'vg2', 'vbpf', 'vdd', 'vdd', 'level shift bias, four M4 fingers (about 180 uA): keeps its output pole on the gate of M2 far above the booster crossover')
     s.mim('CQ', p['cq'], p['cq'], 'z', 'vss', 'NMOS booster compensation about 80 fF: booster crossover near 200 MHz, 56 deg at ss_cold without the detector (40 fF left 44 deg)')
-    s.mos('MAP', 'pfet_01v8_lvt', p['ap_w'], 0.5, 1, 'vg3', 'p1', 'vdd', 'vdd', 'PMOS booster 40/0.5 lvt in weak inversion: holds p1 at vdd minus its Vgs (0.3 V at 85 C, 0.59 V at -20 C) and multiplies the output resistance of M3 and M4')
-    s.mim('CG3', p['cg3'], p['cg3'], 'vg3', 'vdd', 'holds the gate of M3 at signal frequencies (it moved with out at 85 C and added 80 fF to out); dominant pole of the PMOS booster')
-    s.mos('MAPL', 'nfet_01v8', p['apl_w'], 1, 1, 'vg3', 'nbst', 'vss', 'vss', 'PMOS booster load, 1:1 of the booster bias (about 20 uA)')
+    s.mos('MBA', 'nfet_01v8_lvt', p['pb_w'], 0.5, 1, 'bd', 'vcaspf', 'bt', 'vss', 'PMOS booster pair, reference vcaspf')
+    s.mos('MBB', 'nfet_01v8_lvt', p['pb_w'], 0.5, 1, 'zb', 'p1', 'bt', 'vss', 'PMOS booster pair, senses p1')
+    s.mos('MBT', 'nfet_01v8', p['apl_w'] * p['pbt'], 1, 1, 'bt', 'nbst', 'vss', 'vss', 'PMOS booster tail')
+    s.mos('MBM1', 'pfet_01v8_lvt', p['pbm_w'], p['pbm_l'], 1, 'bd', 'bd', 'vdd', 'vdd', 'PMOS booster mirror diode')
+    s.mos('MBM2', 'pfet_01v8_lvt', p['pbm_w'], p['pbm_l'], 1, 'zb', 'bd', 'vdd', 'vdd', 'PMOS booster mirror output')
+    s.mim('CBZ', p['czp'], p['czp'], 'zb', 'vdd', 'PMOS booster compensation')
+    s.mos('MBF', 'nfet_01v8_lvt', p['pbf_w'], p['pbf_l'], 1, 'vdd', 'zb', 'vg3', 'vss', 'level shift from zp down to the gate of M3')
+    s.mos('MBFS', 'nfet_01v8', p['apl_w'] * p['pbf_n'], 1, 1, 'vg3', 'nbst', 'vss', 'vss', 'level shift bias')
     s.mos('MBSP', 'pfet_01v8', p['anl_w'], p['m4_l'], 1, 'nbst', 'vbpf', 'vdd', 'vdd', 'booster bias: half an M4 finger from vbpf')
     s.mos('MBSN', 'nfet_01v8', p['apl_w'], 1, 1, 'nbst', 'nbst', 'vss', 'vss', 'booster bias diode')
     seg = p['seg_l']
