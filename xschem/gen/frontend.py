@@ -23,7 +23,7 @@ P = dict(
 
 
 def bias(p, path):
-    s = Sch('bias: constant-gm reference for the TIA core and the gain stage, mirror tree for the cascode gates',
+    s = Sch('bias: constant-gm reference for the TIA core and the gain stage, the references of the two TIA boosters',
             ['Stability bench loop break (constant-gm loop, positive feedback): gate of MRNB | net nb'],
             [('i', 'ibias'), ('o', 'vbp'), ('o', 'vcasp'), ('o', 'vcasn'), ('o', 'vbtail'), ('io', 'vdd'), ('io', 'vss')])
     u, l = p['ru_w'], p['ru_l']
@@ -43,13 +43,13 @@ def bias(p, path):
     s.mos('MP1', 'pfet_01v8', p['m4_w'] / p['m4_nf'], p['m4_l'], 1, 'vbp', 'vbp', 'vdd', 'vdd',
           'vbp diode: one finger of the TIA load M4 (48 fingers), so the core carries 48 x 4 x Iref (2.1 mA at tt)')
     s.mos('MN0', 'nfet_01v8', 2, 1, 1, 'ibias', 'ibias', 'vss', 'vss', 'diode for the bench 10 uA')
-    s.mos('MN2', 'nfet_01v8', 2, 1, 1, 'vcasp', 'ibias', 'vss', 'vss', 'a copy of ibias into RVP')
-    s.mos('MN2B', 'nfet_01v8', 2, p['n2b_l'], 1, 'vcasp', 'nb', 'vss', 'vss', 'a copy of Iref into RVP, so the drop grows with the Vdsat of M4 as the constant-gm current does')
-    s.res('RVP', 1, p['rvp_l'], 'vdd', 'vcasp', 'vss', 'RVP: vdd - vcasp = (10 uA + Iref) x RVP, the level below vdd that the PMOS booster holds at the drain of M4')
-    s.mos('MVN', 'pfet_01v8_lvt', u, l, 1, 'vgr', 'vbtail', 'vdd', 'vdd', 'one reference unit into the Vgs replica')
-    s.mos('MVR', 'nfet_01v8_lvt', p['vr_w'], 0.25, 1, 'vgr', 'vgr', 'vss', 'vss', 'Vgs replica of M1: lvt, L=0.25, near the current density of M1, so vgr sits near the level of in at every corner')
-    s.res('RVN1', 0.35, p['rvn1_l'], 'vgr', 'vcasn', 'vss', 'divider top')
-    s.res('RVN2', 0.35, p['rvn2_l'], 'vcasn', 'vss', 'vss', 'divider bottom: vcasn is a fixed fraction of Vgs(M1)')
+    s.mos('MN2', 'nfet_01v8', 2, 1, 1, 'vcasp', 'ibias', 'vss', 'vss', 'copy of ibias into RVP')
+    s.mos('MN2B', 'nfet_01v8', 2, p['n2b_l'], 1, 'vcasp', 'nb', 'vss', 'vss', 'copy of Iref into RVP, so the drop below vdd rises with the constant-gm current, as the Vdsat of M4 does')
+    s.res('RVP', 1, p['rvp_l'], 'vdd', 'vcasp', 'vss', 'vdd - vcasp = (10 uA + Iref) x RVP, 0.35-0.41 V over the corners (noise bench .op, schematic): the level the PMOS booster holds p1 below vdd, which leaves M4 and M3 each 100 mV or more over Vdsat at every corner and at ff, 85 C, 1.71 V')
+    s.mos('MVN', 'pfet_01v8_lvt', u, l, 1, 'vgr', 'vbtail', 'vdd', 'vdd', 'one reference unit into the Vgs replica MVR')
+    s.mos('MVR', 'nfet_01v8_lvt', p['vr_w'], 0.25, 1, 'vgr', 'vgr', 'vss', 'vss', 'Vgs replica of M1: lvt, L = 0.25, near the current density of M1, so vgr sits at the level of in (0.73-0.75 V) at every corner')
+    s.res('RVN1', 0.35, p['rvn1_l'], 'vgr', 'vcasn', 'vss', 'divider from vgr, upper half')
+    s.res('RVN2', 0.35, p['rvn2_l'], 'vcasn', 'vss', 'vss', 'divider, lower half: vcasn = Vgs(M1)/2, 0.36-0.38 V at every corner. M1 and M2 share out = Vgs(M1), so each keeps its half whatever the temperature (Iref x R rose to 0.43 V at ff, 85 C and left M2 in triode)')
     s.write(path)
 
 
@@ -61,31 +61,31 @@ def tia(p, path):
              ('i', 'rf_sel0'), ('i', 'rf_sel1'), ('i', 'cf_sel'), ('io', 'vdd'), ('io', 'vss')])
     s.mos('M1', 'nfet_01v8_lvt', p['m1_w'], p['m1_l'], p['m1_nf'], 'n1', 'in', 'vss', 'vss', 'input device 120/0.25 lvt at 2.1 mA: gm 20 mS for the rise (R20); Cgg 0.16 pF against the 0.5 pF detector; 7.5 um fingers, one of them is M1R')
     s.mos('M2', p['m2_t'], p['m2_w'], p['m2_l'], p['m2_nf'], 'out', 'vg2', 'n1', 'vss', 'NMOS cascode 144/0.35 lvt, gate from the NMOS booster: its Vgs must stay under the booster pair plus MQF, or the booster rails at ff, 85 C, 1.71 V (96/0.5 did); 3 um fingers keep its junction on out small')
-    s.mos('M3', 'pfet_01v8_lvt', p['m3_w'], p['m3_l'], p['m3_nf'], 'out', 'vg3', 'p1', 'vdd', 'PMOS cascode 128/0.35 lvt, gate from the booster MAP: Vdsat 0.35 V fits beside M4 at 1.71 V; L=0.35 for less capacitance on out')
+    s.mos('M3', 'pfet_01v8_lvt', p['m3_w'], p['m3_l'], p['m3_nf'], 'out', 'vg3', 'p1', 'vdd', 'PMOS cascode 192/0.35 lvt, gate from the PMOS booster: wider than 128/0.35, whose 0.51 V Vdsat at ff, 85 C, 1.71 V left M4 no room; L = 0.35 for less capacitance on out')
     s.mos('M4', 'pfet_01v8', p['m4_w'], p['m4_l'], p['m4_nf'], 'p1', 'vbpf', 'vdd', 'vdd', 'PMOS load 720/0.5: 48 fingers of the vbp diode MP1, so the core carries 48 x 4 x Iref (2.1 mA at tt, 2.8 mA at ff, 85 C); wide and short for a Vdsat under 0.35 V at 1.71 V and 85 C (480/1 went into triode there), the booster restores ro')
-    s.mos('MQT', 'pfet_01v8', p['qt_w'], p['m4_l'], 1, 'qt', 'vbpf', 'vdd', 'vdd', 'NMOS booster tail, one M4 finger (44 uA at tt)')
-    s.mos('MQA', 'pfet_01v8_lvt', p['q_w'], 0.5, 1, 'z', 'n1', 'qt', 'vdd', 'NMOS booster pair 40/0.5 lvt in weak inversion: holds n1 at vcasnf, so M1 and M2 multiply their output resistance by the booster gain; wide for low noise, which reaches out through the gds of M1. Body on vdd: the body effect lifts qt about 0.1 V, so MQB keeps saturation above the degenerated mirror at the four corners (with the body on qt it sat in triode and n1 stood 30-70 mV off vcasnf); at ff, 85 C, 1.71 V it is still in triode and n1 stands 37 mV high')
+    s.mos('MQT', 'pfet_01v8', p['qt_w'], p['m4_l'], 1, 'qt', 'vbpf', 'vdd', 'vdd', 'NMOS booster tail, two M4 fingers (89 uA at tt)')
+    s.mos('MQA', 'pfet_01v8_lvt', p['q_w'], 0.5, 1, 'z', 'n1', 'qt', 'vdd', 'NMOS booster pair 80/0.5 lvt in weak inversion: holds n1 at vcasnf, so M1 and M2 multiply their output resistance by the booster gain; wide for low noise, which reaches out through the gds of M1. Body on vdd: the body effect lifts qt about 0.1 V above the mirror')
     s.mos('MQB', 'pfet_01v8_lvt', p['q_w'], 0.5, 1, 'qb', 'vcasnf', 'qt', 'vdd', 'NMOS booster pair, reference vcasnf, body on vdd like MQA')
-    s.mos('MQM1', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'qb', 'qg', 'qs1', 'vss', 'booster mirror diode 4/1 lvt: its low Vgs keeps the pair out of triode at 1.71 V')
-    s.mos('MQM2', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'z', 'qg', 'qs2', 'vss', 'booster mirror output')
-    s.res('RQX', 0.35, p['rqx_l'], 'qb', 'qg', 'vss', 'mirror gate divider, top')
-    s.res('RQY', 0.35, p['rqy_l'], 'qg', 'vss', 'vss', 'mirror gate divider, bottom')
-    s.mim('CQX', p['cqx'], p['cqx'], 'qb', 'qg', 'divider compensation')
-    s.res('RQM1', 0.35, p['rqm_l'], 'qs1', 'vss', 'vss', 'mirror degeneration, about 3.4 kOhm (0.1 V at ss, 85 C): the mirror was the largest load share of the ENC at ss, 85 C with res and cap low (92 e-); 5 um cut more but left 99 mV of peak at ff, 85 C, 1.71 V')
+    s.mos('MQM1', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'qb', 'qg', 'qs1', 'vss', 'booster mirror diode, native 7.2/0.9: its Vgs near 0.2 V, multiplied by RQX and RQY, puts qb at 0.47-0.55 V, so MQB keeps 150 mV or more over Vdsat at ff, 85 C, 1.71 V (the 4/1 lvt diode left it in triode there)')
+    s.mos('MQM2', p['qm_t'], p['qm_w'], p['qm_l'], 1, 'z', 'qg', 'qs2', 'vss', 'booster mirror output, native like MQM1')
+    s.res('RQX', 0.35, p['rqx_l'], 'qb', 'qg', 'vss', 'Vgs multiplier of the mirror diode, upper leg')
+    s.res('RQY', 0.35, p['rqy_l'], 'qg', 'vss', 'vss', 'Vgs multiplier, lower leg: qb = Vgs(MQM1) x (1 + RQX/RQY)')
+    s.mim('CQX', p['cqx'], p['cqx'], 'qb', 'qg', 'bypass across RQX, so the mirror gate follows qb at the booster crossover')
+    s.res('RQM1', 0.35, p['rqm_l'], 'qs1', 'vss', 'vss', 'mirror degeneration: it keeps the mirror share of the ENC down, which reaches out through the gds of M1')
     s.res('RQM2', 0.35, p['rqm_l'], 'qs2', 'vss', 'vss', 'mirror degeneration, matched to RQM1')
-    s.mos('MQF', 'pfet_01v8_lvt', p['qf_w'], 0.35, 1, 'vss', 'z', 'vg2', 'vg2', 'level shift from z up to the gate of M2 (about 0.7 V), lvt with its body on its source, 12 um wide for a larger shift: the booster needs Vgs(M2) < Vsg(MQA) + Vsg(MQF) at 85 C')
+    s.mos('MQF', 'pfet_01v8_lvt', p['qf_w'], 0.35, 1, 'vss', 'z', 'vg2', 'vg2', 'level shift from z up to the gate of M2 (about 0.7 V), lvt with its body on its source, 14 um wide for a larger shift: the booster needs Vgs(M2) < Vsg(MQA) + Vsg(MQF) at 85 C')
     s.mos('MQFS', 'pfet_01v8', p['qfs_w'], p['m4_l'], 1, 'vg2', 'vbpf', 'vdd', 'vdd', 'level shift bias, four M4 fingers (about 180 uA): keeps its output pole on the gate of M2 far above the booster crossover')
     s.mim('CQ', p['cq'], p['cq'], 'z', 'vss', 'NMOS booster compensation about 80 fF: booster crossover near 200 MHz, 56 deg at ss_cold without the detector (40 fF left 44 deg)')
-    s.mos('MBA', 'nfet_01v8_lvt', p['pb_w'], 0.5, 1, 'bd', 'vcaspf', 'bt', 'vss', 'PMOS booster pair, reference vcaspf')
+    s.mos('MBA', 'nfet_01v8_lvt', p['pb_w'], 0.5, 1, 'bd', 'vcaspf', 'bt', 'vss', 'PMOS booster pair 48/0.5 lvt, reference vcaspf: holds p1 at vcasp, a level below vdd that follows the core current, where the bare Vsg of a single-device booster ran from 0.30 V (ff, 85 C) to 0.59 V (ss_cold)')
     s.mos('MBB', 'nfet_01v8_lvt', p['pb_w'], 0.5, 1, 'zb', 'p1', 'bt', 'vss', 'PMOS booster pair, senses p1')
-    s.mos('MBT', 'nfet_01v8', p['apl_w'] * p['pbt'], 1, 1, 'bt', 'nbst', 'vss', 'vss', 'PMOS booster tail')
-    s.mos('MBM1', 'pfet_01v8_lvt', p['pbm_w'], p['pbm_l'], 1, 'bd', 'bd', 'vdd', 'vdd', 'PMOS booster mirror diode')
+    s.mos('MBT', 'nfet_01v8', p['apl_w'] * p['pbt'], 1, 1, 'bt', 'nbst', 'vss', 'vss', 'PMOS booster tail, six units of the booster bias (152 uA at tt)')
+    s.mos('MBM1', 'pfet_01v8_lvt', p['pbm_w'], p['pbm_l'], 1, 'bd', 'bd', 'vdd', 'vdd', 'PMOS booster mirror diode 24/0.5 lvt')
     s.mos('MBM2', 'pfet_01v8_lvt', p['pbm_w'], p['pbm_l'], 1, 'zb', 'bd', 'vdd', 'vdd', 'PMOS booster mirror output')
-    s.mim('CBZ', p['czp'], p['czp'], 'zb', 'vdd', 'PMOS booster compensation')
-    s.mos('MBF', 'nfet_01v8_lvt', p['pbf_w'], p['pbf_l'], 1, 'vdd', 'zb', 'vg3', 'vss', 'level shift from zp down to the gate of M3')
-    s.mos('MBFS', 'nfet_01v8', p['apl_w'] * p['pbf_n'], 1, 1, 'vg3', 'nbst', 'vss', 'vss', 'level shift bias')
+    s.mim('CBZ', p['czp'], p['czp'], 'zb', 'vdd', 'PMOS booster compensation: crossover below the TIA loop, 53-58 deg over the corners and at ff, 85 C, 1.71 V (stability bench, schematic)')
+    s.mos('MBF', 'nfet_01v8_lvt', p['pbf_w'], p['pbf_l'], 1, 'vdd', 'zb', 'vg3', 'vss', 'source follower from zb down to the gate of M3: keeps zb high enough for the mirror')
+    s.mos('MBFS', 'nfet_01v8', p['apl_w'] * p['pbf_n'], 1, 1, 'vg3', 'nbst', 'vss', 'vss', 'follower bias, two units of the booster bias (50 uA at tt)')
     s.mos('MBSP', 'pfet_01v8', p['anl_w'], p['m4_l'], 1, 'nbst', 'vbpf', 'vdd', 'vdd', 'booster bias: half an M4 finger from vbpf')
-    s.mos('MBSN', 'nfet_01v8', p['apl_w'], 1, 1, 'nbst', 'nbst', 'vss', 'vss', 'booster bias diode')
+    s.mos('MBSN', 'nfet_01v8', p['apl_w'], 1, 1, 'nbst', 'nbst', 'vss', 'vss', 'booster bias diode; MBT and MBFS copy it')
     seg = p['seg_l']
     names = ['RFF%d' % k for k in range(1, p['nout'] + 1)] + ['RFA1', 'RFA2', 'RFB1'] + ['RFF%d' % k for k in range(p['nout'] + 1, p['nout'] + p['nvss'] + 1)]
     bodies = ['out'] * p['nout'] + ['out', 'vss', p['b1_body']] + ['vss'] * p['nvss']
@@ -104,7 +104,7 @@ def tia(p, path):
     s.mos('MSWC', 'nfet_01v8', 1, 0.15, 1, 'cfx', 'cf_sel', 'in', 'vss', 'cf_sel switch, small: its junction is in series with CF2 when off')
     s.res('RB1', 0.35, p['rb1_l'], 'vbp', 'vbpf', 'vss', 'vbp filter 120 kOhm: with CB1 and the gate of M4 a pole near 0.5 us keeps bias-tree noise off the load (R1)')
     s.mim('CB1', 14, 14, 'vbpf', 'vdd', 'vbp filter 0.4 pF to vdd beside the gate of M4')
-    s.res('RB2', 0.35, p['rb2_l'], 'vcasp', 'vcaspf', 'vss', 'vcasp filter 330 kOhm; vcaspf is only loaded by CB2 since the cascode gates come from the boosters')
+    s.res('RB2', 0.35, p['rb2_l'], 'vcasp', 'vcaspf', 'vss', 'vcasp filter 330 kOhm: vcaspf is the reference of the PMOS booster and carries no current')
     s.mim('CB2', 14, 14, 'vcaspf', 'vdd', 'vcasp filter 0.4 pF to vdd')
     s.res('RB3', 0.35, p['rb3_l'], 'vcasn', 'vcasnf', 'vss', 'vcasn filter 430 kOhm: the reference of the NMOS booster, whose noise reaches out through n1')
     s.mim('CB3', 14, 14, 'vcasnf', 'vss', 'vcasn filter 0.4 pF to vss')
