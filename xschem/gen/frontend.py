@@ -8,7 +8,7 @@ P = dict(
     ru_w=4.0, ru_l=0.35, rb_l=40.0, rb_w=1.0, rvp_l=50.0, n2b_l=2, vr_w=1.0, rvn1_l=150.0, rvn2_l=150.0,
     # TIA
     m1_w=120, m1_nf=16, m1_l=0.25, m2_t='nfet_01v8_lvt', m2_w=144, m2_nf=48, m2_l=0.35, m3_w=192,
-    m3_nf=48, m3_l=0.35, m4_w=720, m4_nf=48, m4_l=0.5, seg_l=41.0, cf1=2.0, cf2=1.0, rb1_l=120,
+    m3_nf=48, m3_l=0.35, m4_w=720, m4_nf=48, m4_l=0.5, seg_l=53.0, cf1=2.0, cf2=1.0, rb1_l=120,
     rb2_l=330, rb3_l=430, nout=5, nvss=5, b1_body='out', sw_w=1.0, ct=14.0,
     # NMOS booster
     qt_w=30.0, q_w=80.0, qm_t='nfet_03v3_nvt', qm_w=7.2, qm_l=0.9, rqm_l=1.5, rqx_l=70.0, rqy_l=130.0,
