@@ -6,8 +6,7 @@ sequencer in ngspice's d_cosim) run as two ngspice processes, because d_cosim ho
 process and hangs on a second transient. With --detector the detector pass runs alone, for the
 crossings of the ranges (signoff/crossings.toml), where production test does not run. Each deck gets
 signoff's header and netlist of this corner, the kit's standard cells, and the project's files by
-absolute path. HUEDISC_TRIM, where set, names another trim table for a recorded rerun
-(benches/rescap.sh). Exits non-zero when a netlist or the sequencer's build is missing, ngspice
+absolute path. Exits non-zero when a netlist or the sequencer's build is missing, ngspice
 fails, or a waveform can't be read.
 """
 
@@ -25,7 +24,6 @@ from huedisc import command  # noqa: E402
 
 PASSES = (("detector", "benches/channel.sp", "power_mw"), ("test", "benches/channel_test.sp", "power_test_mw"))
 SEQUENCER = "build/rtl/selftest_cosim"
-TRIM = "spice/trim.spice"
 
 
 class BenchError(Exception):
@@ -42,8 +40,6 @@ def compose(deck, header, netlist, cells):
         found = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
         if found and not os.path.isabs(found.group(1)):
             path = os.path.join(ROOT, found.group(1))
-            if found.group(1) == TRIM and os.environ.get("HUEDISC_TRIM"):
-                path = os.environ["HUEDISC_TRIM"]
             if not os.path.exists(path):
                 raise BenchError(f"{deck}: no {path}")
             line = f".include {path}"

@@ -5,20 +5,22 @@
 #        e.g. benches/rescap.sh pulse low high ss_hot,ff_cold
 # For each corner, signoff writes the deck with that corner's header; the header's resistor and
 # capacitor parameter includes (combined/continuous/parameters_res_*, parameters_cap_*) and its two
-# rescap includes are swapped for RES and CAP, the trim table's trim_rc is set to the resistor
-# corner (-1 low, +1 high: the die gets the thresholds placed for its passives), and the deck is run
-# again with ngspice in its own folder. Prints the figures of the rerun; exits non-zero when an include
-# is missing, a deck holding the trim table has no trim_rc, a run fails or prints no figures.
+# rescap includes are swapped for RES and CAP, and the deck is run again with ngspice in its own
+# folder. The trim table's trim_rc reads the die's resistor class from the kit's sheet resistance, so
+# the rerun's die takes the selects and thresholds of its passives. Prints the figures of the rerun;
+# exits non-zero when an include is missing, a deck holding the trim table has a trim_rc that does not
+# follow the kit's resistor parameter, a run fails or prints no figures.
 set -euo pipefail
 bench=$1 res=$2 cap=$3 corners=$4
 case "$res$cap" in lowlow|lowhigh|highlow|highhigh) ;; *) echo "rescap.sh: RES and CAP are low or high"; exit 1 ;; esac
 IFS=, read -ra list <<<"$corners"
+# the trim table's resistor class, read from the kit's sheet resistance of the RF poly
+kit_rc='\.param trim_rc = {sw_sky130_fd_pr__res_high_po_rs '
 for corner in "${list[@]}"; do
   out=build/records/rescap_${bench}_${corner}
   # signoff sim exits non-zero when a row is missed at this corner; the deck it wrote is what counts here
   signoff sim signoff/huedisc.toml "$bench" --corner "$corner" -j 1 --out "$out" || true
   dir=$out/spec/$bench/$corner
-  rc=$([ "$res" = low ] && echo -1 || echo 1)
   swap=(-e "s#/parameters_res_[a-z]*\.spice#/parameters_res_$res.spice#"
         -e "s#/parameters_cap_[a-z]*\.spice#/parameters_cap_$cap.spice#"
         -e "s#/rescap/res_[a-z]*__cap_[a-z]*\.spice#/rescap/res_${res}__cap_${cap}.spice#"
@@ -26,16 +28,15 @@ for corner in "${list[@]}"; do
   command=
   [ -f signoff/huedisc.toml ] && command=$(python3 -c 'import sys, tomllib; b = [b for b in tomllib.load(open("signoff/huedisc.toml", "rb"))["bench"] if b["name"] == sys.argv[1]]; print(b[0].get("command", "") if b else "")' "$bench")
   if [ -n "$command" ]; then
-    # a command bench: its header swapped, the trim table's trim_rc set, the command run again
+    # a command bench: its header swapped, the command run again
     [ -f "$dir/header.spice" ] && [ -f "$dir/cells.spice" ] || { echo "rescap.sh: signoff wrote no header in $dir"; exit 1; }
-    grep -q '^\.param trim_rc = 0$' spice/trim.spice || { echo "rescap.sh: the trim table has no trim_rc"; exit 1; }
+    grep -q "^$kit_rc" spice/trim.spice || { echo "rescap.sh: the trim table's trim_rc does not follow the kit"; exit 1; }
     rerun=$dir/rescap
     rm -rf "$rerun" && mkdir -p "$rerun"
     sed "${swap[@]}" "$dir/header.spice" >"$rerun/header.spice"
-    sed -e "s/^\.param trim_rc = 0\$/.param trim_rc = $rc/" spice/trim.spice >"$rerun/trim.spice"
     vdd=$(sed -n -E 's/^\.param vdd=([0-9.]+).*/\1/p' "$dir/header.spice" | head -1)
     SIGNOFF_HEADER=$rerun/header.spice SIGNOFF_NETLIST=$dir/cells.spice SIGNOFF_DIR=$rerun SIGNOFF_VDD=$vdd \
-      HUEDISC_TRIM=$rerun/trim.spice $command >"$rerun/rescap.log" 2>&1 || { echo "rescap.sh: $command failed, see $rerun/rescap.log"; exit 1; }
+      $command >"$rerun/rescap.log" 2>&1 || { echo "rescap.sh: $command failed, see $rerun/rescap.log"; exit 1; }
     figures=$(sed -n -E 's/^([a-z_0-9]+)[[:space:]]*=[[:space:]]*([-+0-9.eE]+)[[:space:]]*$/\1 = \2/p' "$rerun/rescap.log")
     [ -n "$figures" ] || { echo "rescap.sh: no figures in $rerun/rescap.log"; exit 1; }
     echo "== $bench, $corner with res $res, cap $cap (schematic):"
@@ -48,10 +49,9 @@ for corner in "${list[@]}"; do
     grep -q "$pattern" "$dir/run.sp" || { echo "rescap.sh: no include matching $pattern in $dir/run.sp"; exit 1; }
   done
   if grep -q '^\.param trim_vth1' "$dir/run.sp"; then
-    grep -q '^\.param trim_rc = 0$' "$dir/run.sp" || { echo "rescap.sh: the trim table in $dir/run.sp has no trim_rc"; exit 1; }
+    grep -q "^$kit_rc" "$dir/run.sp" || { echo "rescap.sh: the trim table's trim_rc in $dir/run.sp does not follow the kit"; exit 1; }
   fi
-  sed "${swap[@]}" -e "s/^\.param trim_rc = 0\$/.param trim_rc = $rc/" \
-      -e "1s/\$/, rerun on res $res, cap $cap/" "$dir/run.sp" >"$dir/rescap.sp"
+  sed "${swap[@]}" -e "1s/\$/, rerun on res $res, cap $cap/" "$dir/run.sp" >"$dir/rescap.sp"
   # the same ngspice settings as signoff's runs (their logs show hs a compatibility, one thread)
   printf 'set ngbehavior=hsa\nset num_threads=1\n' >"$dir/.spiceinit"
   (cd "$dir" && ngspice -b rescap.sp >rescap.log 2>&1) || { echo "rescap.sh: ngspice failed, see $dir/rescap.log"; exit 1; }

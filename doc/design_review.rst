@@ -26,21 +26,21 @@ Review of the plan (R1-R12)
      - RC filters (kit poly and MIM) on the TIA's load and cascode gates; the real bias cell in the noise
        bench, no ideal bias source; bias tree at most 15 e-
      - ``noise`` (enc row, ``enc_bias_e``)
-     - bias tree 10.2-14.1 e- of 135.3-169.8 e- over the corners (noise, CI), under its 15 e- line; the 300 ns filter poles stay, and a start-up timer bypasses them for 0.21-0.42 us after the supply ramp
+     - bias tree 15.8-19.1 e- of 129.8-159.2 e- over the corners (noise, schematic), over its 15 e- line since the fifth cut's booster references copy Iref (MRNA of the constant-gm reference gives most of it; pending ``bias_noise``); the 300 ns filter poles stay, and a start-up timer bypasses them for 0.21-0.42 us after the supply ramp
    * - R2
      - 0.7 MOhm of res_high_po is about 700 um of poly; a lumped model hides its distributed capacitance,
        so silicon rings and undershoots where simulation shows a clean exponential
      - moderate
      - RF as at least 8 series kit segments, body terminals stated; undershoot at most 5%
      - ``pulse`` (``undershoot_pct``, ``width_vth1_ns``)
-     - RF is 13 series res_high_po segments, 7 bodies on ``out`` and 6 on ``vss``; undershoot 2.0-4.5% (pulse, schematic)
+     - RF is 13 series res_high_po segments of 53 um, 7 bodies on ``out`` and 6 on ``vss``; undershoot 0.1-1.2% (pulse, schematic)
    * - R3
      - tau_F = RF CF spreads about 2:1 over the corners, and nothing set rf_sel and cf_sel
      - serious
      - trim per die at test, held over supply and temperature: ``spice/trim.spice`` maps ``trim_proc`` to
        rf_sel, cf_sel, VTH1 and VTH2 for every bench
      - ``pulse`` at every corner, ``function``; the model's ``error_rate`` at every corner
-     - one ladder of eight rf_sel and cf_sel codes with tau_F steps of 1.02-1.13x; tau_F 4.26-4.94 ns after trim (trim table's basis); ``function`` at every corner in both passes (channel, CI); error rate 6.99 / 7.83 / 6.14 / 12.31% at tt / ss_hot / ss_cold / ff_cold (model, CI): the fast die misses (pending ``error_rate``, finding P2)
+     - one ladder of eight rf_sel and cf_sel codes with tau_F steps of 1.01-1.13x; tau_F 4.02-6.04 ns after trim (the trim table's ladder), and a fast die with high passives takes its own code; ``function`` at every corner in both passes (channel, schematic front end) and at the crossings (``signoff/crossings.toml``); error rate 6.18 / 7.09 / 6.18 / 10.95% at tt / ss_hot / ss_cold / ff_cold (model): the fast die misses (pending ``error_rate``, finding P2)
    * - R4
      - the thresholds' common mode was not tied to the gain stage's output common mode, which runs
        0.75-1.06 V over the corners and scales VTH by -40 to +50%
@@ -55,7 +55,7 @@ Review of the plan (R1-R12)
      - one symmetric driver makes both edges from ``trig``; at most 10 aC an edge; charge integrated from
        1 ns before the window to 5 tau_F after
      - ``dac`` (``charge_ac``, ``edge_ac``); ``pulse`` (``dac_peak_ratio``)
-     - one NAND of ``trig`` and ``test_en`` drives both switches; the drive breaks before it makes; charge 153.4-168.9 aC over the corners (dac, CI); edge_ac 9.6-117.1 aC while the current runs, above the 10 aC aim except at ss_cold (pending ``dac_edge_charge``)
+     - one NAND of ``trig`` and ``test_en`` drives both switches; the drive breaks before it makes; charge 154.1-168.8 aC over the corners (dac, schematic); edge_ac 6.6-118.7 aC while the current runs, above the 10 aC aim except at ss_cold (pending ``dac_edge_charge``)
    * - R6
      - one comparator's regeneration moves the shared gain-stage outputs 10-40 mV differential while the
        other still decides
@@ -63,7 +63,7 @@ Review of the plan (R1-R12)
      - a cascoded preamp ahead of each StrongARM, thresholds through the signal's source impedance; at
        most 2 mV
      - ``pulse`` (``kick_mv``), ``decision`` (``kick_mv``)
-     - kick 0.29-0.60 mV (pulse, idle edges, CI) and 0.24-0.71 mV with comparator 1 flipping (decision, extracted), within the 2 mV aim at every corner
+     - kick 0.29-0.57 mV (pulse, idle edges) and 0.24-0.73 mV with comparator 1 flipping (decision, extracted), within the 2 mV aim at every corner
    * - R7
      - without a detector ``in`` carries 0.25-0.3 pF instead of 0.8 pF, so a DAC pass with the detector
        attached certifies a set-up production never has
@@ -71,20 +71,20 @@ Review of the plan (R1-R12)
      - ``cdet``, a 0.5 pF MIM in ``dac`` switched onto ``in`` by ``test_en``; the channel's DAC pass runs
        with the bench detector removed
      - ``channel`` (``mismatches_dac``)
-     - the channel's DAC pass: 0 slots at every corner (channel at a 10 ps step, CI); the stored thresholds sit 25.8 mV or more inside the DAC pass's windows (pulse, CI). With test_en low the DAC is powered down and puts about 7 fF on ``in``
+     - the channel's DAC pass: 0 slots at every corner (channel at a 10 ps step); the test pairs sit 19.2 mV or more inside the DAC pass's windows (pulse). With test_en low the DAC is powered down and puts about 7 fF on ``in``
    * - R8
      - the loop crossover rises 2-4 times without the detector; the replica and the CMFB are loops too
      - moderate
      - every loop in the stability bench, every setting, with and without the detector
      - ``stability`` (``pm_deg``)
-     - every loop with and without the detector, the DAC's loops in test mode (they are open with the DAC powered down): worst 51.1-58.3 deg over the corners (stability, CI)
+     - every loop with and without the detector, the DAC's loops in test mode (they are open with the DAC powered down): worst 53.1-56.9 deg over the corners (stability, schematic and extracted)
    * - R9
      - the gain stage as first sketched could not reach 100 mV at ss_hot, nor keep headroom at ss_cold
      - serious
      - pfet_01v8_lvt input pair; the peak budget written per corner; res low with cap high as a recorded
        run
      - ``pulse`` and ``noise`` at every corner; ``make record-peak``
-     - peak 146.8-227.0 mV over the corners (pulse, CI); res low with cap high 110.6 / 107.0 / 178.5 mV at ss_hot / ss_cold / ff_cold (benches/rescap.sh, schematic; doc/records), over the row and under the 115 mV aim at the slow corners (pending ``peak_res_low_cap_high``)
+     - peak 173.8-262.4 mV over the corners (pulse, schematic front end); res low with cap high 138.8 / 135.1 / 203.3 mV at ss_hot / ss_cold / ff_cold (benches/rescap.sh, schematic; doc/records), over the 115 mV aim at every corner
    * - R10
      - the counting rule could pass on nothing and file noise hits as dark counts
      - serious
@@ -104,7 +104,7 @@ Review of the plan (R1-R12)
      - moderate
      - aim at most 1.5 ns at every corner; every corner and 1 mV by a recorded run
      - ``decision`` (row at ss_cold); ``make record-decision``
-     - 1.27 ns at ss_cold (decision, CI, extracted); 1.04 / 1.45 / 0.76 ns at tt / ss_hot / ff_cold, and 1.11-1.32 ns at the crossings (decision, extracted); the 1 mV case decides at every corner, 2.05 ns at ss_cold
+     - 1.27 ns at ss_cold (decision, extracted); 1.04 / 1.45 / 0.76 ns at tt / ss_hot / ff_cold, and 1.11-1.32 ns at the crossings on the fourth cut (decision, extracted; doc/records); the 1 mV case decides at every corner, 2.04 ns at ss_cold
 
 Review of the first cut (R13-R25)
 ---------------------------------
@@ -125,14 +125,14 @@ Review of the first cut (R13-R25)
      - critical
      - a constant-gm core near 2 mA with gain-boosted cascodes, a cascoded gain stage with a small pair, followers into the comparators, tau_F 4-5 ns; thresholds placed on the pulse sampled 0.25 ns before the edge
      - ``pulse`` (``t_peak_ns``, ``vth1_margin_mv``, ``vth2_margin_mv``); ``function``
-     - t_peak 4.45 ns at ff_cold, 5.29 at ss_cold, 5.11 at tt and 5.82 at ss_hot (pulse, CI; pending ``pulse_speed``): the front end's mend for ff, 85 C, 1.71 V slowed it; threshold margins at least 40.6 mV for the detector pass at every corner; ``function`` met at every corner in both passes (channel, CI)
+     - t_peak 4.55 ns at ff_cold, 5.28 at ss_cold, 5.15 at tt and 5.89 at ss_hot (pulse, schematic front end; pending ``pulse_speed``); threshold margins at least 8.2 mV for the detector pass at every corner (ss_hot, VTH2); ``function`` met at every corner in both passes (channel)
    * - R14
      - the peak moved 1.49 times from ss_cold to ss_hot (97.0 against 144.8 mV), more than one threshold
        pair can follow
      - critical
      - a constant-gm reference sets the gain stage's tail and the TIA core; no cross-coupled load; its start-up has its own circuit
      - ``pulse`` (peak at ss_hot within 15% of ss_cold); ``startup``
-     - ss_hot against ss_cold 1.07 (157.7 against 146.8 mV; pulse, CI), within 15%; drift terms at ss_hot against ss_cold: chain gain 1.09 (16.87 against 15.49) and TIA 1/omega0 1.11 (3.49 against 3.15 ns; noise, CI); start-up 0.13-0.68 us (startup, CI)
+     - ss_hot against ss_cold 1.07 (186.8 against 173.8 mV; pulse), within 15%; drift terms at ss_hot against ss_cold: chain gain 1.09 (16.90 against 15.45) and TIA 1/omega0 1.14 (3.43 against 3.02 ns; noise, schematic); start-up 0.26-0.64 us (startup)
    * - R15
      - the DAC's charge ran 81-257 aC over 30 mismatch samples at tt, 10 of 30 within the row
      - serious
@@ -145,7 +145,7 @@ Review of the first cut (R13-R25)
      - the stability bench takes the DAC's loops and the constant-gm loop; a start-up bench with a fast and
        a slow supply ramp
      - ``stability`` (``pm_deg``, ``cgm_loop_gain``); ``startup`` (``t_settle_us``)
-     - DAC mirror 70.3-76.4 deg and dump buffer 78.9-80.0 deg over the corners (stability, CI, test mode); constant-gm loop gain 0.43; start-up in the startup bench
+     - DAC mirror 70.3-76.4 deg and dump buffer 79.0-80.4 deg over the corners (stability, test mode); constant-gm loop gain 0.43; start-up in the startup bench
    * - R17
      - drawing the comparator alone would leave the shared inputs, both clock branches and the register's
        wiring as estimates
@@ -154,7 +154,7 @@ Review of the first cut (R13-R25)
        kind analog
      - ``signoff/discriminator.toml`` (DRC, LVS, offset on the extraction); ``offset``, ``decision``,
        ``channel`` on the extraction
-     - DRC clean in Magic and KLayout, LVS matched, offset sigma 2.94 mV on the extraction (``signoff run signoff/discriminator.toml``, CI); every transistor bench of ``huedisc`` simulates the extraction
+     - DRC clean in Magic and KLayout, LVS matched, offset sigma 2.72 mV on the extraction (``signoff run signoff/discriminator.toml``); every transistor bench of ``huedisc`` simulates the extraction
    * - R18
      - noise, stability and dac loaded each gain output with 52 fF where the comparators present about
        160 fF a pin, two a side
@@ -167,19 +167,19 @@ Review of the first cut (R13-R25)
      - serious
      - G about 12.6-13.6 with CF_eff from a 2 um MIM; the followers free RL for gain
      - ``pulse`` (``peak_mv``) at every corner; ``make record-peak``
-     - peak 146.8-227.0 mV (pulse, CI), over the 115 mV aim at every corner; chain gain 15.5-17.6 (noise, CI)
+     - peak 173.8-262.4 mV (pulse), over the 115 mV aim at every corner; chain gain 15.5-17.9 (noise, schematic)
    * - R20
      - a 1.0 ns TIA rise is out of reach at 1.5 mA with 0.45 pF on ``out``
      - serious
      - core near 2.1 mA from the constant-gm reference; a small gain-stage pair
      - ``noise`` (``tia_rise_ns``); ``pulse`` (``t_peak_ns``)
-     - closed-loop 1/omega0 2.50-3.47 ns (noise, CI), over the 1.5 ns rise budget (pending ``pulse_speed``)
+     - closed-loop 1/omega0 2.52-3.43 ns (noise, schematic), over the 1.5 ns rise budget (pending ``pulse_speed``)
    * - R21
      - a resistor-loaded stage cannot drive both comparators at 0.6 ns with a gain of 10
      - serious
      - PMOS lvt source followers at 0.15-0.2 mA, 0.7 kOhm out
      - ``noise`` (``chain_tau_ns``); ``pulse``; power
-     - chain output tau 0.79-1.23 ns (noise, CI), over 0.6 ns (pending ``pulse_speed``); power 6.80 mW at tt (channel, CI)
+     - chain output tau 0.79-1.22 ns (noise, schematic), over 0.6 ns (pending ``pulse_speed``); power 7.16 mW at tt (channel)
    * - R22
      - dump held at the replica's vref leaves the DAC's charge to the replica's 4-5 mV mismatch
      - serious
@@ -191,13 +191,13 @@ Review of the first cut (R13-R25)
      - serious
      - rf_sel and cf_sel as one table of eight codes, RF's capacitance counted; 1 um select switches
      - the trim table's basis; ``pulse`` at every corner
-     - tau_F steps 1.02-1.13x at every corner (the trim table's basis, measured on the second cut's TIA); the fast die now takes code 3, 3.33 ns at ff_cold, short of 4 ns (pending ``tau_f_window``)
+     - tau_F steps 1.01-1.13x at every corner (the trim table's ladder, fifth cut); the fast die takes code 3, 4.02 ns at ff_cold, in the window, while tt (code 3, 5.76 ns) and ss (code 0, 5.75-6.04 ns) lie over it (pending ``tau_f_window``)
    * - R24
      - the constant-gm loop is positive feedback with no crossover, so it has no phase margin to print
      - minor
      - its loop gain shown below 0.8 at every frequency and corner, and its start-up
      - ``stability`` (``cgm_loop_gain``); ``startup``
-     - cgm_loop_gain 0.425-0.432 over the corners (stability, CI)
+     - cgm_loop_gain 0.425-0.432 over the corners (stability)
    * - R25
      - constant gm in the gain stage alone leaves the TIA core's drift, and a CMFB on the tail undoes it
      - minor
@@ -231,13 +231,13 @@ Second review of the plan (cases 1-3)
      - thresholds placed at room temperature per process, stored in the trim table and held; the error
        rate at every corner with the stored values
      - the model's ``error_rate`` at every corner with the stored pairs; ``tests/test_errormodel.py`` (stored thresholds lose to re-placed ones when the gain drifts); ``function``
-     - the model places each pair at 27 C and 1.80 V (``make thresholds``) and every corner uses the stored pair; the drift shows at the fast die, whose peak halves from -20 to 85 C (finding P2)
+     - the model places each pair at 27 C and 1.80 V (``make thresholds``) and every corner uses the stored pair; the drift shows at the fast die, whose peak falls 30% from -20 to 85 C at 1.71 V (finding P2)
    * - 3
      - only the comparator would be drawn, not the discriminator
      - serious
      - the discriminator drawn from two comparators and the kit cells, with all their wiring
      - ``signoff/discriminator.toml``; ``offset``, ``decision``, ``channel`` on the extraction
-     - drawn and extracted (R17); offset sigma 2.95 and 1.85 mV for comparators 1 and 2 (offset, CI, extracted)
+     - drawn and extracted (R17); offset sigma 2.72 and 3.39 mV for comparators 1 and 2 (offset, extracted)
 
 Findings of the model, the self-test logic and the flow (P1-P5)
 ----------------------------------------------------------------
@@ -260,13 +260,13 @@ findings come from those runs.
      - serious
      - the tester applies a test pair of its own, placed at 27 C on the DAC's transistor event at the strobe's phase, each threshold in the middle of its noiseless window (ss 68.0 / 161.5 mV)
      - ``function`` (both passes, every corner); ``pulse`` margins of the DAC pass against the test pair
-     - ``function`` met at every corner in both passes, and the sequencer's counts equal the slot check's (channel, CI); the test pairs lie at least 15.1 mV inside the DAC pass's windows (ss_hot, VTH2) and the stored pairs at least 3.0 mV inside the detector's (ss_hot, VTH2; pulse, CI); the fast die's test pair is outside the DAC windows of ff, 85 C, 1.71 V read from the trim table (pending ``test_pair_fast_hot_low``)
+     - ``function`` met at every corner in both passes, and the sequencer's counts equal the slot check's (channel); the test pairs lie at least 19.2 mV inside the DAC pass's windows (ss_hot, VTH2) and the stored pairs at least 8.2 mV inside the detector's (ss_hot, VTH2; pulse); the fast die's test pair lies 11.7 mV inside the DAC pass's VTH2 window at ff, 85 C, 1.71 V (pulse)
    * - P2
      - the fast die's error rate is 12.31% at ff_cold and 10.37% at ff 27 C; its peak falls from 241 to 121 mV from -20 to 85 C at 1.89 V (model)
      - serious
-     - none found: all eight rf_sel and cf_sel codes were tried with both pairs placed again (best 10.55% at ff_cold, code 7); a pair per die can't follow a 2:1 drift
+     - the fifth cut's front end halved the fast die's drift (gain_drift_pct 47.3 against 99.2); trim codes tried with both pairs placed again give 9.38-13.28% at ff_cold (model), and a pair placed at 27 C can't follow that drift
      - ``error_rate`` (pending, with the attempts); ``gain_drift_pct``
-     - unmet at ff_cold; met at tt, ss_hot and ss_cold; the peak's drift over temperature is 6.4% (ss), 22.3% (tt) and 99.2% (ff) against the 15% aim (model)
+     - unmet at ff_cold (10.95%); met at tt, ss_hot and ss_cold; the peak's drift over temperature is 6.1% (ss), 13.7% (tt) and 47.3% (ff) against the 15% aim (model)
    * - P3
      - the sequencer's setup slack at the slow Liberty view was -1.244 ns (16-bit compares feeding the next state and every counter's enable, hit through a half-cycle path into the counters)
      - serious
@@ -284,7 +284,13 @@ findings come from those runs.
      - moderate
      - none in this cut; the noiseless channel bench and the window-middle test pair make the function rows, and the figure is printed (``error_rate_test_pct``)
      - ``model``
-     - 16.9 / 20.7 / 11.3 / 17.9% at tt / ss_hot / ss_cold / ff_cold (model, CI)
+     - 17.0 / 20.9 / 11.2 / 17.2% at tt / ss_hot / ss_cold / ff_cold (model)
+   * - P6
+     - fast die, 85 C, 1.71 V: 7 of 21 events missed; high passives double-counted
+     - critical
+     - TIA boosters kept saturated, gain-stage cascode resized, RF 53 um; high-passive fast die: code 0, own pair
+     - ``function_fast_hot_low`` (crossings)
+     - 0 slots at both crossings (channel)
 
 Where the design differs from the plan
 --------------------------------------
@@ -312,8 +318,10 @@ Where the design differs from the plan
 - The self-test sequencer raises ``test_en`` itself and waits 1024 cycles before its first
   injection, and the channel bench's test pass is the sequencer's own LFSR frame, not the 64-slot
   pattern, which the detector pass keeps.
-- The trim table takes the die's resistor corner as well as its process (``trim_rc``). A slow die
-  with low passives undershoots by 17%, and no single slow-die VTH2 serves it and the nominal slow die
-  (their common window is 10 mV wide). The test program places each die's pair from its own DAC
-  pass, so that die takes 45.8 and 108.6 mV, and the channel counts every slot there
-  (``make record-channel-passives``).
+- The trim table takes the die's resistor class as well as its process (``trim_rc``, measured by
+  the test program; in the decks read from the kit's sheet resistance). A slow die with low passives
+  has a shorter pulse that undershoots, and its DAC pass's VTH2 window meets the nominal slow die's
+  over 10 mV only, so it takes 45.8 and 108.6 mV in both modes; the channel counted every slot there
+  on the fourth cut (``make record-channel-passives``). A fast die with high passives takes code 0
+  and its own pair, and the channel counts every slot at 85 C, 1.71 V (``signoff/crossings.toml``)
+  and at -20 C, 1.89 V (channel detector pass).

@@ -17,7 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
 PATTERN64 = os.path.join(ROOT, "tests", "cases", "pattern64.txt")
 # a trim table other than the project's, for trials of a setting (as benches/channel.py takes it)
-TRIM = os.environ.get("HUEDISC_TRIM") or os.path.join(ROOT, "spice", "trim.spice")
+TRIM = os.path.join(ROOT, "spice", "trim.spice")
 
 EVENTS = 20000
 PHASES_NS = np.round(np.arange(0.0, 6.0 + 1e-9, 0.25), 3)

@@ -44,13 +44,17 @@ def signoff_model(corner, out, place=False, at=()):
 
 
 def table_lines(pairs):
-    """The .param lines of the trim table, the normal pair and the test pair; the slow die with low
-    passives keeps its own pair in both modes (the centres of its windows common to both passes)."""
+    """The .param lines of the trim table, the normal pair and the test pair. Two dies whose passives
+    sit at the far end from their process's corner keep pairs of their own, read from the pulse bench's
+    windows (spice/trim.spice): the slow die with low passives one pair in both modes (the centres of
+    its windows common to both passes), the fast die with high passives the centres of its detector
+    windows common to -20 C at 1.89 V and 85 C at 1.71 V, and in test those of its DAC pass at 27 C."""
     def choose(key):
         slow, typical, fast = (pairs[p][key] / 1000 for p in ("ss", "tt", "ff"))
         low_passives = {"vth1": 0.0458, "vth2": 0.1086}[key.split("_")[0]]
+        high_passives = {"vth1": 0.1184, "vth2": 0.2220, "vth1_test": 0.1436, "vth2_test": 0.2750}[key]
         return (f".param trim_{key:<9} = {{trim_proc < -0.5 ? (trim_rc < -0.5 ? {low_passives:.4f} : {slow:.4f}) : "
-                f"(trim_proc > 0.5 ? {fast:.4f} : {typical:.4f})}}")
+                f"(trim_proc > 0.5 ? (trim_rc > 0.5 ? {high_passives:.4f} : {fast:.4f}) : {typical:.4f})}}")
     return [choose(key) for key in ("vth1", "vth2", "vth1_test", "vth2_test")]
 
 

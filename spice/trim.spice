@@ -1,32 +1,36 @@
 * Trim table of huedisc: the settings a die gets at test, at room temperature, held over supply and
 * temperature (architecture: Trim, R3). The locked corner parameter trim_proc names the die's process
 * (-1 ss, 0 tt, +1 ff); every bench and the model read these parameters and nothing else of trim_proc.
+* trim_rc is the die's poly resistor class (-1 low, 0 typical, +1 high), which the test program measures
+* on the die; here it is read from the kit's sheet resistance of res_high_po, the material of RF and RL
+* (277, 325 and 370 ohm/sq with res low, typical and high; the classes part at 301 and 347.5).
 * Thresholds are the differential VTH1, VTH2 at the gain stage's output, applied as vcm +- VTH/2.
 *
 * Selects. rf_sel1:rf_sel0 gives 10, 11, 12, 13 segments of RF, cf_sel adds CF2; the eight codes
 * (code = rf_sel0 + 2 rf_sel1 + 4 cf_sel) form one ladder of tau_F = RF x CF_eff, with CF_eff taken
 * from the TIA's own feedback admittance (RF's capacitance, the select switches' junctions and CF2's
 * switch included): out driven with 1 V AC, in held, the current into in read at 1 kHz (RF) and
-* 316 kHz (CF_eff); xschem netlist of tia with the bias cell, schematic. tau_F in ns:
-*   code          0     1     2     3     4     5     6     7
-*   tt 27 C     3.45  3.85  4.26  4.69  4.58  5.07  5.59  6.13
-*   ss 27 C     4.55  5.03  5.57  6.09  6.17  6.79  7.49  8.16
-*   ff 27 C     2.87  3.21  3.54  3.91  3.61  4.02  4.42  4.86
-*   ss_hot      4.94  5.43  6.00  6.52  6.63  7.26  7.99  8.66
-*   ss_cold     4.54  4.96  5.48  5.94  6.15  6.71  7.38  7.96
-*   ff_cold     2.40  2.70  2.99  3.33  3.12  3.49  3.85  4.26
-* Sorted by tau_F, neighbouring codes differ by 1.02x to 1.13x at every corner (0 1 2 4 3 5 6 7 at tt).
-* The ladder was measured on the TIA before the cascode and load were resized for ff, 85 C, 1.71 V; those
-* devices sit outside the feedback path, and the ladder was not measured again.
-* The trim picks a code whose tau_F lies in 4-5 ns at the corners of its process where it can: ss code 0
-* (4.94 ns at 85 C, 4.54 ns at -20 C), tt code 3 (4.69 ns; code 4, 4.58 ns, gave a 17% smaller peak). The
-* fast die takes code 3 as well (3.33 ns at -20 C, 3.91 ns at 27 C), short of 4 ns: with code 7 (CF2 in)
-* and a 70/1 gain-stage load its peak at 85 C and 1.71 V was 92 mV against the 100 mV row (pulse,
-* schematic); code 3 with the 74/1 load gives 104 mV there. No code brings the fast die's error rate
-* under 8%: with both pairs placed again at 27 C for each code, the model gives 10.6-15.9% at ff_cold
-* and 20.6-24.2% at ff, 85 C, 1.71 V, where the peak has fallen to half and VTH1 misses the events.
-* The slow die stays at code 0 although code 1 gave 3 e- less ENC with slow transistors and low passives:
-* at ss_hot code 1 closed the DAC pass's VTH1 window (74.0 .. 73.1 mV, pulse, schematic).
+* 316 kHz (CF_eff); xschem netlist of tia with the bias cell, schematic, RF segments 53 um. tau_F in ns:
+*   code                         0     1     2     3     4     5     6     7
+*   tt 27 C                    4.22  4.70  5.23  5.76  5.66  6.27  6.94  7.60
+*   ss 27 C (res, cap high)    5.77  6.37  7.08  7.75  7.84  8.63  9.55 10.40
+*   ff 27 C (res, cap low)     2.97  3.34  3.72  4.12  3.92  4.38  4.85  5.34
+*   ff 27 C, res and cap high  6.26  6.94  7.70  8.45  8.46  9.35 10.34 11.29
+*   ss_hot                     6.04  6.63  7.36  8.01  8.20  8.98  9.92 10.76
+*   ss_cold                    5.75  6.30  6.98  7.58  7.82  8.53  9.41 10.18
+*   ff_cold                    2.88  3.25  3.61  4.02  3.81  4.26  4.72  5.22
+* Sorted by tau_F, neighbouring codes differ by 1.01x to 1.13x at every corner (0 1 2 4 3 5 6 7 at tt).
+* Each process's code is the one of those run through the model (model/bench.py, the pair placed again
+* at 27 C for each code) with the lowest error rate where the pulse bench keeps the windows open:
+* ss code 0, the shortest (7.09% at ss_hot, 6.17% at ss_cold; code 1 gave 6.63 and 6.67%, but on the
+* fourth cut it had closed the DAC pass's VTH1 window at ss_hot, and it was not run through the pulse
+* bench again); tt code 3 (6.17%; code 2 6.77%); the fast die code 3, 4.02 ns at -20 C (10.93% at
+* ff_cold, 9.06% at ff, 85 C, 1.71 V; codes 1, 5, 6 and 7 gave 13.28 / 10.84, 11.09 / 9.50, 9.99 / 9.35
+* and 9.38 / 9.65%, and were not run through the pulse and channel benches). No code brings ff_cold
+* under 8%. A fast die with high passives takes code 0 and a pair of its own (below): at code 3 its
+* tau_F is 8.45 ns at 27 C, and its VTH2 windows at -20 C, 1.89 V and at 85 C, 1.71 V do not meet
+* (291.8 .. 414.3 against 217.3 .. 266.0 mV; pulse, schematic), and at 85 C, 1.71 V the channel
+* counted the slot after a pair's and after a triple's last event again.
 *
 * Thresholds. The double threshold counts a lone event, a pair and a triple once each (latency 1,
 * prev = hit of the slot before) when, with b the level of outp - outn before the event and Pk the
@@ -39,50 +43,68 @@
 * (benches/pulse_margins.py, front end schematic, the discriminator's extraction, the selects above), in
 * mV, for the detector event and for the DAC's event of the production test, which reaches the first
 * sample later:
-*   corner           pass      level   P1..P4                    VTH1 window      VTH2 window
-*   tt               detector   -0.8   191.2 111.0  26.0  -3.5   25.1 .. 190.3   136.1 .. 301.3
-*   tt               DAC        -0.9   153.6 114.6  43.9   5.7   48.7 .. 152.7   163.3 .. 267.4
-*   ss_hot           detector  -17.3   144.1 108.7  37.6   2.7   23.0 .. 126.8   131.6 .. 235.5
-*   ss_hot           DAC       -17.7   117.0  99.1  50.0  14.9   47.3 ..  99.4   146.4 .. 198.4
-*   ss_cold          detector  -16.5   140.1  89.7  26.9   1.0   11.4 .. 123.5   101.1 .. 213.2
-*   ss_cold          DAC       -16.7   125.6  89.1  38.7   9.2   31.3 .. 109.0   120.3 .. 198.0
-*   ff_cold          detector  +17.1   226.8  69.8 -10.9  -9.2   16.3 .. 243.9    86.9 .. 302.8
-*   ff_cold          DAC       +17.2   185.0 102.9   8.2  -8.8   25.4 .. 202.1   128.4 .. 305.1
-*   ff 85 C 1.71 V   detector  +11.3   103.1  85.8  29.0  -7.1   40.4 .. 114.5   126.1 .. 200.2
-*   ff 85 C 1.71 V   DAC       +10.7    82.9  79.8  41.2   5.2   57.1 ..  93.6   136.9 .. 173.4
-* The ff 85 C detector row was read again once the DAC's low rail was held in normal mode (MVLOFF);
-* before, its level was still rising when the event came. The level (the replica's and the gain
-* stage's systematic offset) is part of what the test program measures on each die.
+*   corner                    pass      level   P1..P4                    VTH1 window      VTH2 window
+*   tt                        detector   -2.3   220.1 130.8  41.5   9.4   50.1 .. 217.8   179.3 .. 348.6
+*   tt                        DAC        -2.4   178.3 135.7  58.1  18.7   80.2 .. 175.9   210.1 .. 311.6
+*   ss_hot                    detector  -16.9   167.9 128.7  46.9  11.3   42.0 .. 151.0   169.9 .. 279.6
+*   ss_hot                    DAC       -17.2   136.8 119.9  59.2  21.4   69.1 .. 119.5   183.3 .. 239.5
+*   ss_cold                   detector  -16.3   166.4 102.9  34.4   8.3   27.5 .. 150.1   129.3 .. 253.0
+*   ss_cold                   DAC       -16.4   149.2 106.0  45.5  14.6   47.5 .. 132.8   149.7 .. 238.8
+*   ff_cold                   detector  +16.5   262.4  90.1   5.1  -3.0   21.6 .. 278.9   111.7 .. 369.0
+*   ff_cold                   DAC       +16.7   212.8 125.0  25.6   1.4   45.0 .. 229.5   168.6 .. 354.5
+*   ff 27 C 1.80 V            detector  +14.3   232.4 100.0   7.5  -5.1   21.8 .. 246.7   121.8 .. 346.7
+*   ff 27 C 1.80 V            DAC       +14.5   188.7 119.0  28.0   0.7   43.5 .. 203.2   162.2 .. 322.3
+*   ff 85 C 1.71 V            detector  +12.0   172.6 104.4  14.8  -6.3   26.8 .. 184.6   131.2 .. 289.0
+*   ff 85 C 1.71 V            DAC       +11.1   141.7 104.4  33.3   2.5   46.9 .. 152.8   151.3 .. 257.2
+* and for a fast die with res and cap high, at code 0:
+*   ff 27 C 1.80 V            detector  +17.1   200.5 122.9  47.5  14.6   82.4 .. 217.6   202.1 .. 340.5
+*   ff 27 C 1.80 V            DAC       +16.8   153.7 135.7  65.6  25.5  116.7 .. 170.6   243.6 .. 306.3
+*   ff -20 C 1.89 V           detector  +19.3   234.2 128.7  47.8  14.7   85.4 .. 253.5   210.5 .. 382.2
+*   ff -20 C 1.89 V           DAC       +19.1   173.9 151.6  69.6  26.0  123.8 .. 193.0   266.3 .. 344.6
+*   ff 85 C 1.71 V            detector  +13.7   137.7  97.7  40.2  13.5   70.4 .. 151.4   165.0 .. 249.0
+*   ff 85 C 1.71 V            DAC       +12.4   108.6 100.3  52.8  22.5   95.9 .. 121.1   188.1 .. 221.4
+* The level (the replica's and the gain stage's systematic offset) is part of what the test program
+* measures on each die. The windows add single pulses; at ff, 85 C, 1.71 V with high passives a pair's
+* second sample is 9.5 mV and a triple's third 21 mV under that sum (the pulse deck with two and three
+* events 5 ns apart), since the gain stage's headroom is least there.
 * Each process's pair is placed by the error model (model/place.py, make thresholds) at 27 C and
 * 1.80 V on that process's corner, each threshold where missed = erroneous: VTH1 on isolated events
-* at random phase, VTH2 on the random half-occupied pattern (model/README.md). ss 72.2 and 134.6 mV,
-* tt 104.6 and 180.8 mV, ff 104.8 and 148.2 mV. The tester applies a test pair of its own
+* at random phase, VTH2 on the random half-occupied pattern (model/README.md). ss 88.2 and 178.1 mV,
+* tt 127.2 and 236.7 mV, ff 128.5 and 192.6 mV. The tester applies a test pair of its own
 * (trim_vth1_test, trim_vth2_test) for the DAC pass, placed on the DAC's transistor event at the
 * strobe's fixed phase of 0.2 ns. At one phase the event leaves a window in which every pattern is
-* counted right, so the pair is placed without noise and takes each window's middle: ss 68.0 and
-* 161.5 mV, tt 99.5 and 213.5 mV, ff 94.0 and 194.0 mV. The same rule with the test mode's noise (the
-* DAC's dump buffer doubles it) put the ss VTH2 at 144.2 mV, 2.2 mV below the DAC pass's window at
-* ss_hot (pulse, schematic), and the channel's test pass there miscounted 3 slots. The ff test pair
-* lies outside the DAC pass's windows of ff, 85 C, 1.71 V in the rows above (VTH1 0.4 mV above,
-* VTH2 20.6 mV above); production test runs at room temperature and nominal supply.
-* A slow die with low passives has windows of its own, because its pulse has a 17% undershoot (tia_q
-* 1.28): VTH1 -17.8 .. 116.4 and VTH2 60.8 .. 185.4 mV (detector), -2.1 .. 93.7 and 60.5 .. 156.3 mV
-* (DAC), ss_hot with res and cap low (benches/rescap.sh pulse low low ss_hot). The slow die's pair
-* from the window centres (73.3 and 172.2 mV) lay 16 mV above the DAC pass's VTH2 window there, and
-* the VTH2 window common to that die and the nominal slow die is only 10 mV wide. The test program
-* places each die's pair from its own DAC pass, so such a die takes the centres of its common
-* windows, 45.8 and 108.6 mV, which the model's placement keeps. trim_rc names the die's
-* resistor corner (-1 low, 0 typical, +1 high); it is 0 in every signoff corner, and benches/rescap.sh
-* sets it for its reruns.
-.param trim_rc = 0
-.param trim_rf_sel1 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 1)}
-.param trim_rf_sel0 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 1 : 1)}
+* counted right, so the pair is placed without noise and takes each window's middle: ss 92.5 and
+* 202.5 mV, tt 133.5 and 268.5 mV, ff 127.0 and 245.5 mV. Placed with the test mode's noise (the DAC's
+* dump buffer doubles it), the slow die's test VTH2 had fallen under the DAC pass's window at ss_hot
+* on an earlier cut, and the channel's test pass there miscounted. Production test runs at room
+* temperature and nominal supply; the ff test pair also lies inside the DAC pass's windows of ff,
+* 85 C, 1.71 V above (25.8 and 11.7 mV from their edges).
+* A fast die with high passives takes its pair from its own windows and the channel. VTH1 118.4 mV is
+* the centre of its detector windows common to -20 C, 1.89 V and 85 C, 1.71 V (85.4 .. 151.4 mV). The
+* VTH2 windows there meet only over 210.5 .. 249.0 mV, and the pair's compression lowers the top: the
+* channel's detector pass of the 64-slot pattern (benches/channel.py --detector, front end schematic)
+* lost a pair's second count at 85 C, 1.71 V with VTH2 229.8 mV, the centre of that overlap, counted
+* the slot after a triple again at -20 C, 1.89 V with 215.0 mV, and counted every slot right at both
+* ends with 222.0 mV, which the table takes. In test it takes 143.6 and 275.0 mV, the centres of its
+* DAC pass's windows at 27 C, 1.80 V, with which the channel's test pass there counts every slot; with
+* 265.0 mV it counted the slot after the frame's run of seven events again (benches/channel.py, front
+* end schematic).
+* A slow die with low passives has windows of its own, because its pulse is shorter and undershoots:
+* VTH1 -9.5 .. 156.9 and VTH2 60.0 .. 208.3 mV (detector), -10.0 .. 127.8 and 55.8 .. 193.6 mV (DAC),
+* ss_hot with res and cap low (benches/rescap.sh pulse low low ss_hot, schematic). Its DAC pass's VTH2
+* window and the nominal slow die's meet only over 183.3 .. 193.6 mV there, so the test program, which
+* places each die's pair from its own DAC pass, gives such a die one pair in both modes, 45.8 and
+* 108.6 mV, the centres of its common windows on the fourth cut; on this cut they sit 55.3 and 48.6 mV
+* inside the detector windows and 55.8 and 52.8 mV inside the DAC windows there.
+.param trim_rc = {sw_sky130_fd_pr__res_high_po_rs > 347.5 ? 1 : (sw_sky130_fd_pr__res_high_po_rs < 301 ? -1 : 0)}
+.param trim_rf_sel1 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? (trim_rc > 0.5 ? 0 : 1) : 1)}
+.param trim_rf_sel0 = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? (trim_rc > 0.5 ? 0 : 1) : 1)}
 .param trim_cf_sel  = {trim_proc < -0.5 ? 0 : (trim_proc > 0.5 ? 0 : 0)}
 * begin thresholds: generated by model/place.py (make thresholds); do not edit by hand
-.param trim_vth1      = {trim_proc < -0.5 ? (trim_rc < -0.5 ? 0.0458 : 0.0882) : (trim_proc > 0.5 ? 0.1285 : 0.1272)}
-.param trim_vth2      = {trim_proc < -0.5 ? (trim_rc < -0.5 ? 0.1086 : 0.1781) : (trim_proc > 0.5 ? 0.1926 : 0.2367)}
-.param trim_vth1_test = {trim_proc < -0.5 ? (trim_rc < -0.5 ? 0.0458 : 0.0925) : (trim_proc > 0.5 ? 0.1270 : 0.1335)}
-.param trim_vth2_test = {trim_proc < -0.5 ? (trim_rc < -0.5 ? 0.1086 : 0.2025) : (trim_proc > 0.5 ? 0.2455 : 0.2685)}
+.param trim_vth1      = {trim_proc < -0.5 ? (trim_rc < -0.5 ? 0.0458 : 0.0882) : (trim_proc > 0.5 ? (trim_rc > 0.5 ? 0.1184 : 0.1285) : 0.1272)}
+.param trim_vth2      = {trim_proc < -0.5 ? (trim_rc < -0.5 ? 0.1086 : 0.1781) : (trim_proc > 0.5 ? (trim_rc > 0.5 ? 0.2220 : 0.1926) : 0.2367)}
+.param trim_vth1_test = {trim_proc < -0.5 ? (trim_rc < -0.5 ? 0.0458 : 0.0925) : (trim_proc > 0.5 ? (trim_rc > 0.5 ? 0.1436 : 0.1270) : 0.1335)}
+.param trim_vth2_test = {trim_proc < -0.5 ? (trim_rc < -0.5 ? 0.1086 : 0.2025) : (trim_proc > 0.5 ? (trim_rc > 0.5 ? 0.2750 : 0.2455) : 0.2685)}
 * end thresholds
 .csparam trim_vth1_cs={trim_vth1}
 .csparam trim_vth2_cs={trim_vth2}

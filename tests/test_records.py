@@ -18,7 +18,7 @@ DECK = """* run at tt, 1.8 V, 27 C
 .include /kit/combined/rescap/res_high__cap_high__lin.spice
 .option seed=1
 .include cells.spice
-.param trim_rc = 0
+.param trim_rc = {sw_sky130_fd_pr__res_high_po_rs > 347.5 ? 1 : (sw_sky130_fd_pr__res_high_po_rs < 301 ? -1 : 0)}
 .param trim_vth1    = {trim_rc < -0.5 ? 0.046 : 0.073}
 """
 
@@ -127,19 +127,23 @@ def test_rescap_reads_measure_lines(tools):
     assert "charge_ac = 9.950000e+01" in done.stdout
 
 
-def test_rescap_sets_the_resistor_corner_of_the_trim_table(tools, tmp_path):
-    for res, rc in (("low", "-1"), ("high", "1")):
-        done = tools("rescap.sh", "dac", res, "high", "ss_hot", values_text=f"1:res_{res}:cap_high:0=99.5\n")
-        assert done.returncode == 0, done.stdout + done.stderr
-        deck = (tmp_path / "work" / "build" / "records" / "rescap_dac_ss_hot" / "spec" / "dac" / "ss_hot"
-                / "rescap.sp").read_text()
-        assert f".param trim_rc = {rc}\n" in deck and ".param trim_rc = 0" not in deck
+def test_rescap_keeps_the_trim_table_reading_the_kit(tools, tmp_path):
+    # the die's resistor class follows the swapped parameter include through the trim table's trim_rc
+    done = tools("rescap.sh", "dac", "low", "high", "ss_hot", values_text="1:res_low:cap_high:0=99.5\n")
+    assert done.returncode == 0, done.stdout + done.stderr
+    deck = (tmp_path / "work" / "build" / "records" / "rescap_dac_ss_hot" / "spec" / "dac" / "ss_hot"
+            / "rescap.sp").read_text()
+    assert "/parameters_res_low.spice\n" in deck and "/parameters_res_high.spice" not in deck
+    assert ".param trim_rc = {sw_sky130_fd_pr__res_high_po_rs > 347.5" in deck
 
 
-def test_rescap_fails_on_a_trim_table_without_trim_rc(tools):
+def test_rescap_fails_on_a_trim_table_with_a_fixed_trim_rc(tools):
+    deck = "".join(".param trim_rc = 0\n" if line.startswith(".param trim_rc") else line
+                   for line in DECK.splitlines(keepends=True))
+    assert ".param trim_rc = 0\n" in deck and ".param trim_vth1" in deck
     done = tools("rescap.sh", "dac", "low", "high", "ss_hot", values_text="1:res_low:cap_high:0=99.5\n",
-                 deck_text=DECK.replace(".param trim_rc = 0\n", ""))
-    assert done.returncode != 0 and "no trim_rc" in done.stdout
+                 deck_text=deck)
+    assert done.returncode != 0 and "does not follow the kit" in done.stdout
 
 
 def test_rescap_fails_on_an_unknown_corner(tools):

@@ -30,7 +30,8 @@ than temperature. Source followers drive the two comparators, each a differentia
 ahead of a StrongARM. A start-up timer in the TIA bypasses its bias filters for the first few hundred
 nanoseconds after the supply ramp, so every bench starts comparing 800 ns after it. The trim table
 (`spice/trim.spice`) holds rf_sel, cf_sel and the two thresholds that a die gets at test, one set per
-process, held over supply and temperature.
+process and, for a slow die with low passives and a fast die with high passives, one by the die's
+measured resistor class, held over supply and temperature.
 
 While `test_en` is low the DAC is powered down and its buffer's gate is switched off `in`, so in
 normal mode it puts about 7 fF and no noise on `in` (.ac on the cell, tt, schematic). Running, its
@@ -63,9 +64,9 @@ runs, plots).
 
 ## Results
 
-The figures below come from the signoff tables of the CI run on this design (`.ci/run` on a clean
-clone, commit fabfca5: `signoff run signoff/huedisc.toml`
-and `signoff run signoff/discriminator.toml`). The front end, the bias cell and the DAC are simulated
+The figures below come from `signoff sim signoff/huedisc.toml BENCH` at each corner on this commit's
+sources, the runs that `signoff run signoff/huedisc.toml` makes in `.ci/run`, and from the error
+model's runs in `make thresholds`. The front end, the bias cell and the DAC are simulated
 from their xschem schematics, and the discriminator from its drawn layout's extraction (Magic,
 capacitance only). Model figures come from the error model at the same corner; the logic's rows from
 its RTL in Icarus and its routed netlist. Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold
@@ -76,21 +77,21 @@ its RTL in Icarus and its routed netlist. Corners: tt (1.80 V, 27 C), ss_hot (1.
 | function_tt: mismatched slots, both passes (0) | channel | 0 | | | | met |
 | function: mismatched slots, detector pass and test pass (0) | channel | 0 | 0 | 0 | 0 | met |
 | sequencer's shifted-out counts against the slot check, counters (project row, 0) | channel | 0 | 0 | 0 | 0 | met |
-| ENC, e- rms (<= 200; stretch 150) | noise | 147.6 | 169.8 | 139.1 | 135.3 | met; stretch missed at ss_hot |
-| peak for 160 aC, mV (>= 100) | pulse | 195.5 | 157.6 | 146.8 | 227.0 | met |
-| offset sigma, comparator 1, mV (<= 3.5) | offset, 30 samples, extracted | 2.94 | | | | met |
-| offset sigma, comparator 2, mV (project row, <= 3.5) | offset, 30 samples, extracted | 1.86 | | | | met |
+| ENC, e- rms (<= 200; stretch 150) | noise | 140.5 | 159.2 | 129.9 | 129.8 | met; stretch missed at ss_hot |
+| peak for 160 aC, mV (>= 100) | pulse | 226.6 | 186.8 | 173.8 | 262.4 | met |
+| offset sigma, comparator 1, mV (<= 3.5) | offset, 30 samples, extracted | 2.72 | | | | met |
+| offset sigma, comparator 2, mV (project row, <= 3.5) | offset, 30 samples, extracted | 3.39 | | | | met |
 | decision, 10 mV, ns (<= 1.5) | decision, extracted | | | 1.27 | | met |
-| injected charge, aC (136-184) | dac | 162.4 | 153.4 | 165.5 | 168.9 | met |
+| injected charge, aC (136-184) | dac | 162.7 | 154.1 | 166.0 | 168.8 | met |
 | DAC entry after test_en, us (project row, <= 5.12) | dac_entry | 3.0 | 3.0 | 3.0 | 2.0 | met |
-| charge 6 us after test_en, aC (project row, 136-184) | dac_entry | 162.6 | 153.8 | 173.8 | 169.6 | met |
-| power, mW (<= 8) | channel | 6.80 | 5.61 | 4.41 | 8.49 | met (row at tt) |
-| worst phase margin, deg (>= 45) | stability | 53.7 | 58.3 | 55.7 | 51.1 | met |
-| start-up, us (<= 10) | startup | 0.26 | 0.41 | 0.68 | 0.13 | met |
-| peak at ff, 85 C, 1.71 V, mV (project row, >= 100) | noise | | | | 111.0 | met |
-| ENC at ff, 85 C, 1.71 V, e- (project row, <= 200) | noise | | | | 166.6 | met |
-| error rate, half the slots occupied at random phase, % (<= 8; stretch 4) | model | 6.99 | 7.84 | 6.14 | 12.31 | missed at ff_cold (pending, out of reach by trim); stretch missed |
-| model's peak against the transistors, % (<= 10) | model | 3.95 | 2.06 | 3.15 | 6.10 | met |
+| charge 6 us after test_en, aC (project row, 136-184) | dac_entry | 162.9 | 154.5 | 174.2 | 169.5 | met |
+| power, mW (<= 8) | channel | 7.16 | 5.93 | 4.58 | 8.91 | met (row at tt) |
+| worst phase margin, deg (>= 45) | stability | 54.5 | 56.9 | 55.8 | 53.1 | met |
+| start-up, us (<= 10) | startup | 0.43 | 0.64 | 0.55 | 0.26 | met |
+| peak at ff, 85 C, 1.71 V, mV (project row, >= 100) | noise | | | | 182.3 | met |
+| ENC at ff, 85 C, 1.71 V, e- (project row, <= 200) | noise | | | | 157.6 | met |
+| error rate, half the slots occupied at random phase, % (<= 8; stretch 4) | model | 6.18 | 7.09 | 6.18 | 10.95 | missed at ff_cold (pending); stretch missed |
+| model's peak against the transistors, % (<= 10) | model | 5.79 | 3.06 | 4.57 | 8.99 | met |
 | logic bench, failed tests (0) | logic | 0 | | | | met |
 | reset test, unknown output bits (0) | logic | 0 | | | | met |
 | setup slack, slow and fast Liberty, 5% derate, ns (>= 0) | flow | 0.262 | | | | met (slow view; 1.385 at the fast) |
@@ -98,26 +99,30 @@ its RTL in Icarus and its routed netlist. Corners: tt (1.80 V, 27 C), ss_hot (1.
 | routing and DRC violations (0) | flow | 0 | | | | met |
 | DRC, LVS, offset on the extraction | discriminator.toml | | | | | SIGNOFF PASS |
 
-`signoff run signoff/huedisc.toml` ends SIGNOFF OPEN: the error rate at ff_cold is the only failing
-row, and it stands in `signoff/pending` with the eight trim settings tried for the fast die (best
-10.55% at ff_cold). Its planted faults (the open clock branch in the layout, the DAC's switch gate,
-the gain stage's loads doubled, which the model's agreement row catches at ff_cold, and an LFSR tap)
-are all caught.
+At the crossings of `signoff/crossings.toml` (fast transistors, 85 C, 1.71 V, with low and with high
+passives) the channel's detector pass counts every slot of the 64-slot pattern (channel), and the
+peak with high passives is 148.6 mV (noise, row >= 100 mV).
 
-Other figures from the same run (front end schematic, discriminator extracted, or model, as named):
-the pulse peaks 5.11 / 5.81 / 5.30 / 4.45 ns after the event at tt / ss_hot / ss_cold / ff_cold
-(pulse); the stored pairs lie at least 3.0 mV (ss_hot, VTH2) inside their detector-pass windows and
-the test pairs at least 15.1 mV (ss_hot, VTH2) inside the DAC pass's (pulse, every corner); the
-model's single threshold miscounts 59-67% of the events where the double threshold miscounts 6-12%,
-and its error rate at the worst sampling phase is 16-25% (model, every corner); the peak moves 6.4%
-(ss), 22.3% (tt) and 99.2% (ff) over -20 to 85 C (model, `gain_drift_pct`, against a 15% aim); the
-test pass draws 6.90 mW at tt (channel). Each channel test pass counts 28 events of the LFSR's 64-slot
+`signoff run signoff/huedisc.toml` ends SIGNOFF OPEN: the error rate at ff_cold is the only failing
+row, and it stands in `signoff/pending` with the trim settings tried for the fast die (best 9.38% at
+ff_cold, code 7, not carried through the pulse and channel benches). Its planted faults (the open
+clock branch in the layout, the DAC's switch gate, the gain stage's loads doubled, which the model's
+agreement row catches at ff_cold, and an LFSR tap) are all caught.
+
+Other figures from the same runs (front end schematic, discriminator extracted, or model, as named):
+the pulse peaks 5.15 / 5.89 / 5.28 / 4.55 ns after the event at tt / ss_hot / ss_cold / ff_cold
+(pulse); the stored pairs lie at least 8.2 mV (ss_hot, VTH2) inside their detector-pass windows and
+the test pairs at least 19.2 mV (ss_hot, VTH2) inside the DAC pass's (pulse, every corner); the
+model's single threshold miscounts 62-70% of the events where the double threshold miscounts 6-11%,
+and its error rate at the worst sampling phase is 14-25% (model, every corner); the peak moves 6.1%
+(ss), 13.7% (tt) and 47.3% (ff) over -20 to 85 C (model, `gain_drift_pct`, against a 15% aim); the
+test pass draws 7.25 mW at tt (channel). Each channel test pass counts 28 events of the LFSR's 64-slot
 frame, 28 true, none missed, erroneous or dark, and the sequencer shifts out the same (channel, every
 corner). The routed sequencer has 1272 cells on a 28,591 um2 die (flow).
 Recorded runs that CI doesn't make are in `doc/records/` (`make records`, `make crossings`,
-`make record-channel-passives`), made on the design before the model placed the thresholds: the
+`make record-channel-passives`), most made on earlier cuts, each file naming its run: the
 DAC's charge over 30 mismatch samples at tt is 144.4-173.1 aC, 30 of 30 within the row; at the
-crossings every block meets its rows (ENC 183.8 e- at ss_hot with res and cap low); and the whole
+crossings every block met its rows (ENC 183.8 e- at ss_hot with res and cap low); and the whole
 channel at that crossing counted every slot in both passes with that die's own thresholds. What is
 not met, with its reason, is in `signoff/pending`; the design review's findings and their state are in
 `doc/design_review.rst`, design failures in `doc/failures.md`, and the datasheet is

@@ -35,7 +35,7 @@ the kit's stock OpenROAD flow on sky130hd.
 
 A detector event pulls 90 nA out of `in` for 1.8 ns. The TIA (a cascoded common-source core with a
 13-segment poly RF and a MIM CF) turns the charge into a step of about Q/CF at `out` that decays with
-tau_F = RF x CF. The gain stage amplifies `out - vref` about 15 times, and source followers drive the
+tau_F = RF x CF. The gain stage amplifies `out - vref` 15.5-17.9 times at the four corners (noise, schematic), and source followers drive the
 two comparators. Each comparator is a differential-difference preamp ahead of a StrongARM latch and an
 SR latch, and decides whether `outp - outn` exceeds its threshold at the rising clock edge.
 
@@ -50,21 +50,32 @@ late in its slot. The counting rule therefore takes a window of L and L+1 slots:
 matches the oldest unmatched event of slots k-L-1 .. k-L.
 
 RF, CF and the thresholds are set per die at test, at room temperature, and held over supply and
-temperature. The trim table (`spice/trim.spice`) holds one setting per process:
+temperature. The trim table (`spice/trim.spice`) holds one setting per process, and one of its own
+for a die whose poly resistors lie at the far end from its process's corner, which the test program
+tells from the die's measured resistor class:
 
-| process | rf_sel1:rf_sel0, cf_sel | tau_F at 27 C | VTH1 | VTH2 | VTH1, test mode | VTH2, test mode |
+| die | rf_sel1:rf_sel0, cf_sel | tau_F at 27 C | VTH1 | VTH2 | VTH1, test mode | VTH2, test mode |
 |---|---|---|---|---|---|---|
-| ss | 00, 0 | 4.55 ns | 72.2 mV | 134.6 mV | 68.0 mV | 161.5 mV |
-| tt | 11, 0 | 4.69 ns | 104.6 mV | 180.8 mV | 99.5 mV | 213.5 mV |
-| ff | 11, 0 | 3.91 ns | 104.8 mV | 148.2 mV | 94.0 mV | 194.0 mV |
+| ss | 00, 0 | 5.77 ns | 88.2 mV | 178.1 mV | 92.5 mV | 202.5 mV |
+| ss, low passives | 00, 0 | | 45.8 mV | 108.6 mV | 45.8 mV | 108.6 mV |
+| tt | 11, 0 | 5.76 ns | 127.2 mV | 236.7 mV | 133.5 mV | 268.5 mV |
+| ff | 11, 0 | 4.12 ns | 128.5 mV | 192.6 mV | 127.0 mV | 245.5 mV |
+| ff, high passives | 00, 0 | 6.26 ns | 118.4 mV | 222.0 mV | 143.6 mV | 275.0 mV |
+
+tau_F is that of the TIA with the bias cell (schematic) at 27 C, with the process's own passives (ss
+high, ff low) or as named.
 
 The error model (`model/`) places VTH1 on isolated events and VTH2 on a random, half-occupied pattern,
 each where missed and erroneous counts are equal, at 27 C and 1.80 V for each process. In test mode
 every event comes at the strobe's fixed phase, and the DAC's event reaches its first sample later and
 lower than a detector's, so the tester applies a pair of its own. It is placed on the DAC's event at
 27 C, each threshold in the middle of the window in which every pattern is counted right. A die of
-the slow process with low passives takes 45.8 and 108.6 mV in both modes, because its pulse
-undershoots by 17%.
+the slow process with low passives takes one pair in both modes, because its pulse is shorter and
+undershoots, and its DAC pass's windows meet the nominal slow die's over 10 mV only. A die of the fast
+process with high passives has a pulse twice as long (tau_F 8.45 ns at code 3), for which no pair
+serves both -20 and 85 C; it takes the shortest code and a pair that the channel's detector pass
+counts right at -20 C, 1.89 V and at 85 C, 1.71 V (benches/channel.py --detector, front end
+schematic).
 
 ## Production test
 
@@ -97,41 +108,47 @@ counts come only from the dark frame.
 
 ## Results
 
-Each figure below names its bench and comes from the CI run on commit fabfca5 (`signoff run
-signoff/huedisc.toml`). The front end, the bias cell and the DAC are simulated from their xschem
-schematics with estimated wire loads, and the discriminator from its extracted layout. Model figures
-come from the error model, which takes its pulse, noise and offsets from simulations of the same
+Each figure below names its bench and corner; they come from `signoff sim signoff/huedisc.toml BENCH`
+at each corner on the sources of this release, the same runs that `signoff run signoff/huedisc.toml`
+makes in CI. The front end, the bias cell and the DAC are simulated from their xschem schematics with
+estimated wire loads, and the discriminator from its extracted layout. Model figures come from the
+error model (`make thresholds`), which takes its pulse, noise and offsets from simulations of the same
 netlists at the same corner.
 
 | figure | bench, netlist | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | miscounted slots, detector pass and test pass | channel, schematic and extracted | 0 | 0 | 0 | 0 | 0 |
 | sequencer's counts against the slot check | channel, schematic and extracted, RTL in d_cosim | 0 | 0 | 0 | 0 | 0 |
-| ENC, e- rms | noise, schematic | 200 | 147.6 | 169.8 | 139.1 | 135.3 |
-| peak for 160 aC, mV | pulse, schematic and extracted | >= 100 | 195.5 | 157.6 | 146.8 | 227.0 |
-| peak after the event's start, ns | pulse, schematic and extracted | | 5.11 | 5.81 | 5.30 | 4.45 |
-| injected charge, aC | dac, schematic | 136-184 | 162.4 | 153.4 | 165.5 | 168.9 |
+| ENC, e- rms | noise, schematic | 200 | 140.5 | 159.2 | 129.9 | 129.8 |
+| peak for 160 aC, mV | pulse, schematic and extracted | >= 100 | 226.6 | 186.8 | 173.8 | 262.4 |
+| peak after the event's start, ns | pulse, schematic and extracted | | 5.15 | 5.89 | 5.28 | 4.55 |
+| injected charge, aC | dac, schematic | 136-184 | 162.7 | 154.1 | 166.0 | 168.8 |
 | DAC settled after test_en, us | dac_entry, schematic | 5.12 | 3.0 | 3.0 | 3.0 | 2.0 |
-| power, mW | channel, schematic and extracted | 8 (tt) | 6.80 | 5.61 | 4.41 | 8.49 |
-| worst loop phase margin, deg | stability, schematic and extracted | >= 45 | 53.7 | 58.3 | 55.7 | 51.1 |
-| bias start-up, us | startup, schematic | 10 | 0.26 | 0.41 | 0.68 | 0.13 |
-| error rate, half the slots occupied, random phase, % | model | 8 | 6.99 | 7.84 | 6.14 | **12.31** |
-| error rate with a single threshold, % | model | | 64.2 | 67.3 | 63.9 | 59.4 |
-| model's peak against the transistors, % | model | 10 | 3.95 | 2.06 | 3.15 | 6.10 |
+| power, mW | channel, schematic and extracted | 8 (tt) | 7.16 | 5.93 | 4.58 | 8.91 |
+| worst loop phase margin, deg | stability, schematic and extracted | >= 45 | 54.5 | 56.9 | 55.8 | 53.1 |
+| bias start-up, us | startup, schematic | 10 | 0.43 | 0.64 | 0.55 | 0.26 |
+| error rate, half the slots occupied, random phase, % | model | 8 | 6.18 | 7.09 | 6.18 | **10.95** |
+| error rate with a single threshold, % | model | | 66.6 | 69.8 | 65.6 | 61.6 |
+| model's peak against the transistors, % | model | 10 | 5.79 | 3.06 | 4.57 | 8.99 |
 
-The comparators' offset sigma is 2.94 mV (comparator 1) and 1.86 mV (comparator 2) over 30 fixed-seed
+The comparators' offset sigma is 2.72 mV (comparator 1) and 3.39 mV (comparator 2) over 30 fixed-seed
 mismatch samples at tt, and the decision time with 10 mV overdrive is 1.27 ns at ss_cold (offset and
-decision, extracted). At fast transistors, 85 C and 1.71 V, the peak is 111.0 mV and the ENC 166.6 e-
-(noise, schematic). The sequencer, routed by the stock OpenROAD flow on sky130hd at 5 ns, has 0.262 ns
+decision, extracted). At fast transistors, 85 C and 1.71 V, the peak is 182.3 mV and the ENC 157.6 e-
+(noise, schematic), and the channel's detector pass counts every slot of the 64-slot pattern with low
+and with high passives, where that die's peak is 148.6 mV (channel and noise, `signoff/crossings.toml`).
+The sequencer, routed by the stock OpenROAD flow on sky130hd at 5 ns, has 0.262 ns
 setup slack at the slow Liberty view and 0.153 ns hold slack with a 5% derate, with no routing
 violation; its cocotb bench and the Icarus reset test pass.
 
-The fast die misses the error-rate limit. Its peak halves from -20 to 85 C, so one threshold pair
-placed at room temperature can't serve both ends (8.57-14.66% at ff 27 C over the eight trim codes,
-model). The ENC stretch aim (150 e-) is missed at ss_hot, and the error rate's stretch aim (4%) at
-every corner. `signoff/pending` lists these and the design aims not met, each with its reason.
+The fast die misses the error-rate limit. Its peak falls 30% from -20 to 85 C at 1.71 V (noise), so one
+threshold pair placed at room temperature can't serve both ends (9.38-13.28% at ff_cold over the trim codes
+tried, model). The ENC stretch aim (150 e-) is missed at ss_hot, and the error rate's stretch aim (4%)
+at every corner. `signoff/pending` lists these and the design aims not met, each with its reason.
 
 ## Curves
+
+The pulse and error curves come from the model bench at each corner in `make thresholds`, with the
+stored pairs (front end schematic, discriminator extracted).
 
 ![pulse at every corner](pulse_corners.png)
 

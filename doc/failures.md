@@ -399,3 +399,66 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   12.32%, code 5 12.71 / 20.59 / 10.85%, code 6 11.61 / 20.96 / 9.64%, code 7 10.55 / 22.88 / 8.57%;
   and thresholds alone on a 10 mV grid, no better than 11.7% at ff_cold. Fix: open; the gain of the
   fast die must hold over temperature.
+
+## Front end, fifth cut
+
+- **At ff, 85 C, 1.71 V the channel missed 7 of the 21 events of the 64-slot pattern** (channel
+  detector pass, `signoff/crossings.toml`, front end schematic, discriminator extracted), and with
+  res and cap high it missed 7 and counted one slot twice, with a 95.7 mV peak (noise). The fast die's
+  peak fell from 210.8 to 111.0 mV between -20 and 85 C at 1.71 V (noise), so VTH1, placed at 27 C,
+  stood 9.7 mV under a lone event's first sample, and the undershoot of an event three to six slots
+  before pulled the next one under it. The benches had run the channel at the four locked corners
+  only. Two causes:
+  - The TIA's boosted cascodes looked like a capacitor on `out`. Beyond its booster's crossover a
+    boosted cascode's output admittance is about that of 1/(Rout x 2 pi f_u), with Rout the cascode's
+    own output resistance, and that collapsed hot: n1 followed vcasn = Iref x RVN up to 0.43 V and left
+    M2 27 mV over Vdsat, MQB sat in triode above its mirror, p1 stood only MAP's bare Vsg (0.30 V) under
+    vdd, so M4 had 46 mV, and M3 ran at a 0.51 V Vdsat. The core's output capacitance at 30 MHz grew
+    from 0.40 to 0.90 pF, the TIA loop's crossover fell from 88 to 44 MHz, tia_q rose from 0.84 to 1.08
+    and the TIA's own peak fell 25%. Fix: vcasn half of a Vgs replica of M1 (0.36-0.38 V at every
+    corner), a native booster mirror with a Vgs multiplier (MQB 150 mV over Vdsat there), a
+    differential PMOS booster that holds p1 at vdd - (10 uA + Iref) x RVP, and M3 192/0.35. Every TIA
+    core and booster device keeps 100 mV or more over Vdsat at the four corners and at that crossing.
+    The TIA's A0 is 3295-4919 at the four corners and 1557 at the crossing (1009 before; |v(out)/v(in)|
+    at 100 kHz in the noise deck, schematic).
+  - The gain stage's pair and cascode lost their intrinsic gain hot. The constant-gm tail holds gm, but
+    the current rises 50% from -20 to 85 C while the room between the tail node and dn shrinks, so the
+    cascode sat 33-45 mV over Vdsat with gm/gds near 4, and the cascoded pair's output resistance fell
+    to about RL. Fix: the cascode 144/0.35, RVC 70, followers 36/0.35, sinks in four fingers and the
+    pair in 4 um fingers: chain gain 13.26 against 17.41 at -20 C (was 11.5 against 16.9), every device
+    100 mV or more over Vdsat there.
+- **The higher A0 shortened the pulse.** With A0 in the thousands, Cin/A0 no longer added to CF_eff,
+  so tau_F fell and the pulse decayed faster than the trim table's windows had assumed. Fix: RF
+  segments 53 um long (41 before), which lengthens every code (tt code 3 5.76 ns, trim table ladder).
+  With both, the peak at ff, 1.71 V is 258.8 / 182.3 mV at -20 / 85 C, tia_q 0.51-0.61 at the four
+  corners and 0.69 at the crossing, and the ENC 140.5 / 159.2 / 129.9 / 129.8 e- at tt / ss_hot /
+  ss_cold / ff_cold, 5-11 e- under the fourth cut's (noise, schematic). The model placed every pair
+  again (`make thresholds`), and at ff, 85 C, 1.71 V the channel counts every slot of the pattern.
+- **The fast die with high passives counted the slot after a pair's and a triple's last event
+  again** at 85 C, 1.71 V (2 slots; channel detector pass, `ff_hot_low_passives_high`). Its tau_F at
+  code 3 is 8.45 ns against 4.12 ns with low passives (27 C), and its VTH2 windows at -20 C, 1.89 V and
+  at 85 C, 1.71 V did not meet (291.8 .. 414.3 against 217.3 .. 266.0 mV; pulse, schematic), so no
+  pair could serve it. Fix: the trim table reads the die's resistor class (`trim_rc`, which the test
+  program measures; in the decks the kit's sheet resistance of res_high_po) and gives that die code 0
+  and a pair of its own. The centre of its pulse windows' overlap, VTH2 229.8 mV, lost a pair's second
+  count at 85 C, 1.71 V (6 slots), since a pair's second sample there is 9.5 mV under the sum of two
+  pulses; 215.0 mV counted the slot after a triple again at -20 C, 1.89 V (1 slot); 222.0 mV counts every
+  slot at both ends (channel detector pass). `benches/rescap.sh` no longer sets `trim_rc`: the
+  swapped resistor include carries it.
+- **The planted fault `gain_load_doubled` stopped applying** (CI: patch exited with 1) once the gain
+  stage's load became 73/1: its patch still changed a 74/1 line. The patch now doubles the 73/1 load.
+- Tried and not kept on the way (noise bench, schematic): RVN 44 with a 12/1 booster mirror (peak
+  115.7 mV at the crossing, ENC +9 e- at tt); RVN 44 with a 20 um booster pair, M3 192 and a 15 um MAP
+  (MQB 115 mV into triode, M3 at 56 mV at ss_cold); a regular-threshold booster pair to lift qt (ENC
+  163-173 e- at tt); the native mirror as a plain diode (its Vds - Vdsat equals its threshold, 11-68
+  mV); vcasp from ibias alone (M4 73 mV at the crossing); PMOS booster compensation of 6, 10 and 14 um
+  (25-31 deg, 48 deg, and tia_q 0.78 at the crossing); the PMOS booster with 4 um devices (ENC 154.6
+  e- at tt); in the gain stage a 96/0.5 cascode (pair at 13 mV), the cascode's body on vdd and 48/2
+  sinks (chain tau 1.18 and 1.49 ns at tt), 16-unit follower bias (ENC +2-3%), 20/0.35 followers (sinks
+  in triode, gain 11 at every corner); for the fast die, codes 1, 5, 6 and 7 (model error rate 13.28,
+  11.09, 9.99 and 9.38% at ff_cold against 10.93% at code 3; not carried through the pulse and
+  channel benches).
+- **The gain stage still falls 24% from -20 to 85 C at ff, 1.71 V.** Its output resistance (sinks
+  about 40 kOhm, the cascoded pair about 35 kOhm) falls to about twice RL hot; holding it within 10%
+  would take devices longer than the chain's tau and the TIA's load allow. With res and cap high at
+  that crossing the cascodes keep only 65-79 mV, because the lower Iref lowers the tail node.
