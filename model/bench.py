@@ -16,7 +16,7 @@ from huedisc import command, wave  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
 PATTERN64 = os.path.join(ROOT, "tests", "cases", "pattern64.txt")
-# a trim table other than the project's, for trials of a setting (as benches/channel.py takes it)
+# the trim table; the die's selects and thresholds follow trim_proc and the kit's resistor corner
 TRIM = os.path.join(ROOT, "spice", "trim.spice")
 
 EVENTS = 20000

@@ -45,10 +45,11 @@ def signoff_model(corner, out, place=False, at=()):
 
 def table_lines(pairs):
     """The .param lines of the trim table, the normal pair and the test pair. Two dies whose passives
-    sit at the far end from their process's corner keep pairs of their own, read from the pulse bench's
-    windows (spice/trim.spice): the slow die with low passives one pair in both modes (the centres of
-    its windows common to both passes), the fast die with high passives the centres of its detector
-    windows common to -20 C at 1.89 V and 85 C at 1.71 V, and in test those of its DAC pass at 27 C."""
+    sit at the far end from their process's corner keep pairs of their own (spice/trim.spice): the slow
+    die with low passives one pair in both modes (the centres of its pulse windows common to both
+    passes); the fast die with high passives VTH1 at the centre of its detector windows common to -20 C,
+    1.89 V and 85 C, 1.71 V, VTH2 from the channel's detector pass at both, and in test the centres of
+    its DAC pass's windows at 27 C."""
     def choose(key):
         slow, typical, fast = (pairs[p][key] / 1000 for p in ("ss", "tt", "ff"))
         low_passives = {"vth1": 0.0458, "vth2": 0.1086}[key.split("_")[0]]

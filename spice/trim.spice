@@ -20,17 +20,17 @@
 *   ss_cold                    5.75  6.30  6.98  7.58  7.82  8.53  9.41 10.18
 *   ff_cold                    2.88  3.25  3.61  4.02  3.81  4.26  4.72  5.22
 * Sorted by tau_F, neighbouring codes differ by 1.01x to 1.13x at every corner (0 1 2 4 3 5 6 7 at tt).
-* Each process's code is the one of those run through the model (model/bench.py, the pair placed again
-* at 27 C for each code) with the lowest error rate where the pulse bench keeps the windows open:
-* ss code 0, the shortest (7.09% at ss_hot, 6.17% at ss_cold; code 1 gave 6.63 and 6.67%, but on the
+* Codes, with the model's error rate for each (model/bench.py, the pair placed again at 27 C for each
+* code); only the codes kept were run through the pulse and channel benches on this cut:
+* ss code 0, the shortest (7.09% at ss_hot, 6.18% at ss_cold; code 1 gave 6.63 and 6.67%, but on the
 * fourth cut it had closed the DAC pass's VTH1 window at ss_hot, and it was not run through the pulse
-* bench again); tt code 3 (6.17%; code 2 6.77%); the fast die code 3, 4.02 ns at -20 C (10.93% at
+* bench again); tt code 3 (6.18%; code 2 6.77%); the fast die code 3, 4.02 ns at -20 C (10.93% at
 * ff_cold, 9.06% at ff, 85 C, 1.71 V; codes 1, 5, 6 and 7 gave 13.28 / 10.84, 11.09 / 9.50, 9.99 / 9.35
-* and 9.38 / 9.65%, and were not run through the pulse and channel benches). No code brings ff_cold
-* under 8%. A fast die with high passives takes code 0 and a pair of its own (below): at code 3 its
-* tau_F is 8.45 ns at 27 C, and its VTH2 windows at -20 C, 1.89 V and at 85 C, 1.71 V do not meet
-* (291.8 .. 414.3 against 217.3 .. 266.0 mV; pulse, schematic), and at 85 C, 1.71 V the channel
-* counted the slot after a pair's and after a triple's last event again.
+* and 9.38 / 9.65%: codes 6 and 7 are lower at ff_cold, but were not run through the pulse and channel
+* benches). No code brings ff_cold under 8%. A fast die with high passives takes code 0 and a pair of
+* its own (below): at code 3 its tau_F is 8.45 ns at 27 C, and its VTH2 windows at -20 C, 1.89 V
+* and at 85 C, 1.71 V do not meet (291.8 .. 414.3 against 217.3 .. 266.0 mV; pulse, schematic), and
+* at 85 C, 1.71 V the channel counted the slot after a pair's and after a triple's last event again.
 *
 * Thresholds. The double threshold counts a lone event, a pair and a triple once each (latency 1,
 * prev = hit of the slot before) when, with b the level of outp - outn before the event and Pk the
