@@ -445,6 +445,11 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   pulses; 215.0 mV counted the slot after a triple again at -20 C, 1.89 V (1 slot); 222.0 mV counts every
   slot at both ends (channel detector pass). `benches/rescap.sh` no longer sets `trim_rc`: the
   swapped resistor include carries it.
+- **The bias tree's share of the ENC rose over its 15 e- budget line** (18.2 / 19.1 / 15.8 / 16.0 e-
+  at tt / ss_hot / ss_cold / ff_cold against 10.2-14.1 e- on the fourth cut; noise, enc_bias_e,
+  schematic). Cause: the fifth cut's booster references copy the constant-gm reference's current
+  (vcasp = vdd - (10 uA + Iref) x RVP), so that reference's noise, mostly MRNA's (.noise, tt), reaches
+  the TIA by one more path. No fix in this cut; it adds about 1 e- to the total (pending `bias_noise`).
 - **The planted fault `gain_load_doubled` stopped applying** (CI: patch exited with 1) once the gain
   stage's load became 73/1: its patch still changed a 74/1 line. The patch now doubles the 73/1 load.
 - Tried and not kept on the way (noise bench, schematic): RVN 44 with a 12/1 booster mirror (peak
