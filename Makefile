@@ -22,7 +22,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := tia gain comparator dac bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/discriminator.spice
-STIM := build/stim/pattern64.inc build/stim/single.inc build/stim/dac_entry.inc build/stim/test_pass.inc
+STIM := build/stim/pattern64.inc build/stim/pattern64_late.inc build/stim/single.inc build/stim/dac_entry.inc build/stim/test_pass.inc
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/model
 BENCH ?= channel
@@ -66,11 +66,15 @@ build/netlist/discriminator.spice: build/netlist/comparator.spice spice/discrimi
 	  sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $<; \
 	  cat spice/discriminator.spice; } >$@
 
-# Pattern sources: the 64-slot pattern (channel) and one event with 14 slots of tail (pulse).
+# Pattern sources: the 64-slot pattern (channel; at 0.5 ns for its late pass) and one event with 14
+# slots of tail (pulse).
 STIM_DEPS := model/huedisc/pattern.py model/huedisc/channel.py model/huedisc/lfsr.py benches/stimulus.py
 build/stim/pattern64.inc: tests/cases/pattern64.txt $(STIM_DEPS)
 	@mkdir -p build/stim
 	$(PYTHON) benches/stimulus.py $< $@
+build/stim/pattern64_late.inc: tests/cases/pattern64.txt $(STIM_DEPS)
+	@mkdir -p build/stim
+	$(PYTHON) benches/stimulus.py $< $@ --phase 0.5
 build/stim/single.inc: tests/cases/single.txt $(STIM_DEPS)
 	@mkdir -p build/stim
 	$(PYTHON) benches/stimulus.py $< $@ 14

@@ -4,7 +4,9 @@
 The detector pass (benches/channel.sp) and the test pass (benches/channel_test.sp, with the self-test
 sequencer in ngspice's d_cosim) run as two ngspice processes, because d_cosim holds one Icarus run a
 process and hangs on a second transient. With --detector the detector pass runs alone, for the
-crossings of the ranges (signoff/crossings.toml), where production test does not run. Each deck gets
+crossings of the ranges (signoff/crossings.toml), where production test does not run. With --late it
+runs alone on build/stim/pattern64_late.inc, every event 0.5 ns after its slot's clk edge, the end of
+the span of early events that the trim table's VTH2 is held for (model/place.py). Each deck gets
 signoff's header and netlist of this corner, the kit's standard cells, and the project's files by
 absolute path. Exits non-zero when a netlist or the sequencer's build is missing, ngspice
 fails, or a waveform can't be read.
@@ -24,22 +26,24 @@ from huedisc import command  # noqa: E402
 
 PASSES = (("detector", "benches/channel.sp", "power_mw"), ("test", "benches/channel_test.sp", "power_test_mw"))
 SEQUENCER = "build/rtl/selftest_cosim"
+PATTERN = "build/stim/pattern64.inc"
+LATE = "build/stim/pattern64_late.inc"
 
 
 class BenchError(Exception):
     """The bench can't give its figures."""
 
 
-def compose(deck, header, netlist, cells):
+def compose(deck, header, netlist, cells, stimulus=PATTERN):
     """The deck with the corner's header, the netlist and the kit's cells after its title line, and its
-    own includes made absolute."""
+    own includes made absolute; the 64-slot pattern's sources taken from `stimulus`."""
     with open(os.path.join(ROOT, deck), encoding="ascii") as handle:
         lines = handle.read().splitlines()
     body = []
     for line in lines[1:]:
         found = re.match(r"\.include\s+(\S+)\s*$", line, re.I)
         if found and not os.path.isabs(found.group(1)):
-            path = os.path.join(ROOT, found.group(1))
+            path = os.path.join(ROOT, stimulus if found.group(1) == PATTERN else found.group(1))
             if not os.path.exists(path):
                 raise BenchError(f"{deck}: no {path}")
             line = f".include {path}"
@@ -68,12 +72,17 @@ def figure(log, name):
 
 
 def passes(arguments):
-    """The passes to run: both, or the detector pass alone with --detector."""
+    """The passes to run: both, or the detector pass alone with --detector or --late."""
     if not arguments:
         return PASSES
-    if arguments == ["--detector"]:
+    if arguments in (["--detector"], ["--late"]):
         return PASSES[:1]
-    raise BenchError(f"unknown arguments {arguments}: the only option is --detector")
+    raise BenchError(f"unknown arguments {arguments}: the options are --detector and --late")
+
+
+def stimulus_of(arguments):
+    """The detector pass's sources: the 64-slot pattern at the bench's phase, or 0.5 ns with --late."""
+    return LATE if arguments == ["--late"] else PATTERN
 
 
 def main(arguments):
@@ -94,7 +103,7 @@ def main(arguments):
 
     cells = command.kit_library()
     for name, deck, power in chosen:
-        log = run(name, compose(deck, header, netlist, cells), workdir)
+        log = run(name, compose(deck, header, netlist, cells, stimulus_of(arguments)), workdir)
         print(f"{power} = {figure(log, power):.4f}")
     if len(chosen) > 1:
         channel_check.check(workdir, float(vdd))

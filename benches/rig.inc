@@ -1,5 +1,5 @@
 * Bench front of the whole channel, shared by the channel and pulse decks: supplies, bias currents,
-* kit buffers for clock, strobe, self-test level and test_en, trim selects and thresholds from the
+* clock and strobe at the pins, kit buffers for the self-test level and test_en, trim selects and thresholds from the
 * trim table through a source impedance, the detector's 0.5 pF, the channel and its loads. The deck
 * that includes it supplies the sources of clk_src, strobe_src, level_src, ten_src and Idet on det_in
 * (build/stim/*.inc, from benches/stimulus.py, or the self-test sequencer), sets det (1: detector
@@ -17,9 +17,11 @@ Iibias vtb ibias PWL(0 0 1n 0 21n 10u)
 Iib_dac vtb ib_dac PWL(0 0 1n 0 21n 90n)
 * Detector model: Idet (in the stimulus file) in parallel with 0.5 pF; both scale with det.
 Cdet det_in 0 {max(det*0.5p, 1e-18)}
-* Clock, strobe, self-test level and test_en through kit buffers on the bench's supply (real edges).
-xbclk clk_src 0 0 vtb vtb clk sky130_fd_sc_hd__clkbuf_4
-xbstr strobe_src 0 0 vtb vtb strobe sky130_fd_sc_hd__buf_2
+* Clock and strobe at the pins as the tester gives them: the sources' 100 ps edges, scaled with the
+* supply ramp, so an event `phase` after its slot's edge starts that long after the clk pin's edge.
+Bclk clk 0 V = v(clk_src) * v(vtb) / {vdd}
+Bstr strobe 0 V = v(strobe_src) * v(vtb) / {vdd}
+* The self-test level and test_en through kit buffers on the bench's supply (real edges).
 xblvl level_src 0 0 vtb vtb level sky130_fd_sc_hd__buf_2
 xbten ten_src 0 0 vtb vtb test_en sky130_fd_sc_hd__buf_2
 * Trim selects from the trim table, through 1 kOhm.

@@ -63,7 +63,7 @@ Review of the plan (R1-R12)
      - a cascoded preamp ahead of each StrongARM, thresholds through the signal's source impedance; at
        most 2 mV
      - ``pulse`` (``kick_mv``), ``decision`` (``kick_mv``)
-     - kick 0.29-0.57 mV (pulse, idle edges) and 0.24-0.73 mV with comparator 1 flipping (decision, extracted), within the 2 mV aim at every corner
+     - kick 0.31-0.56 mV (pulse, idle edges) and 0.24-0.73 mV with comparator 1 flipping (decision, extracted), within the 2 mV aim at every corner
    * - R7
      - without a detector ``in`` carries 0.25-0.3 pF instead of 0.8 pF, so a DAC pass with the detector
        attached certifies a set-up production never has
@@ -84,7 +84,7 @@ Review of the plan (R1-R12)
      - pfet_01v8_lvt input pair; the peak budget written per corner; res low with cap high as a recorded
        run
      - ``pulse`` and ``noise`` at every corner; ``make record-peak``
-     - peak 173.8-262.4 mV over the corners (pulse, schematic front end); res low with cap high 138.8 / 135.1 / 203.3 mV at ss_hot / ss_cold / ff_cold (benches/rescap.sh, schematic; doc/records), over the 115 mV aim at every corner
+     - peak 173.6-262.5 mV over the corners (pulse, schematic front end); res low with cap high 138.8 / 135.1 / 203.3 mV at ss_hot / ss_cold / ff_cold (benches/rescap.sh, schematic; doc/records), over the 115 mV aim at every corner
    * - R10
      - the counting rule could pass on nothing and file noise hits as dark counts
      - serious
@@ -125,14 +125,14 @@ Review of the first cut (R13-R25)
      - critical
      - a constant-gm core near 2 mA with gain-boosted cascodes, a cascoded gain stage with a small pair, followers into the comparators, tau_F 4-5 ns; thresholds placed on the pulse sampled 0.25 ns before the edge
      - ``pulse`` (``t_peak_ns``, ``vth1_margin_mv``, ``vth2_margin_mv``); ``function``
-     - t_peak 4.55 ns at ff_cold, 5.28 at ss_cold, 5.15 at tt and 5.89 at ss_hot (pulse, schematic front end; pending ``pulse_speed``); threshold margins at least 8.2 mV for the detector pass at every corner (ss_hot, VTH2); ``function`` met at every corner in both passes (channel)
+     - t_peak 4.55 ns at ff_cold, 5.20 at ss_cold, 5.08 at tt and 5.87 at ss_hot (pulse, schematic front end; pending ``pulse_speed``); threshold margins at least 15.5 mV for the detector pass at every corner (ss_hot, VTH2); ``function`` met at every corner in both passes (channel)
    * - R14
      - the peak moved 1.49 times from ss_cold to ss_hot (97.0 against 144.8 mV), more than one threshold
        pair can follow
      - critical
      - a constant-gm reference sets the gain stage's tail and the TIA core; no cross-coupled load; its start-up has its own circuit
      - ``pulse`` (peak at ss_hot within 15% of ss_cold); ``startup``
-     - ss_hot against ss_cold 1.07 (186.8 against 173.8 mV; pulse), within 15%; drift terms at ss_hot against ss_cold: chain gain 1.09 (16.90 against 15.45) and TIA 1/omega0 1.14 (3.43 against 3.02 ns; noise, schematic); start-up 0.26-0.64 us (startup)
+     - ss_hot against ss_cold 1.08 (186.9 against 173.6 mV; pulse), within 15%; drift terms at ss_hot against ss_cold: chain gain 1.09 (16.90 against 15.45) and TIA 1/omega0 1.14 (3.43 against 3.02 ns; noise, schematic); start-up 0.26-0.64 us (startup)
    * - R15
      - the DAC's charge ran 81-257 aC over 30 mismatch samples at tt, 10 of 30 within the row
      - serious
@@ -167,7 +167,7 @@ Review of the first cut (R13-R25)
      - serious
      - G about 12.6-13.6 with CF_eff from a 2 um MIM; the followers free RL for gain
      - ``pulse`` (``peak_mv``) at every corner; ``make record-peak``
-     - peak 173.8-262.4 mV (pulse), over the 115 mV aim at every corner; chain gain 15.5-17.9 (noise, schematic)
+     - peak 173.6-262.5 mV (pulse), over the 115 mV aim at every corner; chain gain 15.5-17.9 (noise, schematic)
    * - R20
      - a 1.0 ns TIA rise is out of reach at 1.5 mA with 0.45 pF on ``out``
      - serious
@@ -239,7 +239,7 @@ Second review of the plan (cases 1-3)
      - ``signoff/discriminator.toml``; ``offset``, ``decision``, ``channel`` on the extraction
      - drawn and extracted (R17); offset sigma 2.72 and 3.39 mV for comparators 1 and 2 (offset, extracted)
 
-Findings of the model, the self-test logic and the flow (P1-P5)
+Findings of the model, the self-test logic and the flow (P1-P7)
 ----------------------------------------------------------------
 
 The error model, the sequencer in the channel and the flow were run at the signoff corners. These
@@ -260,7 +260,7 @@ findings come from those runs.
      - serious
      - the tester applies a test pair of its own, placed at 27 C on the DAC's transistor event at the strobe's phase, each threshold in the middle of its noiseless window (ss 68.0 / 161.5 mV)
      - ``function`` (both passes, every corner); ``pulse`` margins of the DAC pass against the test pair
-     - ``function`` met at every corner in both passes, and the sequencer's counts equal the slot check's (channel); the test pairs lie at least 19.2 mV inside the DAC pass's windows (ss_hot, VTH2) and the stored pairs at least 8.2 mV inside the detector's (ss_hot, VTH2; pulse); the fast die's test pair lies 11.7 mV inside the DAC pass's VTH2 window at ff, 85 C, 1.71 V (pulse)
+     - ``function`` met at every corner in both passes, and the sequencer's counts equal the slot check's (channel); the test pairs lie at least 21.1 mV inside the DAC pass's windows (ss_hot, VTH2) and the stored pairs at least 15.5 mV inside the detector's (ss_hot, VTH2; pulse); the fast die's test pair lies 10.6 mV inside the DAC pass's VTH2 window at ff, 85 C, 1.71 V (pulse)
    * - P2
      - the fast die's error rate is 12.31% at ff_cold and 10.37% at ff 27 C; its peak falls from 241 to 121 mV from -20 to 85 C at 1.89 V (model)
      - serious
@@ -284,13 +284,19 @@ findings come from those runs.
      - moderate
      - none in this cut; the noiseless channel bench and the window-middle test pair make the function rows, and the figure is printed (``error_rate_test_pct``)
      - ``model``
-     - 17.0 / 20.9 / 11.2 / 17.2% at tt / ss_hot / ss_cold / ff_cold (model)
+     - 17.0 / 20.9 / 11.4 / 17.0% at tt / ss_hot / ss_cold / ff_cold (model)
    * - P6
      - fast die, 85 C, 1.71 V: 7 of 21 events missed; high passives double-counted
      - critical
      - TIA boosters kept saturated, gain-stage cascode resized, RF 53 um; high-passive fast die: code 0, own pair
      - ``function_fast_hot_low`` (crossings)
      - 0 slots at both crossings (channel)
+   * - P7
+     - ss_hot, events 0.2 ns after the clk pin: pile-up tails counted again
+     - serious
+     - clock at the pin; each VTH2 held where early events count right (slow die 185.5 mV)
+     - ``function_early``
+     - 0 slots, every corner (channel_late)
 
 Where the design differs from the plan
 --------------------------------------
@@ -321,7 +327,7 @@ Where the design differs from the plan
 - The trim table takes the die's resistor class as well as its process (``trim_rc``, measured by
   the test program; in the decks read from the kit's sheet resistance). A slow die with low passives
   has a shorter pulse that undershoots, and its DAC pass's VTH2 window meets the nominal slow die's
-  over 10 mV only, so it takes 45.8 and 108.6 mV in both modes; the channel counted every slot there
+  over 12 mV only, so it takes 45.8 and 108.6 mV in both modes; the channel counted every slot there
   on the fourth cut (``make record-channel-passives``). A fast die with high passives takes code 0
   and its own pair, and the channel counts every slot at 85 C, 1.71 V (``signoff/crossings.toml``)
   and at -20 C, 1.89 V (channel detector pass).

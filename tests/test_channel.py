@@ -152,9 +152,46 @@ def test_detector_pass_alone_needs_its_waveform(tmp_path):
 def test_bench_runs_both_passes_unless_told():
     assert [name for name, _, _ in bench.passes([])] == ["detector", "test"]
     assert bench.passes(["--detector"]) == (("detector", "benches/channel.sp", "power_mw"),)
-    for arguments in (["--test"], ["--detector", "--detector"], ["detector"]):
+    assert bench.passes(["--late"]) == (("detector", "benches/channel.sp", "power_mw"),)
+    for arguments in (["--test"], ["--detector", "--detector"], ["detector"], ["--late", "--detector"]):
         with pytest.raises(bench.BenchError):
             bench.passes(arguments)
+
+
+def test_late_pass_takes_the_late_pattern(tmp_path):
+    assert bench.stimulus_of([]) == bench.stimulus_of(["--detector"]) == "build/stim/pattern64.inc"
+    assert bench.stimulus_of(["--late"]) == "build/stim/pattern64_late.inc"
+    stim = tmp_path / "build" / "stim"
+    stim.mkdir(parents=True)
+    for name in ("pattern64.inc", "pattern64_late.inc"):
+        (stim / name).write_text("* sources\n")
+    root = bench.ROOT
+    try:
+        bench.ROOT = str(tmp_path)
+        (tmp_path / "benches").mkdir()
+        (tmp_path / "benches" / "deck.sp").write_text("title\n.include build/stim/pattern64.inc\n.end\n")
+        late = bench.compose("benches/deck.sp", "h.spice", "n.spice", "c.spice", bench.stimulus_of(["--late"]))
+        normal = bench.compose("benches/deck.sp", "h.spice", "n.spice", "c.spice")
+    finally:
+        bench.ROOT = root
+    assert f".include {stim / 'pattern64_late.inc'}" in late and "pattern64.inc" not in late
+    assert f".include {stim / 'pattern64.inc'}" in normal and "pattern64_late" not in normal
+
+
+def test_stimulus_takes_a_phase(tmp_path):
+    stimulus = importlib.import_module("stimulus")
+    source = os.path.join(ROOT, "tests", "cases", "pattern64.txt")
+    first = TIMING.start(TIMING.injected(PATTERN).index(1))
+    for argv, phase in (([source, "a.inc"], 0.2e-9), ([source, "a.inc", "--phase", "0.5"], 0.5e-9),
+                        ([source, "a.inc", "--phase", "0.5", "6"], 0.5e-9)):
+        out = tmp_path / "a.inc"
+        stimulus.main(["stimulus.py"] + [str(out) if a == "a.inc" else a for a in argv])
+        text = out.read_text()
+        assert f"t_event1={(first + phase) * 1e9:.4f}n" in text
+        assert f"Events start {phase * 1e9:g} ns after" in text
+    for argv in ([source, "a.inc", "--phase"], [source, "a.inc", "--phase", "5"], [source, "a.inc", "--phase", "-0.1"]):
+        with pytest.raises(SystemExit):
+            stimulus.main(["stimulus.py"] + [str(tmp_path / a) if a == "a.inc" else a for a in argv])
 
 
 def test_test_pass_timing():

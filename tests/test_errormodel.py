@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import bench  # noqa: E402
+import place  # noqa: E402
 from huedisc import errormodel as em  # noqa: E402
 from huedisc import pattern  # noqa: E402
 from huedisc.counting import count  # noqa: E402
@@ -200,6 +201,40 @@ def test_placement_without_noise_takes_the_middle_of_each_window():
     quiet_pair = em.place(quiet(noisy), seed=7, events=2000, isolated_events=500, step_mv=1.0, phase=0.2e-9)
     pair = em.place(noisy, seed=7, events=2000, isolated_events=500, step_mv=1.0, phase=0.2e-9, noisy=False)
     assert pair == pytest.approx(quiet_pair, abs=1.0)
+
+
+def test_vth2_window_is_the_pulse_windows_at_the_phases():
+    # the noiseless span of VTH2 at one phase is that phase's window from the samples (lower edge from
+    # a pile-up's tail, upper from a pair's second sample); over two phases it is their common part
+    figures = synthetic()
+    t = np.arange(len(figures["pulse_mv"])) * 0.1
+
+    def window(phase_ns):
+        p1, p2, p3, p4 = (float(np.interp(n * 5 - 0.25 - phase_ns, t, figures["pulse_mv"])) for n in range(1, 5))
+        return max(p2, p2 + p3, p2 + p3 + p4), min(p1 + p2, p1 + p2 + p3)
+
+    low, high = em.vth2_window(figures, 60.0, [0.2e-9], seed=7, events=1000)
+    assert low == pytest.approx(window(0.2)[0], abs=0.6)
+    assert high == pytest.approx(window(0.2)[1], abs=0.6)
+    # a later phase samples the tail earlier, higher: the lower edge rises, and the common span
+    # of both phases takes the later phase's lower edge and the smaller upper edge, in either order
+    late = em.vth2_window(figures, 60.0, [1.0e-9], seed=7, events=1000)
+    assert late[0] > low + 5
+    for phases in ([0.2e-9, 1.0e-9], [1.0e-9, 0.2e-9]):
+        both = em.vth2_window(figures, 60.0, phases, seed=7, events=1000)
+        assert both == pytest.approx((late[0], min(high, late[1])), abs=0.01)
+
+
+def test_vth2_window_fails_where_no_threshold_serves():
+    # VTH1 above every sample: lone events are lost whatever VTH2 is
+    with pytest.raises(ValueError, match="no VTH2"):
+        em.vth2_window(synthetic(), 500.0, [0.2e-9], seed=7, events=500)
+
+
+def test_placed_vth2_moves_the_least_way_into_its_span():
+    assert place.held(178.1, 185.83, 281.5) == pytest.approx(185.9)   # below: up to the span, inside it
+    assert place.held(290.0, 185.83, 281.57) == pytest.approx(281.5)  # above: down to it
+    assert place.held(236.7, 202.0, 366.0) == pytest.approx(236.7)    # inside: kept
 
 
 def test_stored_thresholds_lose_to_replaced_ones_when_the_gain_drifts():

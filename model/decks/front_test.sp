@@ -14,13 +14,12 @@ Rrf1 rf1_src rf_sel1 1k
 Vcf cf_src 0 {vdd*trim_cf_sel}
 Rcf cf_src cf_sel 1k
 
-* The strobe's 1.8 ns window opens at t_event (0.2 ns after its slot's rising edge) and the level is
-* high over the slot, both through kit buffers into the channel's AND gate, as in benches/rig.inc, so
-* the DAC's event carries the gate's delay and edges.
+* The strobe's 1.8 ns window opens at its pin at t_event (0.2 ns after its slot's rising edge, 100 ps
+* edges), and the level is high over the slot through a kit buffer; both go into the channel's AND
+* gate, as in benches/rig.inc, so the DAC's event carries the gate's delay and edges.
 .param t_event=10n
-Vstrobe strobe_src 0 pwl(0 0 {t_event-0.05n} 0 {t_event+0.05n} {vdd} {t_event+1.75n} {vdd} {t_event+1.85n} 0)
+Vstrobe strobe 0 pwl(0 0 {t_event-0.05n} 0 {t_event+0.05n} {vdd} {t_event+1.75n} {vdd} {t_event+1.85n} 0)
 Vlevel level_src 0 pwl(0 0 {t_event-2.75n} 0 {t_event-2.65n} {vdd} {t_event+2.25n} {vdd} {t_event+2.35n} 0)
-xbstr strobe_src 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 xblvl level_src 0 0 vdd vdd level sky130_fd_sc_hd__buf_2
 xtrig level strobe 0 0 vdd vdd trig sky130_fd_sc_hd__and2_1
 Cw_trig trig 0 2f

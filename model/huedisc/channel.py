@@ -123,10 +123,10 @@ def _clock_and_strobe(timing):
     period, half = timing.slot, timing.slot / 2
     first_rise = timing.t_first % period  # every t_k is first_rise + n * period
     return [
-        "* Clock source: 50% duty, rising edges (half-way up) on every t_k.",
+        "* Clock at the clk pin (benches/rig.inc): 50% duty, rising edges (half-way up) on every t_k.",
         f"Vclk_src clk_src 0 PULSE(0 {{vdd}} {(first_rise - timing.edge / 2) * 1e9:.4f}n {timing.edge * 1e9:g}n "
         f"{timing.edge * 1e9:g}n {(half - timing.edge) * 1e9:.4f}n {period * 1e9:g}n)",
-        "* Tester strobe: 1.8 ns, starting `phase` after every rising edge (ANDed on chip with the level).",
+        "* Tester strobe at its pin: 1.8 ns, starting `phase` after every rising edge (ANDed on chip with the level).",
         f"Vstrobe_src strobe_src 0 PULSE(0 {{vdd}} {(first_rise + timing.phase - timing.edge / 2) * 1e9:.4f}n "
         f"{timing.edge * 1e9:g}n {timing.edge * 1e9:g}n {(timing.width - timing.edge) * 1e9:.4f}n {period * 1e9:g}n)",
     ]

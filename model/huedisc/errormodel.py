@@ -284,6 +284,27 @@ def place(figures, seed, events=20000, isolated_events=5000, step_mv=1.0, phase=
     return float(vth1), float(vth2)
 
 
+
+def vth2_window(figures, vth1, phases, seed, events=2000, step_mv=0.5):
+    """(low, high) in mV: the VTH2 span over which the noiseless channel, VTH1 at vth1, counts the random
+    half-occupied pattern right (no miss, no erroneous count) with every event at each of the phases
+    given (s after the clock edge); the span common to all of them. Below it a tail after a pile-up
+    counts again, above it a pile-up's later events are lost. Fails where no VTH2 serves them all."""
+    busy = random_pattern(events, np.random.default_rng(seed))
+    quiet = np.zeros(len(busy))
+    grid = np.arange(step_mv, 2 * max(figures["pulse_mv"]) + step_mv, step_mv)
+    low, high = -np.inf, np.inf
+    for phase in phases:
+        clean = sample_pulses(figures, busy, np.full(len(busy), phase))
+        rows = sweep(dict(figures, vth1_mv=vth1), clean, quiet, busy, grid, 2)
+        right = [value for value, r in zip(grid, rows) if r.missed == 0 and r.erroneous == 0]
+        if not right:
+            raise ValueError(f"no VTH2 counts the pattern right at {phase * 1e9:.2f} ns")
+        low, high = max(low, min(right)), min(high, max(right))
+    if low > high:
+        raise ValueError(f"no VTH2 counts the pattern right at every phase ({low:.1f} > {high:.1f} mV)")
+    return float(low), float(high)
+
 # ---------------------------------------------------------------- figures file
 
 FIGURE_KEYS = ("slot_ns", "lag_ns", "latency", "pulse_step_ns", "pulse_mv", "level_mv", "noise_rms_mv",

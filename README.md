@@ -77,8 +77,9 @@ its RTL in Icarus and its routed netlist. Corners: tt (1.80 V, 27 C), ss_hot (1.
 | function_tt: mismatched slots, both passes (0) | channel | 0 | | | | met |
 | function: mismatched slots, detector pass and test pass (0) | channel | 0 | 0 | 0 | 0 | met |
 | sequencer's shifted-out counts against the slot check, counters (project row, 0) | channel | 0 | 0 | 0 | 0 | met |
+| function_early: mismatched slots, detector pass, events 0.5 ns after the clk edge (project row, 0) | channel_late | 0 | 0 | 0 | 0 | met |
 | ENC, e- rms (<= 200; stretch 150) | noise | 140.5 | 159.2 | 129.9 | 129.8 | met; stretch missed at ss_hot |
-| peak for 160 aC, mV (>= 100) | pulse | 226.6 | 186.8 | 173.8 | 262.4 | met |
+| peak for 160 aC, mV (>= 100) | pulse | 226.4 | 186.9 | 173.6 | 262.5 | met |
 | offset sigma, comparator 1, mV (<= 3.5) | offset, 30 samples, extracted | 2.72 | | | | met |
 | offset sigma, comparator 2, mV (project row, <= 3.5) | offset, 30 samples, extracted | 3.39 | | | | met |
 | decision, 10 mV, ns (<= 1.5) | decision, extracted | | | 1.27 | | met |
@@ -90,7 +91,7 @@ its RTL in Icarus and its routed netlist. Corners: tt (1.80 V, 27 C), ss_hot (1.
 | start-up, us (<= 10) | startup | 0.43 | 0.64 | 0.55 | 0.26 | met |
 | peak at ff, 85 C, 1.71 V, mV (project row, >= 100) | noise | | | | 182.3 | met |
 | ENC at ff, 85 C, 1.71 V, e- (project row, <= 200) | noise | | | | 157.6 | met |
-| error rate, half the slots occupied at random phase, % (<= 8; stretch 4) | model | 6.18 | 7.09 | 6.18 | 10.95 | missed at ff_cold (pending); stretch missed |
+| error rate, half the slots occupied at random phase, % (<= 8; stretch 4) | model | 6.18 | 6.07 | 7.11 | 10.95 | missed at ff_cold (pending); stretch missed |
 | model's peak against the transistors, % (<= 10) | model | 5.79 | 3.06 | 4.57 | 8.99 | met |
 | logic bench, failed tests (0) | logic | 0 | | | | met |
 | reset test, unknown output bits (0) | logic | 0 | | | | met |
@@ -110,11 +111,11 @@ clock branch in the layout, the DAC's switch gate, the gain stage's loads double
 agreement row catches at ff_cold, and an LFSR tap) are all caught.
 
 Other figures from the same runs (front end schematic, discriminator extracted, or model, as named):
-the pulse peaks 5.15 / 5.89 / 5.28 / 4.55 ns after the event at tt / ss_hot / ss_cold / ff_cold
-(pulse); the stored pairs lie at least 8.2 mV (ss_hot, VTH2) inside their detector-pass windows and
-the test pairs at least 19.2 mV (ss_hot, VTH2) inside the DAC pass's (pulse, every corner); the
+the pulse peaks 5.08 / 5.87 / 5.20 / 4.55 ns after the event at tt / ss_hot / ss_cold / ff_cold
+(pulse); the stored pairs lie at least 15.5 mV (ss_hot, VTH2) inside their detector-pass windows and
+the test pairs at least 21.1 mV (ss_hot, VTH2) inside the DAC pass's (pulse, every corner); the
 model's single threshold miscounts 62-70% of the events where the double threshold miscounts 6-11%,
-and its error rate at the worst sampling phase is 14-25% (model, every corner); the peak moves 6.1%
+and its error rate at the worst sampling phase is 13-25% (model, every corner); the peak moves 6.1%
 (ss), 13.7% (tt) and 47.3% (ff) over -20 to 85 C (model, `gain_drift_pct`, against a 15% aim); the
 test pass draws 7.25 mW at tt (channel). Each channel test pass counts 28 events of the LFSR's 64-slot
 frame, 28 true, none missed, erroneous or dark, and the sequencer shifts out the same (channel, every

@@ -45,8 +45,8 @@ The double-threshold register picks one decision each slot:
 
 so after a counted event, the next slot counts only if the pulse stands above the higher threshold
 VTH2, which a pile-up reaches and a lone event's tail does not. An event starting in slot k shows as
-`hit` high over slot k+1 (latency L = 1 at the bench's phase of 0.2 ns), or over slot k+2 for an event
-late in its slot. The counting rule therefore takes a window of L and L+1 slots: a detection in slot k
+`hit` high over slot k+1 (latency L = 1 at the bench's phase, 0.2 ns after the `clk` pin's rising
+edge), or over slot k+2 for an event late in its slot. The counting rule therefore takes a window of L and L+1 slots: a detection in slot k
 matches the oldest unmatched event of slots k-L-1 .. k-L.
 
 RF, CF and the thresholds are set per die at test, at room temperature, and held over supply and
@@ -56,22 +56,25 @@ tells from the die's measured resistor class:
 
 | die | rf_sel1:rf_sel0, cf_sel | tau_F at 27 C | VTH1 | VTH2 | VTH1, test mode | VTH2, test mode |
 |---|---|---|---|---|---|---|
-| ss | 00, 0 | 5.77 ns | 88.2 mV | 178.1 mV | 92.5 mV | 202.5 mV |
+| ss | 00, 0 | 5.77 ns | 88.2 mV | 185.5 mV | 91.5 mV | 197.5 mV |
 | ss, low passives | 00, 0 | | 45.8 mV | 108.6 mV | 45.8 mV | 108.6 mV |
-| tt | 11, 0 | 5.76 ns | 127.2 mV | 236.7 mV | 133.5 mV | 268.5 mV |
-| ff | 11, 0 | 4.12 ns | 128.5 mV | 192.6 mV | 127.0 mV | 245.5 mV |
+| tt | 11, 0 | 5.76 ns | 127.2 mV | 236.7 mV | 132.5 mV | 264.5 mV |
+| ff | 11, 0 | 4.12 ns | 128.5 mV | 192.6 mV | 127.5 mV | 244.0 mV |
 | ff, high passives | 00, 0 | 6.26 ns | 118.4 mV | 222.0 mV | 143.6 mV | 275.0 mV |
 
 tau_F is that of the TIA with the bias cell (schematic) at 27 C, with the process's own passives (ss
 high, ff low) or as named.
 
 The error model (`model/`) places VTH1 on isolated events and VTH2 on a random, half-occupied pattern,
-each where missed and erroneous counts are equal, at 27 C and 1.80 V for each process. In test mode
+each where missed and erroneous counts are equal, at 27 C and 1.80 V for each process. It then holds
+each VTH2 inside the span in which the noiseless model counts that pattern right with its events up to
+0.5 ns after the clock edge at every corner of the process; the slow die's VTH2 takes the foot of its
+span (185.5 .. 261.0 mV), because at 85 C its pulse is slowest and a pile-up's tail highest. In test mode
 every event comes at the strobe's fixed phase, and the DAC's event reaches its first sample later and
 lower than a detector's, so the tester applies a pair of its own. It is placed on the DAC's event at
 27 C, each threshold in the middle of the window in which every pattern is counted right. A die of
 the slow process with low passives takes one pair in both modes, because its pulse is shorter and
-undershoots, and its DAC pass's windows meet the nominal slow die's over 10 mV only. A die of the fast
+undershoots, and its DAC pass's windows meet the nominal slow die's over 12 mV only. A die of the fast
 process with high passives has a pulse twice as long (tau_F 8.45 ns at code 3), for which no pair
 serves both -20 and 85 C; it takes the shortest code and a pair that the channel's detector pass
 counts right at -20 C, 1.89 V and at 85 C, 1.71 V (benches/channel.py --detector, front end
@@ -119,15 +122,16 @@ netlists at the same corner.
 |---|---|---|---|---|---|---|
 | miscounted slots, detector pass and test pass | channel, schematic and extracted | 0 | 0 | 0 | 0 | 0 |
 | sequencer's counts against the slot check | channel, schematic and extracted, RTL in d_cosim | 0 | 0 | 0 | 0 | 0 |
+| miscounted slots, detector pass, events 0.5 ns after the `clk` edge | channel_late, schematic and extracted | 0 | 0 | 0 | 0 | 0 |
 | ENC, e- rms | noise, schematic | 200 | 140.5 | 159.2 | 129.9 | 129.8 |
-| peak for 160 aC, mV | pulse, schematic and extracted | >= 100 | 226.6 | 186.8 | 173.8 | 262.4 |
-| peak after the event's start, ns | pulse, schematic and extracted | | 5.15 | 5.89 | 5.28 | 4.55 |
+| peak for 160 aC, mV | pulse, schematic and extracted | >= 100 | 226.4 | 186.9 | 173.6 | 262.5 |
+| peak after the event's start, ns | pulse, schematic and extracted | | 5.08 | 5.87 | 5.20 | 4.55 |
 | injected charge, aC | dac, schematic | 136-184 | 162.7 | 154.1 | 166.0 | 168.8 |
 | DAC settled after test_en, us | dac_entry, schematic | 5.12 | 3.0 | 3.0 | 3.0 | 2.0 |
 | power, mW | channel, schematic and extracted | 8 (tt) | 7.16 | 5.93 | 4.58 | 8.91 |
 | worst loop phase margin, deg | stability, schematic and extracted | >= 45 | 54.5 | 56.9 | 55.8 | 53.1 |
 | bias start-up, us | startup, schematic | 10 | 0.43 | 0.64 | 0.55 | 0.26 |
-| error rate, half the slots occupied, random phase, % | model | 8 | 6.18 | 7.09 | 6.18 | **10.95** |
+| error rate, half the slots occupied, random phase, % | model | 8 | 6.18 | 6.07 | 7.11 | **10.95** |
 | error rate with a single threshold, % | model | | 66.6 | 69.8 | 65.6 | 61.6 |
 | model's peak against the transistors, % | model | 10 | 5.79 | 3.06 | 4.57 | 8.99 |
 

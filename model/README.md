@@ -85,21 +85,31 @@ process's passives). In that mode the bench also prints `vth1_placed_mv` and `vt
 Where missed and erroneous stay equal over a stretch of the sweep (both zero, say), the middle of the
 stretch is taken. This is the rule of Zaki and Nihtianov, "Characterization Challenges of a Low Noise
 Charge Detection ROIC" (sections III-B and IV). The generator writes the pairs into `spice/trim.spice`
-between its marker lines, keeping the pair of the slow die with low passives, and then runs the
-model at the four signoff corners with the stored pairs, never placing them again at a corner. A
-gain that moves with temperature therefore shows as missed counts on one side of room temperature
-and erroneous counts on the other.
+between its marker lines, keeping the pairs of the dies whose passives lie at the far end from their
+process's corner, and then runs the model at the four signoff corners with the stored pairs, never
+placing them again at a corner. A gain that moves with temperature therefore shows as missed counts
+on one side of room temperature and erroneous counts on the other.
+
+One more bound holds each VTH2 (`errormodel.vth2_window`): the span in which the noiseless model,
+with the placed VTH1, counts 2,000 events of the half-occupied pattern right with every event at one
+phase, taken at each phase from 0 to 0.5 ns after the clock edge (the channel bench's 0.2 ns and
+0.3 ns more) and at every corner of the process, their common part. Below it a pile-up's tail counts
+again, above it a pile-up's later events are lost. A VTH2 outside its span is moved to its nearer
+edge, and that process's corners are run again. The slow die's balance at 27 C, 178.1 mV, lies under
+its span (185.5 .. 261.0 mV), because at ss_hot the pulse is slowest and its tail highest, so it
+takes 185.5 mV; tt (202.0 .. 366.5 mV) and ff (131.0 .. 388.0 mV) keep theirs. The spans go into
+`model/figures.json` as `early_vth2_span_mv`.
 
 ## The test pair
 
 In production test the DAC injects through the channel's strobe gate, test_en connects the DAC's
 own 0.5 pF and turns its dump buffer on, and the tester applies a threshold pair of its own. A third
 deck (`model/decks/front_test.sp`) holds the channel in that mode: the operating point, `.noise` at
-vd with the strobe low, and one DAC event through kit buffers and the AND gate, as `benches/rig.inc`
-drives it. The kit cells are cut from the PDK's library into the run folder, because a command bench
+vd with the strobe low, and one DAC event through the AND gate, the strobe at its pin and the level
+through a kit buffer, as `benches/rig.inc` drives them. The kit cells are cut from the PDK's library into the run folder, because a command bench
 gets none from signoff. The test pulse is that transistor event above its level. We take it rather
 than an inverse transform because the DAC's current is not the detector's trapezoid. At tt its samples
-at the 0.2 ns phase are 153.5, 113.9, 43.5 and 5.7 mV, against 153.6, 114.6, 43.9 and 5.7 mV in the
+at the 0.2 ns phase are 177.8, 131.8, 56.2 and 18.1 mV, against 177.9, 132.7, 56.6 and 18.2 mV in the
 pulse bench's DAC pass. The offsets are the normal pair's, since the trip points move by a fraction
 of a millivolt with the threshold.
 
