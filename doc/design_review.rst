@@ -132,7 +132,7 @@ Review of the first cut (R13-R25)
      - critical
      - a constant-gm reference sets the gain stage's tail and the TIA core; no cross-coupled load; its start-up has its own circuit
      - ``pulse`` (peak at ss_hot within 15% of ss_cold); ``startup``
-     - ss_hot against ss_cold 1.08 (186.9 against 173.6 mV; pulse), within 15%; drift terms at ss_hot against ss_cold: chain gain 1.09 (16.90 against 15.45) and TIA 1/omega0 1.14 (3.43 against 3.02 ns; noise, schematic); start-up 0.26-0.64 us (startup)
+     - ss_hot against ss_cold 1.08 (186.9 against 173.6 mV; pulse), within 15%; drift terms at ss_hot against ss_cold: chain gain 1.09 (16.90 against 15.45) and TIA 1/omega0 1.14 (3.43 against 3.02 ns; noise, schematic); start-up 0.26-0.64 us after a 20 ns supply ramp (startup)
    * - R15
      - the DAC's charge ran 81-257 aC over 30 mismatch samples at tt, 10 of 30 within the row
      - serious
@@ -309,7 +309,7 @@ Where the design differs from the plan
   the budget, and its poly resistor mismatch is a large part of the comparator's offset.
 - The TIA's cascodes are gain-boosted, because an A0 of a few hundred let Cin/A0 move CF_eff with
   temperature. The bias tree's ``vcasp`` no longer drives anything in the TIA, but stays on the port.
-- The benches start comparing 800 ns after the supply ramp. A start-up timer in the TIA bypasses the
+- The benches start comparing 800 ns after their 20 ns supply ramp. A start-up timer in the TIA bypasses the
   bias filters and shorts RF for its first 0.21-0.42 us.
 - The DAC is powered down while ``test_en`` is low, and its dump buffer's gate is switched off
   ``in``. Running in normal mode, the buffer's noise reached ``in`` through its input device's gate

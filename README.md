@@ -28,10 +28,11 @@ The TIA core and the gain stage's tail take their current from a constant-gm ref
 resistor is the same poly as the gain stage's loads, so gain and rise follow resistor ratios more
 than temperature. Source followers drive the two comparators, each a differential-difference preamp
 ahead of a StrongARM. A start-up timer in the TIA bypasses its bias filters for the first few hundred
-nanoseconds after the supply ramp, so every bench starts comparing 800 ns after it. The trim table
-(`spice/trim.spice`) holds rf_sel, cf_sel and the two thresholds that a die gets at test, one set per
-process and, for a slow die with low passives and a fast die with high passives, one by the die's
-measured resistor class, held over supply and temperature.
+nanoseconds after the supply ramp, so every bench, whose supply ramps up in 20 ns, starts comparing
+800 ns after the ramp starts. The trim table (`spice/trim.spice`) holds rf_sel, cf_sel and the two
+thresholds that a die gets at test, one set per process and, for a slow die with low passives and a
+fast die with high passives, one by the die's measured resistor class, held over supply and
+temperature.
 
 While `test_en` is low the DAC is powered down and its buffer's gate is switched off `in`, so in
 normal mode it puts about 7 fF and no noise on `in` (.ac on the cell, tt, schematic). Running, its
@@ -88,7 +89,7 @@ its RTL in Icarus and its routed netlist. Corners: tt (1.80 V, 27 C), ss_hot (1.
 | charge 6 us after test_en, aC (project row, 136-184) | dac_entry | 162.9 | 154.5 | 174.2 | 169.5 | met |
 | power, mW (<= 8) | channel | 7.16 | 5.93 | 4.58 | 8.91 | met (row at tt) |
 | worst phase margin, deg (>= 45) | stability | 54.5 | 56.9 | 55.8 | 53.1 | met |
-| start-up, us (<= 10) | startup | 0.43 | 0.64 | 0.55 | 0.26 | met |
+| start-up after a 20 ns supply ramp, us (<= 10) | startup | 0.43 | 0.64 | 0.55 | 0.26 | met |
 | peak at ff, 85 C, 1.71 V, mV (project row, >= 100) | noise | | | | 182.3 | met |
 | ENC at ff, 85 C, 1.71 V, e- (project row, <= 200) | noise | | | | 157.6 | met |
 | error rate, half the slots occupied at random phase, % (<= 8; stretch 4) | model | 6.18 | 6.07 | 7.11 | 10.95 | missed at ff_cold (pending); stretch missed |

@@ -18,7 +18,7 @@ the kit's stock OpenROAD flow on sky130hd.
 |---|---|---|
 | in | in | TIA input, to the detector's pad; the DAC injects here too |
 | ibias | in | 10 uA bias reference current |
-| ib_dac | in | 90 nA DAC reference current |
+| ib_dac | in | 90 nA DAC reference current, from a source with no capacitance on the pin beyond the cell's own (Production test) |
 | clk | in | 200 MHz slot clock; the comparators sample on the rising edge, hit changes on the falling edge |
 | inj_level | in | self-test level from the sequencer, high over the slot of each injected event |
 | strobe | in | tester's 1.8 ns window in every slot; the DAC injects while inj_level AND strobe |
@@ -65,6 +65,16 @@ tells from the die's measured resistor class:
 tau_F is that of the TIA with the bias cell (schematic) at 27 C, with the process's own passives (ss
 high, ff low) or as named.
 
+The pairs are differential thresholds about vcm for the process's nominal die, and a die gets them
+about its own measured level of `outp - outn`: mismatch moves that level from die to die by more than
+the pairs' margins. The test program measures it at 27 C and 1.80 V with `test_en` low and no charge
+on `in`: it steps each threshold pair through zero and reads that comparator's decision on its test
+pad (`c1`, `c2`) over many slots. The threshold at which the pad reads high in half the slots is the
+die's level as that comparator sees it, offset included; the nominal die's is -14.9 mV (ss), +0.4 mV
+(tt) and +16.0 mV (ff) for both comparators to within 0.1 mV (model bench, 27 C, 1.80 V, schematic
+front end, the extracted discriminator's systematic offsets). Each threshold of the table moves by
+the die's difference from that figure.
+
 The error model (`model/`) places VTH1 on isolated events and VTH2 on a random, half-occupied pattern,
 each where missed and erroneous counts are equal, at 27 C and 1.80 V for each process. It then holds
 each VTH2 inside the span in which the noiseless model counts that pattern right with its events up to
@@ -84,8 +94,12 @@ schematic).
 
 The tester raises `start` of the self-test sequencer. The sequencer raises `test_en`, which powers the
 DAC and switches its 0.5 pF detector model onto `in`, and waits 1024 cycles (5.12 us) while the DAC and
-the TIA settle (the `dac_entry` bench shows the charge within 2% after 3 us at every corner). It then
-runs an injection frame of N slots. A 16-bit LFSR (x^16 + x^15 + x^13 + x^4 + 1, seed 0xACE1) occupies
+the TIA settle (the `dac_entry` bench shows the charge within 2% after 3 us at every corner). That
+holds for a 90 nA source with no capacitance on `ib_dac` beyond the cell's own, as in the bench. While
+`test_en` is low the DAC holds `ib_dac` at 0 V, so after `test_en` rises the 90 nA must first charge
+whatever else hangs on the pin (a pad's capacitance, say); that lengthens the entry, and the
+sequencer's parameter `ENTRY_CYCLES` (`rtl/selftest.sv`) must then be raised to cover it. It then runs
+an injection frame of N slots. A 16-bit LFSR (x^16 + x^15 + x^13 + x^4 + 1, seed 0xACE1) occupies
 about half of them, and the sequencer raises `inj_level` on the falling edge before each occupied slot.
 The channel ANDs it with the tester's strobe, so each event is 90 nA for 1.8 ns, 0.2 ns after the
 rising edge. After L+1 tail slots a dark frame of D slots follows with injection off. The sequencer
@@ -130,12 +144,14 @@ netlists at the same corner.
 | DAC settled after test_en, us | dac_entry, schematic | 5.12 | 3.0 | 3.0 | 3.0 | 2.0 |
 | power, mW | channel, schematic and extracted | 8 (tt) | 7.16 | 5.93 | 4.58 | 8.91 |
 | worst loop phase margin, deg | stability, schematic and extracted | >= 45 | 54.5 | 56.9 | 55.8 | 53.1 |
-| bias start-up, us | startup, schematic | 10 | 0.43 | 0.64 | 0.55 | 0.26 |
+| bias start-up after a 20 ns supply ramp, us | startup, schematic | 10 | 0.43 | 0.64 | 0.55 | 0.26 |
 | error rate, half the slots occupied, random phase, % | model | 8 | 6.18 | 6.07 | 7.11 | **10.95** |
 | error rate with a single threshold, % | model | | 66.6 | 69.8 | 65.6 | 61.6 |
 | model's peak against the transistors, % | model | 10 | 5.79 | 3.06 | 4.57 | 8.99 |
 
-The comparators' offset sigma is 2.72 mV (comparator 1) and 3.39 mV (comparator 2) over 30 fixed-seed
+The start-up row holds for the benches' 20 ns supply ramp; after a 10 us ramp the bias nets settle
+0.10 / 0.24 / 0.20 / 0 us after its end at tt / ss_hot / ss_cold / ff_cold (startup, schematic). The
+comparators' offset sigma is 2.72 mV (comparator 1) and 3.39 mV (comparator 2) over 30 fixed-seed
 mismatch samples at tt, and the decision time with 10 mV overdrive is 1.27 ns at ss_cold (offset and
 decision, extracted). At fast transistors, 85 C and 1.71 V, the peak is 182.3 mV and the ENC 157.6 e-
 (noise, schematic), and the channel's detector pass counts every slot of the 64-slot pattern with low
