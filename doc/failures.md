@@ -476,14 +476,14 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   sits at the foot of its window at ss_hot, where the pulse is slowest (t_peak 5.87 ns) and a pile-up's
   tail highest; an event later in its slot is sampled earlier on that tail. On this cut (VTH2 178.1 mV)
   the mended bench, with clock and strobe at the pins, still counted the 64-slot pattern right at
-  ss_hot, but a pattern of runs of one to five events counted the tails of the runs of three to five
+  ss_hot, but a pattern of runs of one to five events counted the tails of the runs of three and four
   again with the events 0.5 ns after the edge, and at 0.2 ns with VTH2 170.0 mV (not with 174.0 mV;
   channel detector pass, front end schematic, extracted discriminator). Fix: `model/place.py` holds
   each VTH2 inside the span in which the noiseless model counts the random pattern right for events 0
   to 0.5 ns after the edge at every corner of its process. The slow die takes 185.5 mV (span 185.5 ..
   261.0 mV); its model error rate is 6.07% at ss_hot (7.09% before) and 7.11% at ss_cold (6.18%).
-  With 186 mV the runs of one to five count right from 0.2 to 0.6 ns, and a triple's tail counts
-  again at 0.7 ns. The new row `function_early` runs the 64-slot pattern with its events at 0.5 ns;
+  With 186 mV the runs of one to five count right with the events at 0.2, 0.5 and 0.6 ns, and a
+  triple's tail counts again at 0.7 ns. The new row `function_early` runs the 64-slot pattern with its events at 0.5 ns;
   with 178.1 mV it counted the slot after the triple again at ss_hot. The model's DAC deck now drives
   the strobe at its pin as the bench does, and the test pairs were placed again (ss 91.5 / 197.5, tt
   132.5 / 264.5, ff 127.5 / 244.0 mV). Not tried: a shorter tail for the slow die, which has the
