@@ -1,9 +1,10 @@
 * Bench front of the whole channel, shared by the channel and pulse decks: supplies, bias currents,
-* clock and strobe at the pins, kit buffers for the self-test level and test_en, trim selects and thresholds from the
-* trim table through a source impedance, the detector's 0.5 pF, the channel and its loads. The deck
-* that includes it supplies the sources of clk_src, strobe_src, level_src, ten_src and Idet on det_in
-* (build/stim/*.inc, from benches/stimulus.py, or the self-test sequencer), sets det (1: detector
-* pass; 0: DAC pass) and the threshold pair vth1_v, vth2_v (the trim table's normal or test pair).
+* clock and strobe at the pins, kit buffers for the self-test level and test_en, trim selects and
+* thresholds from the trim table through a source impedance, the detector's 0.5 pF, the channel and
+* its loads. The deck that includes it supplies the sources of clk_src, strobe_src, level_src,
+* ten_src and Idet on det_in (build/stim/*.inc, from benches/stimulus.py, or the self-test sequencer),
+* sets det (1: detector pass; 0: DAC pass) and the threshold pair vth1_v, vth2_v (the trim table's
+* normal or test pair).
 .param vcm_v=0.9
 * Source impedance of the threshold sources: the gain stage's follower output impedance (1/gm of a
 * follower, 0.55-0.8 kOhm over the corners), so the threshold pair sees what the signal pair sees.

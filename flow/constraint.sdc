@@ -13,9 +13,9 @@ set_input_delay -clock clk -min 0.3 $tester_inputs
 # hit comes from the discriminator's DFF on the falling edge, behind its clock buffer and inverter.
 # OpenSTA puts it 0.38 ns after the edge at the fast view and 1.10 ns at the slow one (20 fF load):
 # figures for those kit cells' Liberty views alone, not for the transistor discriminator. On the
-# extracted discriminator with a kit inverter on hit, the channel bench's hit crosses vdd/2 0.56-1.07
-# ns after the falling edge (detector pass, tt, ss_hot, ss_cold, ff_cold); with the sequencer's
-# flip-flop and 20 fF on hit it was not timed.
+# extracted discriminator (front end schematic) with a kit inverter on hit, the channel bench's hit
+# crosses vdd/2 0.56-1.07 ns after the falling edge (detector pass, tt, ss_hot, ss_cold, ff_cold);
+# with the sequencer's flip-flop and 20 fF on hit it was not timed.
 set_input_delay -clock clk -clock_fall -max 1.1 [get_ports hit]
 set_input_delay -clock clk -clock_fall -min 0.3 [get_ports hit]
 

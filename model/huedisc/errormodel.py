@@ -284,7 +284,6 @@ def place(figures, seed, events=20000, isolated_events=5000, step_mv=1.0, phase=
     return float(vth1), float(vth2)
 
 
-
 def vth2_window(figures, vth1, phases, seed, events=2000, step_mv=0.5):
     """(low, high) in mV: the VTH2 span over which the noiseless channel, VTH1 at vth1, counts the random
     half-occupied pattern right (no miss, no erroneous count) with every event at each of the phases
@@ -304,6 +303,7 @@ def vth2_window(figures, vth1, phases, seed, events=2000, step_mv=0.5):
     if low > high:
         raise ValueError(f"no VTH2 counts the pattern right at every phase ({low:.1f} > {high:.1f} mV)")
     return float(low), float(high)
+
 
 # ---------------------------------------------------------------- figures file
 

@@ -46,8 +46,8 @@ The double-threshold register picks one decision each slot:
 so after a counted event, the next slot counts only if the pulse stands above the higher threshold
 VTH2, which a pile-up reaches and a lone event's tail does not. An event starting in slot k shows as
 `hit` high over slot k+1 (latency L = 1 at the bench's phase, 0.2 ns after the `clk` pin's rising
-edge), or over slot k+2 for an event late in its slot. The counting rule therefore takes a window of L and L+1 slots: a detection in slot k
-matches the oldest unmatched event of slots k-L-1 .. k-L.
+edge), or over slot k+2 for an event late in its slot. The counting rule therefore takes a window of L
+and L+1 slots: a detection in slot k matches the oldest unmatched event of slots k-L-1 .. k-L.
 
 RF, CF and the thresholds are set per die at test, at room temperature, and held over supply and
 temperature. The trim table (`spice/trim.spice`) holds one setting per process, and one of its own
@@ -79,7 +79,8 @@ The error model (`model/`) places VTH1 on isolated events and VTH2 on a random, 
 each where missed and erroneous counts are equal, at 27 C and 1.80 V for each process. It then holds
 each VTH2 inside the span in which the noiseless model counts that pattern right with its events up to
 0.5 ns after the clock edge at every corner of the process; the slow die's VTH2 takes the foot of its
-span (185.5 .. 261.0 mV), because at 85 C its pulse is slowest and a pile-up's tail highest. In test mode
+span (185.5 .. 261.0 mV; model at ss_hot and ss_cold, schematic front end, extracted discriminator),
+because at 85 C its pulse is slowest and a pile-up's tail highest. In test mode
 every event comes at the strobe's fixed phase, and the DAC's event reaches its first sample later and
 lower than a detector's, so the tester applies a pair of its own. It is placed on the DAC's event at
 27 C, each threshold in the middle of the window in which every pattern is counted right. A die of
