@@ -239,7 +239,7 @@ Second review of the plan (cases 1-3)
      - ``signoff/discriminator.toml``; ``offset``, ``decision``, ``channel`` on the extraction
      - drawn and extracted (R17); offset sigma 2.72 and 3.39 mV for comparators 1 and 2 (offset, extracted)
 
-Findings of the model, the self-test logic and the flow (P1-P7)
+Findings of the model, the self-test logic and the flow (P1-P8)
 ----------------------------------------------------------------
 
 The error model, the sequencer in the channel and the flow were run at the signoff corners. These
@@ -297,6 +297,12 @@ findings come from those runs.
      - clock at the pin; each VTH2 held where early events count right (slow die 185.5 mV)
      - ``function_early``
      - 0 slots, every corner (channel_late)
+   * - P8
+     - random phase: pile-ups' later events lost, 11.7% (tt), 13.4% (ss_cold)
+     - serious
+     - none kept: a linear gain stage broke ss_hot and the fast die's VTH2
+     - ``error_rate_pileup``, ``model_pileup`` (pending)
+     - 10.73 / 11.95% at tt / ss_cold (pileup)
 
 Where the design differs from the plan
 --------------------------------------

@@ -94,6 +94,8 @@ its RTL in Icarus and its routed netlist. Corners: tt (1.80 V, 27 C), ss_hot (1.
 | ENC at ff, 85 C, 1.71 V, e- (project row, <= 200) | noise | | | | 157.6 | met |
 | error rate, half the slots occupied at random phase, % (<= 8; stretch 4) | model | 6.18 | 6.07 | 7.11 | 10.95 | missed at ff_cold (pending); stretch missed |
 | model's peak against the transistors, % (<= 10) | model | 5.79 | 3.06 | 4.57 | 8.99 | met |
+| error rate on transistors, pile-ups at random phase, % (project row, <= 8 at tt, ss_hot, ss_cold) | pileup | 10.73 | 5.61 | 11.95 | 15.12 | missed at tt and ss_cold (pending) |
+| model's error rate against the transistors' on those patterns, points (project row, <= 2 at tt, ss_hot, ss_cold) | pileup | 4.63 | 0.73 | 7.32 | 1.46 | missed at tt and ss_cold (pending) |
 | logic bench, failed tests (0) | logic | 0 | | | | met |
 | reset test, unknown output bits (0) | logic | 0 | | | | met |
 | setup slack, slow and fast Liberty, 5% derate, ns (>= 0) | flow | 0.262 | | | | met (slow view; 1.385 at the fast) |
@@ -105,9 +107,12 @@ At the crossings of `signoff/crossings.toml` (fast transistors, 85 C, 1.71 V, wi
 passives) the channel's detector pass counts every slot of the 64-slot pattern (channel), and the
 peak with high passives is 148.6 mV (noise, row >= 100 mV).
 
-`signoff run signoff/huedisc.toml` ends SIGNOFF OPEN: the error rate at ff_cold is the only failing
-row, and it stands in `signoff/pending` with the trim settings tried for the fast die (best 9.38% at
-ff_cold, code 7, not carried through the pulse and channel benches). Its planted faults (the open
+`signoff run signoff/huedisc.toml` ends SIGNOFF OPEN. The failing rows stand in `signoff/pending`:
+the model's error rate at ff_cold, with the trim settings tried for the fast die (best 9.38% at
+ff_cold, code 7, not carried through the pulse and channel benches), and the two pile-up rows. On
+transistors the channel loses the later events of pile-ups at random phase at tt and ss_cold, where
+the gain stage compresses them and the model, which superposes its small-signal pulse, does not; a
+more linear gain stage that met the row is described, with what it broke, in `doc/failures.md`. Its planted faults (the open
 clock branch in the layout, the DAC's switch gate, the gain stage's loads doubled, which the model's
 agreement row catches at ff_cold, and an LFSR tap) are all caught.
 

@@ -149,6 +149,8 @@ netlists at the same corner.
 | error rate, half the slots occupied, random phase, % | model | 8 | 6.18 | 6.07 | 7.11 | **10.95** |
 | error rate with a single threshold, % | model | | 66.6 | 69.8 | 65.6 | 61.6 |
 | model's peak against the transistors, % | model | 10 | 5.79 | 3.06 | 4.57 | 8.99 |
+| error rate on transistors, pile-ups at random phase, % | pileup, schematic and extracted | 8 (tt, ss_hot, ss_cold) | **10.73** | 5.61 | **11.95** | 15.12 |
+| model's error rate against the transistors' on those patterns, points | pileup, model | 2 (tt, ss_hot, ss_cold) | **4.63** | 0.73 | **7.32** | 1.46 |
 
 The start-up row holds for the benches' 20 ns supply ramp; after a 10 us ramp the bias nets settle
 0.10 / 0.24 / 0.20 / 0 us after its end at tt / ss_hot / ss_cold / ff_cold (startup, schematic). The
@@ -160,6 +162,12 @@ and with high passives, where that die's peak is 148.6 mV (channel and noise, `s
 The sequencer, routed by the stock OpenROAD flow on sky130hd at 5 ns, has 0.262 ns
 setup slack at the slow Liberty view and 0.153 ns hold slack with a 5% derate, with no routing
 violation; its cocotb bench and the Icarus reset test pass.
+
+The `pileup` bench runs the whole channel on five random half-occupied patterns of 160 slots at
+random phase and reads `outp - outn` where the comparators sample, with the model's noise and
+offsets. At tt and ss_cold it misses the error-rate limit: two events less than 2 ns apart drive the
+gain stage's sinks out of saturation, and the slots after the pile-up read low, so its later events
+are lost. The model's own figure does not show this, because it superposes the small-signal pulse.
 
 The fast die misses the error-rate limit. Its peak falls 30% from -20 to 85 C at 1.71 V (noise), so one
 threshold pair placed at room temperature can't serve both ends (9.38-13.28% at ff_cold over the trim codes

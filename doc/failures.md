@@ -489,3 +489,38 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   132.5 / 264.5, ff 127.5 / 244.0 mV). Not tried: a shorter tail for the slow die, which has the
   shortest code already and whose pulse speed is out of reach in this gain stage (pending
   `pulse_speed`).
+- **Pile-ups at random phase: the transistor channel loses the later events of a pile-up.** As filed,
+  five random half-occupied patterns of 160 slots at random phase through the whole channel gave
+  11.7% at tt and 13.4% at ss_cold with the model's noise and offsets added to the transistor
+  waveforms, where the model reported 6.18 and 7.11%. The new `pileup` bench (seed 51, 410 events)
+  gives 10.73% at tt and 11.95% at ss_cold, against 6.10 and 4.63% from the model on the same events
+  and noise. Cause: the gain stage's sinks (24/1, Vdsat 0.17 V) sit under dn, which rests at vcm less
+  the follower's Vgs (0.27 V at ss, -20 C), so the static transfer falls 10% short at a 248 mV output
+  at tt and 208 mV at ss_cold, at VTH2 (front end DC sweep, schematic). Two events less than 2 ns
+  apart drive the dn sink into triode; the common-mode loop then moves both sinks, and the two sides,
+  at different operating points, turn that into a differential loss. 10 ns after the last of three
+  events 1.5 ns apart the output is 67 mV (tt) under the sum of single pulses (front end alone). The
+  model superposes the small-signal pulse, so it places VTH2 in a linear world.
+  Tried, and not kept: sinks 48/0.5 (Vdsat about 0.1 V), followers 48/0.35 (dn 35-40 mV higher) and
+  RVC 75/1, with the error model passing its summed pulses through the chain's static transfer (a DC
+  sweep of the front end) and the pairs placed again (ss 86.0 / 180.5, tt 117.7 / 218.1, ff 114.0 /
+  173.8 mV). The static transfer then fell 10% short at 422 mV (tt) and 333 mV (ss_cold), and
+  `pileup` gave 6.10 / 4.39 / 7.80% at tt / ss_hot / ss_cold with the model within 0.0 / 0.2 / 1.5
+  points. But the chain slowed (output tau 1.09 ns at tt and 1.39 ns at ss_hot, against 0.98 and
+  1.22; t_peak 6.11 ns at ss_hot), and the slow die lost its VTH2: with the events 0.5 ns after the
+  edge the channel counted a triple's tail again at ss_hot with VTH2 at 180.5, 181.5 and 183.0 mV
+  (channel_late), while the model's error rate at ss_cold passes 8% above 182 mV. The test pass at
+  ss_hot miscounted 3 slots after a run of seven events with the test VTH2 at 193.5 mV. The fast die
+  with high passives had dn at 0.56 V at 85 C, 1.71 V, the cascode 67 mV and the pair 77 mV over
+  Vdsat, and its VTH2 no longer served both ends (channel detector pass: 222.0 mV, 15 slots at 85 C;
+  196.8 mV, 11 there and 1 at -20 C, 1.89 V; 188.0 mV, none and 5). With the static transfer in the
+  model the planted `gain_load_doubled` was no longer caught (2.0% peak agreement at ff_cold). The
+  circuit and pairs stay as they were, and the rows `error_rate_pileup` and `model_pileup` are
+  pending. On the front end alone (the shortfall 10 ns after the last of three events 1.5 ns apart,
+  as a fraction of the peak, tt; 0.295 as built) the sizes tried gave: sinks 48/1, 0.242; sinks
+  96/1, 0.191, with the peak 8% lower at ss_cold; followers 72/0.35, 0.075, with the cascode 3 mV
+  over Vdsat at ff, 85 C, 1.71 V; sinks 48/1 with followers 54/0.35, 0.099 (cascode 54 mV there);
+  sinks 48/0.5, 0.114; with RL 55/1 as well, 0.114 and the peak 14% lower at ss_cold; the cut above,
+  0.065. The conflict is dn's level, set by the follower's Vgs, which spans 0.27 V (ss, -20 C) to
+  0.56 V (ff, 85 C, 1.71 V, high passives): the sinks need it high at the slow corners and the pair
+  and cascode need it low at the fast hot one.

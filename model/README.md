@@ -159,4 +159,7 @@ its correlation between samples comes from that spectrum. The comparators' own n
 their decisions on the shared inputs and the noise below 10 kHz are left out. The offsets are the
 nominal die's systematic ones (mismatch off); a die's random offset (sigma 2.95 and 1.85 mV on the
 extraction) adds to the trip point. The pulse is the small-signal answer at the operating point, so
-it carries none of the chain's compression on a large pulse: `peak_error_pct` measures that.
+it carries none of the chain's compression on a large pulse: `peak_error_pct` measures that for one
+event, and the `pileup` bench for pile-ups. That bench runs the whole channel on random
+half-occupied patterns at random phase and prints the model's count on the same events and noise
+beside the transistors' (`model_error_rate_pct`, `error_rate_pct`, `model_gap_pct`).
