@@ -2,7 +2,6 @@
 """pileup: the whole channel on transistors, half the slots occupied at random phase, counted."""
 
 import os
-import re
 import subprocess
 import sys
 import time
@@ -88,13 +87,10 @@ def deck(header, netlist, cells, stimulus):
 
 
 def check_log(text, code, name):
-    if code != 0:
-        raise BenchError(f"ngspice exited {code} on {name}")
-    bad = re.search(r"^\s*(error\b.*|.*simulation\(s\) aborted.*|.*no convergence.*)$", text, re.I | re.M)
-    if bad:
-        raise BenchError(f"{name}: {bad.group(0).strip()}")
-    if "pileup_done" not in text:
-        raise BenchError(f"{name}: ngspice did not finish the transient")
+    try:
+        model_bench.check_log(text, name, code, ["pileup_done"])
+    except model_bench.ModelError as error:
+        raise BenchError(str(error)) from None
 
 
 def applied_pair(text, name="log"):
