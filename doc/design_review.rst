@@ -300,7 +300,7 @@ findings come from those runs.
    * - P8
      - random phase: pile-ups' later events lost, 11.7% (tt), 13.4% (ss_cold)
      - serious
-     - none kept: a linear gain stage broke ss_hot and the fast die's VTH2
+     - none kept: two more linear gain stages miscounted ss_hot's early events, which the model's 0.25 ns lag hides
      - ``error_rate_pileup``, ``model_pileup`` (pending)
      - 10.73 / 11.95% at tt / ss_cold (pileup)
 

@@ -111,8 +111,9 @@ peak with high passives is 148.6 mV (noise, row >= 100 mV).
 the model's error rate at ff_cold, with the trim settings tried for the fast die (best 9.38% at
 ff_cold, code 7, not carried through the pulse and channel benches), and the two pile-up rows. On
 transistors the channel loses the later events of pile-ups at random phase at tt and ss_cold, where
-the gain stage compresses them and the model, which superposes its small-signal pulse, does not; a
-more linear gain stage that met the row is described, with what it broke, in `doc/failures.md`. Its planted faults (the open
+the gain stage compresses them and the model, which superposes its small-signal pulse, does not;
+two more linear gain stages that met the row are described, with what they broke, in
+`doc/failures.md`. Its planted faults (the open
 clock branch in the layout, the DAC's switch gate, the gain stage's loads doubled, which the model's
 agreement row catches at ff_cold, and an LFSR tap) are all caught.
 

@@ -524,3 +524,55 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
   0.065. The conflict is dn's level, set by the follower's Vgs, which spans 0.27 V (ss, -20 C) to
   0.56 V (ff, 85 C, 1.71 V, high passives): the sinks need it high at the slow corners and the pair
   and cascode need it low at the fast hot one.
+
+## Gain stage, sixth cut (pile-ups), not kept
+
+- **Pile-ups at random phase, second attempt: bleeders at the cascodes' sources.** The sinks'
+  headroom under dn could not be bought from dn's level (the cut above), so the current through them
+  was cut instead. Two NMOS bleeders 14/2 (7 fingers of a 2/2 diode fed by one reference unit) at xn
+  and xp took 0.51-0.54 of each pair half, and the cascode (96/0.35), the sink and RL carried the
+  rest: the sinks 26-90 uA over the corners against 68-208 uA. With sinks 8/0.35 and RL 72/1 (below)
+  the front end's static transfer fell 10% short at 380 mV at tt and 311 mV at ss_cold, against 248
+  and 214 mV, and 10 ns after the last of three events 1.5 ns apart the output was 0.077 (tt) and
+  0.050 (ss_cold) of a single peak under the sum of single pulses, against 0.296 and 0.197 (DC sweep
+  and transients of the noise bench's circuit, schematic, scratch decks). With the pairs placed
+  again by `make thresholds` (ss 93.3 / 182.4, tt 128.5 / 232.8, ff 130.1 / 187.8 mV), `signoff run`
+  gave `pileup` 7.32 / 6.34 / 7.56% at tt / ss_hot / ss_cold with the model within 0.98 / 0.24 /
+  1.22 points, the model's error rate 6.87 / 6.90 / 7.38% (11.55% at ff_cold), ENC 128.0-160.5 e-,
+  chain output tau 0.64-1.01 ns (0.79-1.22 before), t_peak 4.95 / 5.57 / 4.97 / 4.35 ns, every loop
+  53 deg or more, and the crossings' detector pass 0 slots (`signoff sim`). But `function_early`
+  counted the slot after a triple again at ss_hot (1 slot), with VTH2 at 182.4, 184.0 and 186.0 mV
+  alike, so the circuit and pairs went back to the fifth cut. Cause: the model samples `outp - outn`
+  0.25 ns before the clock edge (`errormodel.LAG`), but the channel's comparators decide on it as it
+  was about 0.4-0.5 ns before the edge at the slow corners: read at lags of 0.25, 0.4, 0.5 and 0.6
+  ns, the `pileup` waveforms' noiseless decisions differ from the channel's own hit in 18 / 10 / 12
+  / 18 slots at ss_hot and 31 / 15 / 11 / 11 at ss_cold (15 / 15 / 16 / 24 at tt). With events 0.5
+  ns after the edge, b + P2 + P3 + P4 after a triple at ss_hot is 177.7 mV on the model's pulse with
+  a 0.25 ns lag and 187.2 mV with 0.5 ns. The fifth cut's compression had lowered such tails (10 ns
+  after three events 1.5 ns apart, 0.183 of a peak under the sum at ss_hot), which hid the
+  difference; a linear gain stage shows it. With a 0.5 ns lag the model's early span for ss starts
+  at 188.5 mV (179.0 with 0.25 ns), and its error rate at ss_cold is 7.39% at VTH2 188 mV and 7.92%
+  at 192 mV (8.29 and 8.96% with 0.25 ns; model figures of this cut, not run through the benches).
+  So a model that samples at the comparators' measured lag may find a slow-die VTH2 that serves
+  both; that was not carried through on this cut.
+- **Bleeders copied straight from one reference unit took nearly all the pair current at ss, -20 C**
+  (75 of the 78 uA of each half with 8 units, where 52 were meant; scratch .op of the noise bench's
+  circuit). Cause: the unit, with its drain on the NMOS diode (0.83 V from its source), ran 20-44%
+  above a tail unit, whose drain sits 0.35-0.55 V from its source, by channel-length modulation at L
+  = 0.35. Fix: an lvt diode in series, which brings the unit to about the tail's Vsd: the bleeders
+  took 0.51-0.54 of each half at every corner and at ff, 85 C, 1.71 V.
+- **With the bleeders, 24/1 sinks and RL 58/1 the model's error rate at ss_cold rose to 8.39%**
+  (7.11% on the fifth cut; model, pairs placed again, ss 90.6 / 182.6 mV), though `pileup` gave
+  5.85% at tt with the model within 0.24 points (with the fifth cut's pairs and model figures).
+  Cause: the small-signal chain gain fell 4.2% at ss_cold and 1.8% at ss_hot against the fifth cut
+  (14.81 against 15.45, 16.60 against 16.90; noise), so the slow die's VTH2, placed at 27 C, sat
+  higher on the cold pulse. The devices' output resistance in the load falls as their current rises
+  hot and holds the hot gain down; at a third of the current the sinks' share of the load fell. Fix:
+  sinks 8/0.35 in two fingers, the W/L of 24/1, with RL 72/1: their output resistance falls more as
+  the current rises hot, so the cold gain was 0.920 of the hot against 0.892 (0.914 on the fifth
+  cut), and a third of the drain junction on dn made the chain faster (output tau 0.81 ns at tt
+  against 0.98; noise). Tried on the way (scratch .op and .ac): RL 65/1, 0.898; a 144 um cascode,
+  0.891; 5 bleeder units, 0.896; sinks 48/2, 0.890; 12/0.5 with RL 64/1 and 70/1, 0.907 and 0.912.
+- **`benches/rescap.sh` can't rerun a command bench whose deck runs in its own folder** (channel,
+  high passives at ff_cold): it passes relative paths as SIGNOFF_DIR, and `benches/channel.py` runs
+  ngspice with that folder as its working directory, so ngspice found no deck. Not fixed here.
