@@ -116,6 +116,11 @@ let p_gain = p_gain + onoise_total.m.xgain.xmcn.msky130_fd_pr__pfet_01v8_lvt^2
 let p_gain = p_gain + onoise_total.m.xgain.xmpb.msky130_fd_pr__pfet_01v8_lvt^2
 let p_gain = p_gain + onoise_total.m.xgain.xmcp.msky130_fd_pr__pfet_01v8_lvt^2
 let p_gain = p_gain + onoise_total.m.xgain.xmvcb.msky130_fd_pr__pfet_01v8_lvt^2
+let p_gain = p_gain + onoise_total.m.xgain.xmkn.msky130_fd_pr__nfet_01v8^2
+let p_gain = p_gain + onoise_total.m.xgain.xmkp.msky130_fd_pr__nfet_01v8^2
+let p_gain = p_gain + onoise_total.m.xgain.xmblr.msky130_fd_pr__pfet_01v8_lvt^2
+let p_gain = p_gain + onoise_total.m.xgain.xmbls.msky130_fd_pr__pfet_01v8_lvt^2
+let p_gain = p_gain + onoise_total.m.xgain.xmbld.msky130_fd_pr__nfet_01v8^2
 let p_gain = p_gain + onoise_total.m.xgain.xmsp.msky130_fd_pr__nfet_01v8^2
 let p_gain = p_gain + onoise_total.m.xgain.xmsn.msky130_fd_pr__nfet_01v8^2
 let p_gain = p_gain + onoise_total.m.xgain.xmfp.msky130_fd_pr__pfet_01v8_lvt^2

@@ -150,8 +150,9 @@ def read_run(path):
     return tuple(np.array(columns[name]) for name in names)
 
 
-def sampled(times, vd, timing, slots, lag=em.LAG):
-    """vd at each compared slot's sampling instant, lag before its rising clock edge."""
+def sampled(times, vd, timing, slots, lag):
+    """vd at each compared slot's sampling instant, lag (the model's measured lag_ns, in s) before its
+    rising clock edge."""
     try:
         return np.array([wave.value_at(times, vd, timing.start(k) - lag) for k in range(slots)])
     except ValueError as error:
@@ -239,7 +240,7 @@ def main():
 
         t, outp, outn, hit = read_run(os.path.join(folder, WAVE))
         own = channel_hits(t, hit, pattern, timing, vdd)
-        vd = sampled(t, outp - outn, timing, slots)
+        vd = sampled(t, outp - outn, timing, slots, figures["lag_ns"] * 1e-9)
         noise = em.noise_samples(figures, slots, np.random.default_rng([SEED_NOISE, n]))
         superposed = em.sample_pulses(figures, injected, compared_phases(phases, timing))
 

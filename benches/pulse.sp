@@ -11,11 +11,8 @@ huedisc pulse: one 160 aC event through bias, tia, gain and the discriminator, t
 *   (pass 2) dac_peak_ratio = the DAC event's peak over the detector event's (R5, R7).
 * Pass 1 also writes vd (pulse_vd.txt) and both threshold pairs with the timing (pulse_meta.txt)
 * for the post script benches/pulse_margins.py, which prints vth1_margin_mv and vth2_margin_mv.
-* The comparators decide on their input as it was t_lag before the clock edge: 0.21-0.26 ns through
-* 0.7 kOhm, the followers' output impedance (a 50 mV/ns ramp into the discriminator, bisected on the
-* ramp's start, every corner, schematic); the same ramp through 4.5 kOhm gave 0.70 ns.
-.param t_lag=0.25n
-.csparam tlag={t_lag}
+* The post reads vd where the comparators decide on it, the model's lag (lag_ns) before each clock
+* edge: the model bench measures it at the same corner on the channel's own pulse (model/decks/lag.sp).
 .include spice/trim.spice
 .include spice/huedisc.spice
 .include build/stim/single.inc
@@ -71,7 +68,7 @@ print kick_mv
 set wr_singlescale
 set wr_vecnames
 wrdata pulse_vd.txt vd
-echo "tev1=$&tev1 vth1=$&trim_vth1_cs vth2=$&trim_vth2_cs vth1_test=$&trim_vth1_test_cs vth2_test=$&trim_vth2_test_cs slot=$&tslot phase=$&tphase lag=$&tlag" > pulse_meta.txt
+echo "tev1=$&tev1 vth1=$&trim_vth1_cs vth2=$&trim_vth2_cs vth1_test=$&trim_vth1_test_cs vth2_test=$&trim_vth2_test_cs slot=$&tslot phase=$&tphase" > pulse_meta.txt
 set det_peak_mv = "$&peak_mv"
 alterparam det=0
 reset

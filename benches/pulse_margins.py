@@ -2,9 +2,10 @@
 
 The deck writes pulse_vd.txt and pulse_vd_dac.txt (wrdata of vd = outp - outn in the detector pass and
 in the DAC pass, with wr_singlescale and wr_vecnames) and pulse_meta.txt (one line of name=value pairs:
-tev1, vth1, vth2, vth1_test, vth2_test, slot, phase, lag) into $SIGNOFF_DIR.
-Sample n of an event lies n slots after its slot's clock edge, less the comparators' sampling lag:
-t_n = tev1 - phase + n*slot - lag. With P_n the pulse above its level at t_n and the level b taken as
+tev1, vth1, vth2, vth1_test, vth2_test, slot, phase) into $SIGNOFF_DIR. The comparators' lag is the
+model's, measured at the same corner ($SIGNOFF_CORNER's lag_ns in model/figures.json, or in the file
+given as the one argument). Sample n of an event lies n slots after its slot's clock edge, less that
+lag: t_n = tev1 - phase + n*slot - lag. With P_n the pulse above its level at t_n and the level b taken as
 the mean of vd over the 20 ns before the event, a lone event, a pair and a triple are each counted once
 (latency 1, prev = hit of the slot before) when
     VTH1 < b + P1,  VTH2 < b + min(P1+P2, P1+P2+P3),
@@ -17,13 +18,15 @@ stored threshold to its window's edges, negative when it lies outside; the same 
 pass, whose event comes at the same time and which is judged against the test pair (vth1_test, vth2_test).
 """
 
+import json
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 from huedisc import wave  # noqa: E402
 
-META_KEYS = ("tev1", "vth1", "vth2", "vth1_test", "vth2_test", "slot", "phase", "lag")
+META_KEYS = ("tev1", "vth1", "vth2", "vth1_test", "vth2_test", "slot", "phase")
+FIGURES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model", "figures.json")
 SAMPLES = 6
 
 
@@ -52,6 +55,19 @@ def read_meta(path):
     return meta
 
 
+def corner_lag(path, corner):
+    """The comparators' lag (s) at a corner: lag_ns of its figures in model/place.py's file."""
+    with open(path, encoding="ascii") as handle:
+        data = json.load(handle)
+    figures = data.get("corners", {}).get(corner) if isinstance(data, dict) else None
+    if not isinstance(figures, dict) or "lag_ns" not in figures:
+        raise ValueError(f"{path}: no lag_ns for the corner {corner!r}")
+    lag = float(figures["lag_ns"]) * 1e-9
+    if not 0 < lag < 2.5e-9:
+        raise ValueError(f"{path}: lag_ns {figures['lag_ns']} of {corner!r} is not within half a slot")
+    return lag
+
+
 value_at = wave.value_at
 
 
@@ -62,11 +78,12 @@ def mean_between(times, values, start, end):
     return sum(picked) / len(picked)
 
 
-def samples(times, values, meta):
-    """(b, [P1..P6]): the level and the pulse above it at the comparators' sampling instants."""
+def samples(times, values, meta, lag):
+    """(b, [P1..P6]): the level and the pulse above it at the comparators' sampling instants, lag (s)
+    before the clock edges."""
     tev = meta["tev1"]
     base = mean_between(times, values, tev - 20e-9, tev)
-    start = tev - meta["phase"] - meta["lag"]
+    start = tev - meta["phase"] - lag
     pulse = [value_at(times, values, start + n * meta["slot"]) - base for n in range(1, SAMPLES + 1)]
     return base, pulse
 
@@ -87,8 +104,8 @@ def margin(threshold, window):
     return min(threshold - lo, hi - threshold)
 
 
-def measure_pass(times, values, meta, suffix, out, pair=("vth1", "vth2")):
-    base, p = samples(times, values, meta)
+def measure_pass(times, values, meta, lag, suffix, out, pair=("vth1", "vth2")):
+    base, p = samples(times, values, meta, lag)
     w1, w2 = windows(base, p)
     m1, m2 = margin(meta[pair[0]], w1), margin(meta[pair[1]], w2)
     print(f"# samples above the level{suffix} (mV): " + " ".join(f"{1000 * x:.1f}" for x in p), file=out)
@@ -102,23 +119,25 @@ def measure_pass(times, values, meta, suffix, out, pair=("vth1", "vth2")):
     return m1, m2
 
 
-def measure(folder, out=sys.stdout):
+def measure(folder, lag, out=sys.stdout):
     """Margins of the detector pass against the normal pair (returned) and of the DAC pass against the
-    test pair (printed with _dac)."""
+    test pair (printed with _dac), the comparators reading vd lag (s) before each edge."""
     meta = read_meta(os.path.join(folder, "pulse_meta.txt"))
     detector = read_wave(os.path.join(folder, "pulse_vd.txt"))
     dac = read_wave(os.path.join(folder, "pulse_vd_dac.txt"))
-    margins = measure_pass(*detector, meta, "", out)
-    measure_pass(*dac, meta, "_dac", out, pair=("vth1_test", "vth2_test"))
+    print(f"lag_ns = {1e9 * lag:.4f}", file=out)
+    margins = measure_pass(*detector, meta, lag, "", out)
+    measure_pass(*dac, meta, lag, "_dac", out, pair=("vth1_test", "vth2_test"))
     return margins
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("pulse_margins.py: SIGNOFF_DIR must be set (it runs as the pulse bench's post)")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not folder or not corner:
+        sys.exit("pulse_margins.py: SIGNOFF_DIR and SIGNOFF_CORNER must be set (it runs as the pulse bench's post)")
     try:
-        measure(folder)
+        measure(folder, corner_lag(sys.argv[1] if len(sys.argv) > 1 else FIGURES, corner))
     except (OSError, ValueError) as error:
         sys.exit(f"pulse_margins.py: {error}")
 

@@ -35,7 +35,7 @@ for corner in "${list[@]}"; do
     rm -rf "$rerun" && mkdir -p "$rerun"
     sed "${swap[@]}" "$dir/header.spice" >"$rerun/header.spice"
     vdd=$(sed -n -E 's/^\.param vdd=([0-9.]+).*/\1/p' "$dir/header.spice" | head -1)
-    SIGNOFF_HEADER=$rerun/header.spice SIGNOFF_NETLIST=$dir/cells.spice SIGNOFF_DIR=$rerun SIGNOFF_VDD=$vdd \
+    SIGNOFF_HEADER=$rerun/header.spice SIGNOFF_NETLIST=$dir/cells.spice SIGNOFF_DIR=$rerun SIGNOFF_VDD=$vdd SIGNOFF_CORNER=$corner \
       $command >"$rerun/rescap.log" 2>&1 || { echo "rescap.sh: $command failed, see $rerun/rescap.log"; exit 1; }
     figures=$(sed -n -E 's/^([a-z_0-9]+)[[:space:]]*=[[:space:]]*([-+0-9.eE]+)[[:space:]]*$/\1 = \2/p' "$rerun/rescap.log")
     [ -n "$figures" ] || { echo "rescap.sh: no figures in $rerun/rescap.log"; exit 1; }
@@ -63,7 +63,7 @@ for corner in "${list[@]}"; do
   fi
   if [ -n "$post" ]; then
     vdd=$(sed -n -E 's/^\.param vdd=([0-9.]+).*/\1/p' "$dir/run.sp" | head -1)
-    SIGNOFF_DIR=$dir SIGNOFF_VDD=$vdd $post >>"$dir/rescap.log" 2>&1 || { echo "rescap.sh: $post failed, see $dir/rescap.log"; exit 1; }
+    SIGNOFF_DIR=$dir SIGNOFF_VDD=$vdd SIGNOFF_CORNER=$corner $post >>"$dir/rescap.log" 2>&1 || { echo "rescap.sh: $post failed, see $dir/rescap.log"; exit 1; }
   fi
   # name = value lines, as the post scripts and echo print them and as .meas pads them
   figures=$(sed -n -E 's/^([a-z_0-9]+)[[:space:]]+=[[:space:]]+([-+0-9.eE]+)[[:space:]]*$/\1 = \2/p' "$dir/rescap.log")

@@ -31,7 +31,7 @@ for seed in $(seq 1 "$n"); do
   cp "$dir"/*.spice "$s"/ 2>/dev/null || true
   sed -e 's/^\.param MC_MM_SWITCH=0/.param MC_MM_SWITCH=1/' -e "s/^\.option seed=.*/.option seed=$seed/" "$dir/run.sp" >"$s/run.sp"
   printf 'set ngbehavior=hsa\nset num_threads=1\n' >"$s/.spiceinit"
-  (cd "$s" && ngspice -b run.sp >run.log 2>&1 && { [ -z "$post" ] || (cd "$root" && SIGNOFF_DIR=$s $post >"$s/post.log" 2>&1); }; echo $? >status) &
+  (cd "$s" && ngspice -b run.sp >run.log 2>&1 && { [ -z "$post" ] || (cd "$root" && SIGNOFF_DIR=$s SIGNOFF_CORNER=$corner $post >"$s/post.log" 2>&1); }; echo $? >status) &
   while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || true; done
 done
 wait

@@ -26,7 +26,7 @@ Review of the plan (R1-R12)
      - RC filters (kit poly and MIM) on the TIA's load and cascode gates; the real bias cell in the noise
        bench, no ideal bias source; bias tree at most 15 e-
      - ``noise`` (enc row, ``enc_bias_e``)
-     - bias tree 15.8-19.1 e- of 129.8-159.2 e- over the corners (noise, schematic), over its 15 e- line since the fifth cut's booster references copy Iref (MRNA of the constant-gm reference gives most of it; pending ``bias_noise``); the 300 ns filter poles stay, and a start-up timer bypasses them for 0.21-0.42 us after the supply ramp
+     - bias tree 14.9-18.2 e- of 128.0-160.5 e- over the corners (noise, schematic), over its 15 e- line since the fifth cut's booster references copy Iref (MRNA of the constant-gm reference gives most of it; pending ``bias_noise``); the 300 ns filter poles stay, and a start-up timer bypasses them for 0.21-0.42 us after the supply ramp
    * - R2
      - 0.7 MOhm of res_high_po is about 700 um of poly; a lumped model hides its distributed capacitance,
        so silicon rings and undershoots where simulation shows a clean exponential
@@ -84,7 +84,7 @@ Review of the plan (R1-R12)
      - pfet_01v8_lvt input pair; the peak budget written per corner; res low with cap high as a recorded
        run
      - ``pulse`` and ``noise`` at every corner; ``make record-peak``
-     - peak 173.6-262.5 mV over the corners (pulse, schematic front end); res low with cap high 138.8 / 135.1 / 203.3 mV at ss_hot / ss_cold / ff_cold (benches/rescap.sh, schematic; doc/records), over the 115 mV aim at every corner
+     - peak 187.6-279.2 mV over the corners (pulse, schematic front end); res low with cap high 163.2 / 158.1 / 214.3 mV at ss_hot / ss_cold / ff_cold (benches/rescap.sh, schematic; doc/records), over the 115 mV aim at every corner
    * - R10
      - the counting rule could pass on nothing and file noise hits as dark counts
      - serious
@@ -123,9 +123,9 @@ Review of the first cut (R13-R25)
      - the amplifiers' own poles shaped the pulse: peak 6.5 ns after the event at tt, 7.2 ns at ss_hot, so
        the sampled windows were one noise sigma wide at tt and empty at ss (function 32 and 33 slots)
      - critical
-     - a constant-gm core near 2 mA with gain-boosted cascodes, a cascoded gain stage with a small pair, followers into the comparators, tau_F 4-5 ns; thresholds placed on the pulse sampled 0.25 ns before the edge
+     - a constant-gm core near 2 mA with gain-boosted cascodes, a cascoded gain stage with a small pair, followers into the comparators, tau_F 4-5 ns; thresholds placed on the pulse sampled at the comparators' lag, measured at each corner (0.30-0.46 ns before the edge)
      - ``pulse`` (``t_peak_ns``, ``vth1_margin_mv``, ``vth2_margin_mv``); ``function``
-     - t_peak 4.55 ns at ff_cold, 5.20 at ss_cold, 5.08 at tt and 5.87 at ss_hot (pulse, schematic front end; pending ``pulse_speed``); threshold margins at least 15.5 mV for the detector pass at every corner (ss_hot, VTH2); ``function`` met at every corner in both passes (channel)
+     - t_peak 4.35 ns at ff_cold, 4.97 at ss_cold, 4.95 at tt and 5.57 at ss_hot (pulse, schematic front end; pending ``pulse_speed``); threshold margins at least 14.5 mV for the detector pass at every corner (ss_hot, VTH2); ``function`` met at every corner in both passes (channel)
    * - R14
      - the peak moved 1.49 times from ss_cold to ss_hot (97.0 against 144.8 mV), more than one threshold
        pair can follow
@@ -167,7 +167,7 @@ Review of the first cut (R13-R25)
      - serious
      - G about 12.6-13.6 with CF_eff from a 2 um MIM; the followers free RL for gain
      - ``pulse`` (``peak_mv``) at every corner; ``make record-peak``
-     - peak 173.6-262.5 mV (pulse), over the 115 mV aim at every corner; chain gain 15.5-17.9 (noise, schematic)
+     - peak 187.6-279.2 mV (pulse), over the 115 mV aim at every corner; chain gain 15.7-17.9 (noise, schematic)
    * - R20
      - a 1.0 ns TIA rise is out of reach at 1.5 mA with 0.45 pF on ``out``
      - serious
@@ -179,7 +179,7 @@ Review of the first cut (R13-R25)
      - serious
      - PMOS lvt source followers at 0.15-0.2 mA, 0.7 kOhm out
      - ``noise`` (``chain_tau_ns``); ``pulse``; power
-     - chain output tau 0.79-1.22 ns (noise, schematic), over 0.6 ns (pending ``pulse_speed``); power 7.16 mW at tt (channel)
+     - chain output tau 0.64-1.01 ns (noise, schematic), over 0.6 ns (pending ``pulse_speed``); power 7.18 mW at tt (channel)
    * - R22
      - dump held at the replica's vref leaves the DAC's charge to the replica's 4-5 mV mismatch
      - serious
@@ -260,13 +260,13 @@ findings come from those runs.
      - serious
      - the tester applies a test pair of its own, placed at 27 C on the DAC's transistor event at the strobe's phase, each threshold in the middle of its noiseless window (ss 68.0 / 161.5 mV)
      - ``function`` (both passes, every corner); ``pulse`` margins of the DAC pass against the test pair
-     - ``function`` met at every corner in both passes, and the sequencer's counts equal the slot check's (channel); the test pairs lie at least 21.1 mV inside the DAC pass's windows (ss_hot, VTH2) and the stored pairs at least 15.5 mV inside the detector's (ss_hot, VTH2; pulse); the fast die's test pair lies 10.6 mV inside the DAC pass's VTH2 window at ff, 85 C, 1.71 V (pulse)
+     - ``function`` met at every corner in both passes, and the sequencer's counts equal the slot check's (channel); the test pairs lie at least 27.8 mV inside the DAC pass's windows (ss_hot, VTH1) and the stored pairs at least 14.5 mV inside the detector's (ss_hot, VTH2; pulse); the fast die's test pair lies 14.7 mV inside the DAC pass's VTH2 window at ff, 85 C, 1.71 V (pulse, read at ff_cold's lag)
    * - P2
      - the fast die's error rate is 12.31% at ff_cold and 10.37% at ff 27 C; its peak falls from 241 to 121 mV from -20 to 85 C at 1.89 V (model)
      - serious
      - the fifth cut's front end halved the fast die's drift (gain_drift_pct 47.3 against 99.2); trim codes tried with both pairs placed again give 9.38-13.28% at ff_cold (model), and a pair placed at 27 C can't follow that drift
      - ``error_rate`` (pending, with the attempts); ``gain_drift_pct``
-     - unmet at ff_cold (10.95%); met at tt, ss_hot and ss_cold; the peak's drift over temperature is 6.1% (ss), 13.7% (tt) and 47.3% (ff) against the 15% aim (model)
+     - unmet at ff_cold (11.41%); met at tt, ss_hot and ss_cold; the peak's drift over temperature is 4.4% (ss), 12.2% (tt) and 37.2% (ff) against the 15% aim (model)
    * - P3
      - the sequencer's setup slack at the slow Liberty view was -1.244 ns (16-bit compares feeding the next state and every counter's enable, hit through a half-cycle path into the counters)
      - serious
@@ -294,15 +294,15 @@ findings come from those runs.
    * - P7
      - ss_hot, events 0.2 ns after the clk pin: pile-up tails counted again
      - serious
-     - clock at the pin; each VTH2 held where early events count right (slow die 185.5 mV)
+     - clock at the pin; each VTH2 held where early events count right (slow die 187.0 mV)
      - ``function_early``
      - 0 slots, every corner (channel_late)
    * - P8
      - random phase: pile-ups' later events lost, 11.7% (tt), 13.4% (ss_cold)
      - serious
-     - none kept: two more linear gain stages miscounted ss_hot's early events, which the model's 0.25 ns lag hides
-     - ``error_rate_pileup``, ``model_pileup`` (pending)
-     - 10.73 / 11.95% at tt / ss_cold (pileup)
+     - gain-stage bleeders keep the sinks in saturation; the model samples at the comparators' measured lag
+     - ``error_rate_pileup``, ``model_pileup``
+     - 4.88-7.80% at tt, ss_hot, ss_cold; model within 1.95 points (pileup)
 
 Where the design differs from the plan
 --------------------------------------
@@ -332,8 +332,8 @@ Where the design differs from the plan
   pattern, which the detector pass keeps.
 - The trim table takes the die's resistor class as well as its process (``trim_rc``, measured by
   the test program; in the decks read from the kit's sheet resistance). A slow die with low passives
-  has a shorter pulse that undershoots, and its DAC pass's VTH2 window meets the nominal slow die's
-  over 12 mV only, so it takes 45.8 and 108.6 mV in both modes; the channel counted every slot there
-  on the fourth cut (``make record-channel-passives``). A fast die with high passives takes code 0
+  has a shorter pulse that undershoots, and its DAC pass's VTH2 window met the nominal slow die's
+  over 12 mV only on the fifth cut, so it takes 45.8 and 108.6 mV in both modes; the channel counted every slot there
+  on the seventh cut (``doc/records/channel_ss_passives_low.txt``, by hand). A fast die with high passives takes code 0
   and its own pair, and the channel counts every slot at 85 C, 1.71 V (``signoff/crossings.toml``)
-  and at -20 C, 1.89 V (channel detector pass).
+  and at -20 C, 1.89 V (channel detector pass, by hand, seventh cut).

@@ -139,6 +139,20 @@ def spice_pulse(folder, t_event=10e-9, name="front_tran.txt", span=PULSE_SPAN_NS
     return grid, np.interp(grid + t_event, t, vd) - level, level
 
 
+def lag_of(folder, lag_log, sim, t_event=10e-9):
+    """The comparators' decision lag (s): the lag deck's bisected event against front.sp's event."""
+    t, vd = read_columns(os.path.join(folder, "front_tran.txt"), ["time", "vd"], min_rows=100)
+    trip = 1e-3 * (sim["vth1_mv"] + sim["offset1_mv"])
+    try:
+        lag = em.decision_lag(t, vd, trip, t_event, value(lag_log, "lag_flip", "lag"),
+                              value(lag_log, "lag_edge", "lag"))
+    except ValueError as error:
+        raise ModelError(f"lag: {error}") from None
+    if not 0 < lag < em.SLOT / 2:
+        raise ModelError(f"lag: {lag * 1e9:.3f} ns is not within half a slot before the edge")
+    return lag
+
+
 def noise_of(folder, name):
     """(rms, correlation over CORRELATION_LAGS slots) of the output noise that .noise wrote."""
     freq, density = read_columns(os.path.join(folder, name), ["frequency", "sv"], min_rows=16)
@@ -157,12 +171,15 @@ def simulate(folder):
     write_deck(folder, "offset", "model: the comparators' trip points", "offset.sp")
     write_deck(folder, "test", "model: front end in test mode, op, .noise and one DAC event", "front_test.sp",
                extra=(command.kit_library(),))
+    write_deck(folder, "lag", "model: the comparators' decision lag on one event", "lag.sp")
     front = start(folder, "front")
     offset = start(folder, "offset")
     test = start(folder, "test")
+    lag = start(folder, "lag")
     front_log = finish(folder, "front", *front, ["op_done", "noise_done", "ac_done", "tran_done", "drift_done"])
     offset_log = finish(folder, "offset", *offset, ["offset2 ="])
     test_log = finish(folder, "test", *test, ["op_done", "noise_done", "tran_done"])
+    lag_log = finish(folder, "lag", *lag, ["lag_flip ="])
 
     sim = {}
     sim["vth1_mv"] = 1e3 * value(front_log, "stored_vth1", "front")
@@ -174,6 +191,10 @@ def simulate(folder):
         if not re.search(rf"^bracket{n} = 1 1\s*$", offset_log, re.M):
             raise ModelError(f"offset: the search for comparator {n} did not bracket its trip point")
         sim[f"offset{n}_mv"] = value(offset_log, f"offset{n}", "offset")
+
+    if not re.search(r"^lag_bracket = 1 1\s*$", lag_log, re.M):
+        raise ModelError("lag: the search did not bracket the event time at which comparator 1 flips")
+    sim["lag"] = lag_of(folder, lag_log, sim)
 
     sim["pulse"] = model_pulse(*read_transfer(folder, "front_ac.txt", "front_dc.txt"))
     sim["spice"] = spice_pulse(folder)
@@ -190,7 +211,7 @@ def figures_of(sim):
     """The corner's figures, as model/figures.json holds them."""
     _, pulse = sim["pulse"]
     return em.check_figures({
-        "slot_ns": em.SLOT * 1e9, "lag_ns": em.LAG * 1e9, "latency": em.LATENCY,
+        "slot_ns": em.SLOT * 1e9, "lag_ns": round(sim["lag"] * 1e9, 4), "latency": em.LATENCY,
         "pulse_step_ns": PULSE_STEP_NS, "pulse_mv": [round(1e3 * v, 4) for v in pulse],
         "level_mv": round(sim["spice"][2] * 1e3, 4),
         "noise_rms_mv": round(sim["noise_rms"] * 1e3, 4),
@@ -304,6 +325,7 @@ def main():
     drift = sim["drift"]
     printed["gain_drift_pct"] = 100 * (max(drift.values()) / min(drift.values()) - 1)
     printed.update({
+        "lag_ns": figures["lag_ns"],
         "level_mv": figures["level_mv"], "noise_rms_mv": figures["noise_rms_mv"],
         "noise_rho1": figures["noise_correlation"][1], "noise_rho2": figures["noise_correlation"][2],
         "offset1_mv": figures["offset1_mv"], "offset2_mv": figures["offset2_mv"],

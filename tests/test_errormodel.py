@@ -91,6 +91,32 @@ def test_bad_noise_spectrum_is_refused(freq, density):
         em.autocovariance(freq, density, [0.0])
 
 
+# A ramp of 100 mV/ns from 0 at the event's start (10 ns) crosses a 100 mV trip point at 11 ns. The
+# bisected event that just decides high at the edge of 32.05 ns starts at 30.6 ns, so it crossed at
+# 31.6 ns: the comparator read vd 0.45 ns before the edge.
+def ramp(t_event=10e-9, slope=1e8):
+    t = np.arange(0, 40e-9, 10e-12)
+    return t, np.clip((t - t_event) * slope, 0, None)
+
+
+def test_decision_lag_known_answer():
+    t, vd = ramp()
+    assert em.decision_lag(t, vd, 0.1, 10e-9, 30.6e-9, 32.05e-9) == pytest.approx(0.45e-9, abs=1e-13)
+    # an event that had to start earlier to decide high means a later reading: no lag, or a negative one
+    assert em.decision_lag(t, vd, 0.1, 10e-9, 31.05e-9, 32.05e-9) == pytest.approx(0.0, abs=1e-13)
+    assert em.decision_lag(t, vd, 0.1, 10e-9, 30.0e-9, 32.05e-9) == pytest.approx(1.05e-9, abs=1e-13)
+    # a trip point twice as high crosses 1 ns later on the same ramp
+    assert em.decision_lag(t, vd, 0.2, 10e-9, 29.6e-9, 32.05e-9) == pytest.approx(0.45e-9, abs=1e-13)
+
+
+def test_decision_lag_refuses_a_pulse_that_never_crosses():
+    t, vd = ramp()
+    with pytest.raises(ValueError, match="never reaches"):
+        em.decision_lag(t, np.minimum(vd, 0.05), 0.1, 10e-9, 30.6e-9, 32.05e-9)
+    with pytest.raises(ValueError, match="under the trip point"):
+        em.decision_lag(t, vd + 0.2, 0.1, 10e-9, 30.6e-9, 32.05e-9)
+
+
 def test_generated_noise_has_the_covariance():
     rho = 0.6
     covariance = 4.0 * rho ** np.arange(40)

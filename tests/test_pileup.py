@@ -145,10 +145,10 @@ def test_sampler_reads_before_the_rising_edge(tmp_path):
     path = tmp_path / "pileup.txt"
     write_run(path, t, vd, np.zeros(len(t)))
     times, outp, outn, _ = pileup.read_run(str(path))
-    samples = pileup.sampled(times, outp - outn, TIMING, 20)
-    # 0.25 ns before each edge the sawtooth stands at (5 - 0.25) / 5 V; after the edge it would be 0.05 V,
-    # before the falling edge 0.45 V, and with outp and outn swapped -0.95 V
-    assert samples == pytest.approx(np.full(20, 0.95), abs=1e-4)
+    samples = pileup.sampled(times, outp - outn, TIMING, 20, 0.45e-9)
+    # 0.45 ns before each edge the sawtooth stands at (5 - 0.45) / 5 V; after the edge it would be 0.09 V,
+    # before the falling edge 0.41 V, with outp and outn swapped -0.91 V, and 0.25 ns before the edge 0.95 V
+    assert samples == pytest.approx(np.full(20, 0.91), abs=1e-4)
 
 
 def test_sampler_and_register_count_a_known_run():
@@ -172,7 +172,7 @@ def test_sampler_and_register_count_a_known_run():
 def test_sampler_fails_outside_the_waveform():
     t, vd = sawtooth(4)
     with pytest.raises(pileup.BenchError, match="no sample"):
-        pileup.sampled(t, vd, TIMING, 10)
+        pileup.sampled(t, vd, TIMING, 10, 0.45e-9)
 
 
 def test_channel_hits_fail_when_undecided():

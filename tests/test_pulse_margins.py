@@ -1,5 +1,6 @@
 """Tests of benches/pulse_margins.py, the pulse bench's threshold margins."""
 import importlib.util
+import json
 import os
 import subprocess
 import sys
@@ -20,14 +21,20 @@ LEVEL = 0.010
 def write_case(folder, pulse, level=LEVEL, vth1=0.080, vth2=0.150, lag=LAG, meta_extra="", dac_pulse=None,
                test_pair=None):
     """A piecewise-linear vd through the given samples (V above the level) at the sampling instants,
-    for the detector pass and the DAC pass (the same pulse unless dac_pulse is given); the test pair
-    is the normal pair unless given."""
+    lag before the edges, for the detector pass and the DAC pass (the same pulse unless dac_pulse is
+    given); the test pair is the normal pair unless given. The figures file gives corner tt that lag."""
+    write_figures(os.path.join(folder, "figures.json"), lag * 1e9)
     vth1_test, vth2_test = test_pair or (vth1, vth2)
     write_wave(os.path.join(folder, "pulse_vd.txt"), pulse, level, lag)
     write_wave(os.path.join(folder, "pulse_vd_dac.txt"), dac_pulse or pulse, level, lag)
     with open(os.path.join(folder, "pulse_meta.txt"), "w") as handle:
         handle.write(f"tev1={TEV:.6e} vth1={vth1} vth2={vth2} vth1_test={vth1_test} vth2_test={vth2_test} "
-                     f"slot={SLOT} phase={PHASE} lag={lag} {meta_extra}\n")
+                     f"slot={SLOT} phase={PHASE} {meta_extra}\n")
+
+
+def write_figures(path, lag_ns, corner="tt"):
+    with open(path, "w") as handle:
+        json.dump({"corners": {corner: {"lag_ns": lag_ns}}}, handle)
 
 
 def write_wave(path, pulse, level, lag):
@@ -57,21 +64,35 @@ PULSE = [0.100, 0.060, 0.030, 0.012, 0.005, 0.002]
 
 def test_known_answer(tmp_path):
     write_case(str(tmp_path), PULSE)
-    m1, m2 = pm.measure(str(tmp_path), out=open(os.devnull, "w"))
+    m1, m2 = pm.measure(str(tmp_path), LAG, out=open(os.devnull, "w"))
     assert m1 == pytest.approx(0.023, abs=1e-6)
     assert m2 == pytest.approx(0.020, abs=1e-6)
 
 
 def test_lag_moves_the_samples(tmp_path):
-    # the same waveform read with no lag samples 0.25 ns late, on the falling slopes: every sample lower
+    # the same waveform read with no lag samples 0.25 ns late, on the falling slopes: every sample lower;
+    # read 0.25 ns earlier (lag 0.5 ns), the first sample is lower, on the rise, and the rest higher
     write_case(str(tmp_path), PULSE)
     times, values = pm.read_wave(str(tmp_path / "pulse_vd.txt"))
     meta = pm.read_meta(str(tmp_path / "pulse_meta.txt"))
-    _, right = pm.samples(times, values, meta)
-    meta["lag"] = 0.0
-    _, late = pm.samples(times, values, meta)
+    _, right = pm.samples(times, values, meta, LAG)
+    _, late = pm.samples(times, values, meta, 0.0)
+    _, early = pm.samples(times, values, meta, 2 * LAG)
     assert right == pytest.approx(PULSE, abs=1e-9)
     assert all(b < a for a, b in zip(right[:5], late[:5]))
+    assert early[0] < right[0] and all(b > a for a, b in zip(right[1:5], early[1:5]))
+
+
+def test_main_takes_the_corners_lag(tmp_path):
+    # the waveform drawn for a 0.45 ns lag gives the known margins only when the figures file says 0.45
+    write_case(str(tmp_path), PULSE, lag=0.45e-9)
+    p = run_main(tmp_path)
+    assert p.returncode == 0, p.stderr
+    assert "lag_ns = 0.4500" in p.stdout and "vth2_margin_mv = 20.000" in p.stdout
+    write_figures(str(tmp_path / "figures.json"), 0.25)
+    p = run_main(tmp_path)
+    assert p.returncode == 0, p.stderr
+    assert "lag_ns = 0.2500" in p.stdout and "vth2_margin_mv = 20.000" not in p.stdout
 
 
 def test_margin_picks_the_nearer_edge_either_side():
@@ -98,15 +119,16 @@ def test_windows_take_the_largest_tail_in_either_order():
 
 def test_level_shifts_both_windows(tmp_path):
     write_case(str(tmp_path), PULSE, level=-0.020, vth1=0.050, vth2=0.120)
-    m1, m2 = pm.measure(str(tmp_path), out=open(os.devnull, "w"))
+    m1, m2 = pm.measure(str(tmp_path), LAG, out=open(os.devnull, "w"))
     # windows 27..80 and 82..140 mV: margins min(23, 30) and min(38, 20)
     assert m1 == pytest.approx(0.023, abs=1e-6)
     assert m2 == pytest.approx(0.020, abs=1e-6)
 
 
-def run_main(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+def run_main(folder, corner="tt"):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner)
+    return subprocess.run([sys.executable, SCRIPT, str(folder / "figures.json")], env=env, capture_output=True,
+                          text=True)
 
 
 def test_main_prints_figures(tmp_path):
@@ -134,9 +156,21 @@ def test_garbled_wave_fails(tmp_path):
 
 def test_missing_meta_key_fails(tmp_path):
     write_case(str(tmp_path), PULSE)
-    (tmp_path / "pulse_meta.txt").write_text(f"tev1={TEV} vth1=0.08 vth2=0.15 slot=5e-9 phase=2e-10\n")
+    (tmp_path / "pulse_meta.txt").write_text(f"tev1={TEV} vth1=0.08 vth2=0.15 slot=5e-9 vth1_test=0.08 "
+                                             "vth2_test=0.15\n")
     p = run_main(tmp_path)
-    assert p.returncode != 0 and "lag" in p.stderr
+    assert p.returncode != 0 and "phase" in p.stderr
+
+
+def test_corner_without_lag_fails(tmp_path):
+    write_case(str(tmp_path), PULSE)
+    p = run_main(tmp_path, corner="ss_hot")
+    assert p.returncode != 0 and "ss_hot" in p.stderr and "margin_mv" not in p.stdout
+    p = run_main(tmp_path, corner="")
+    assert p.returncode != 0 and "margin_mv" not in p.stdout
+    (tmp_path / "figures.json").write_text('{"corners": {"tt": {"lag_ns": "x"}}}')
+    p = run_main(tmp_path)
+    assert p.returncode != 0 and "margin_mv" not in p.stdout
 
 
 def test_short_waveform_fails(tmp_path):
@@ -180,7 +214,7 @@ def test_dac_pass_takes_the_test_pair(tmp_path):
 def test_meta_without_test_pair_fails(tmp_path):
     write_case(str(tmp_path), PULSE)
     (tmp_path / "pulse_meta.txt").write_text(
-        f"tev1={TEV} vth1=0.08 vth2=0.15 slot=5e-9 phase=2e-10 lag=2.5e-10\n")
+        f"tev1={TEV} vth1=0.08 vth2=0.15 slot=5e-9 phase=2e-10\n")
     p = run_main(tmp_path)
     assert p.returncode != 0 and "vth1_test" in p.stderr
 

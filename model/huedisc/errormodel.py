@@ -8,7 +8,6 @@ from . import pattern
 from .counting import count
 
 SLOT = 5e-9
-LAG = 0.25e-9          # the comparators decide on vd as it was this long before the clock edge
 LATENCY = 1            # an event of slot k is first sampled at the edge that opens slot k+1
 CURRENT = 90e-9
 WIDTH = 1.8e-9
@@ -52,6 +51,27 @@ def pulse_from_transfer(freq, transfer, transfer_dc, step=10e-12, spectrum=event
 
 
 # ---------------------------------------------------------------- noise
+
+def decision_lag(times, vd, trip, t_event, t_flip, t_edge):
+    """The comparators' lag: how long before the clock edge they read vd.
+
+    An event starting at t_flip is the earliest that comparator 1 decides high at the edge t_edge
+    (bisected with the clock running); (times, vd) is the same event starting at t_event with the
+    clock held low, which rises through the trip point (VTH1 plus the comparator's offset) at
+    t_cross. The comparator decided on vd as it was at t_flip + (t_cross - t_event), so the lag is
+    t_edge less that instant."""
+    times = np.asarray(times, dtype=float)
+    vd = np.asarray(vd, dtype=float)
+    after = np.flatnonzero(times >= t_event)
+    if len(after) < 2 or vd[after[0]] >= trip:
+        raise ValueError("vd must start under the trip point at the event")
+    above = after[vd[after] >= trip]
+    if not len(above):
+        raise ValueError("vd never reaches the trip point after the event")
+    k = above[0]
+    t_cross = times[k - 1] + (trip - vd[k - 1]) * (times[k] - times[k - 1]) / (vd[k] - vd[k - 1])
+    return t_edge - (t_flip + t_cross - t_event)
+
 
 def autocovariance(freq, density, lags):
     """R(tau) = integral of S(f) cos(2 pi f tau) df over the band of freq, with S = density**2 the

@@ -17,8 +17,8 @@ P = dict(
     pb_w=48.0, pbt=6, pbm_w=24.0, pbm_l=0.5, czp=11.0, pbf_w=16.0, pbf_l=0.5, pbf_n=2, apl_w=4.0,
     anl_w=7.5,
     # gain
-    pair_w=96, pair_nf=24, tail_units=24, fol_units=12, cas_w=144, cas_nf=48, sink_w=24, sink_l=1.0,
-    sink_nf=4, rl_l=73.0, fol_w=36, fol_nf=18, rvc_l=70.0, cc=30.0,
+    pair_w=96, pair_nf=24, tail_units=24, fol_units=12, cas_w=96, cas_nf=32, sink_w=8, sink_l=0.35,
+    sink_nf=2, rl_l=72.0, fol_w=36, fol_nf=18, rvc_l=70.0, cc=30.0, bleed_units=7,
 )
 
 
@@ -137,15 +137,21 @@ def gain(p, path):
     u, l = P['ru_w'], P['ru_l']
     s.mos('MT', 'pfet_01v8_lvt', u * p['tail_units'], l, p['tail_units'], 'tail', 'vbtail', 'vdd', 'vdd', 'tail: 24 reference units (0.29 mA at tt, 0.49 mA at ff, 85 C), gm of the pair follows 1/RB; 36 units left the pair in triode at ff, 85 C, 1.71 V')
     s.mos('MPA', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'xn', 'inp', 'tail', 'vdd', 'input device (inp) 96/0.35 lvt at 0.15 mA: gm 1.6 mS near weak inversion, so its Vdsat stays small where the constant-gm tail current is highest; body on vdd, which raises the tail node by the body effect and gives the pair and cascode 0.1 V more at ff, 85 C, 1.71 V; 4 um fingers: 4 fF less on out than 2 um and 3-4% more gain; an event lowers dn, so outp-outn goes positive')
-    s.mos('MCN', 'pfet_01v8_lvt', p['cas_w'], l, p['cas_nf'], 'dn', 'vc', 'xn', 'xn', 'cascode 144/0.35 lvt, 3 um fingers: removes the Miller multiplication of Cgd on out; 1.5 times the pair width for a Vdsat 30 mV under the pair, so pair and cascode both keep 100 mV at ff, 85 C, 1.71 V (96 wide left the cascode 33 mV there); L=0.5 doubled its gm/gds but its gate capacitance on xn slowed the chain and cost noise; body on its source, since on vdd it added 14 fF on dn')
+    s.mos('MCN', 'pfet_01v8_lvt', p['cas_w'], l, p['cas_nf'], 'dn', 'vc', 'xn', 'xn', 'cascode 96/0.35 lvt, 3 um fingers: removes the Miller multiplication of Cgd on out; it carries less than half of the pair half past the bleeder, so the pair width keeps its Vdsat under the pair at ff, 85 C, 1.71 V (144 wide before the bleeders); L=0.5 doubled its gm/gds but its gate capacitance on xn slowed the chain and cost noise; body on its source, since on vdd it added 14 fF on dn')
     s.mos('MPB', 'pfet_01v8_lvt', p['pair_w'], l, p['pair_nf'], 'xp', 'inn', 'tail', 'vdd', 'input device (inn), separate instance for mismatch, body on vdd')
     s.mos('MCP', 'pfet_01v8_lvt', p['cas_w'], l, p['cas_nf'], 'dp', 'vc', 'xp', 'xp', 'cascode, matched to MCN')
     s.res('RVC', 1, p['rvc_l'], 'vc', 'vss', 'vss', 'RVC 70/1: vc = Iref x RVC, 0.33-0.53 V over the corners; it rises with Iref x R at 85 C as dn does, and sets xn midway between the pair and the cascode limits at ff, 85 C, 1.71 V (pair 132 mV, cascode 106 mV there)')
     s.mos('MVCB', 'pfet_01v8_lvt', u, l, 1, 'vc', 'vbtail', 'vdd', 'vdd', 'one reference unit into RVC')
-    s.res('RLP', 1, p['rl_l'], 'dp', 'vss', 'vss', 'load RL 73/1 (24 kOhm), res_high_po W=1 like RB: G = gm x RL is a resistor ratio, chain gain 15.4-17.9 at the corners; at ff, 85 C, 1.71 V it falls to 13.1 (17.4 at -20 C), since the pair and cascode output resistance and the sinks fall to about RL there (noise bench)')
-    s.res('RLN', 1, p['rl_l'], 'dn', 'vss', 'vss', 'load RL 73/1 (24 kOhm), res_high_po W=1 like RB: G = gm x RL is a resistor ratio, chain gain 15.4-17.9 at the corners; at ff, 85 C, 1.71 V it falls to 13.1 (17.4 at -20 C), since the pair and cascode output resistance and the sinks fall to about RL there (noise bench)')
-    s.mos('MSP', 'nfet_01v8', p['sink_w'], p['sink_l'], p['sink_nf'], 'dp', 'cmfb', 'vss', 'vss', 'DC sink beside RL, gate from the CMFB: RL carries only part of the pair current, so RL and G can be large at a low dn (0.27 V at ss, -20 C); 4 fingers halve its drain junction on dn (longer or wider sinks slowed the chain)')
-    s.mos('MSN', 'nfet_01v8', p['sink_w'], p['sink_l'], p['sink_nf'], 'dn', 'cmfb', 'vss', 'vss', 'DC sink beside RL, gate from the CMFB: RL carries only part of the pair current, so RL and G can be large at a low dn (0.27 V at ss, -20 C); 4 fingers halve its drain junction on dn (longer or wider sinks slowed the chain)')
+    b = p['bleed_units']
+    s.mos('MKN', 'nfet_01v8', 2 * b, 2, b, 'xn', 'vbl', 'vss', 'vss', 'bleeder 14/2, 7 fingers of the MBLD diode: takes 0.51-0.54 of the pair half at the cascode source, so the sink and RL carry the rest and the sinks stay in saturation under a pile-up at a low dn; L=2 for its output resistance at xn, where it adds no capacitance to dn')
+    s.mos('MKP', 'nfet_01v8', 2 * b, 2, b, 'xp', 'vbl', 'vss', 'vss', 'bleeder, matched to MKN')
+    s.mos('MBLR', 'pfet_01v8_lvt', u, l, 1, 'vbs', 'vbtail', 'vdd', 'vdd', 'one reference unit for the bleeders, so their current follows the pair tail')
+    s.mos('MBLS', 'pfet_01v8_lvt', u, l, 1, 'vbl', 'vbl', 'vbs', 'vbs', 'lvt diode in series: holds MBLR near a tail unit Vsd; straight into MBLD the unit ran 20-44% high by channel-length modulation')
+    s.mos('MBLD', 'nfet_01v8', 2, 2, 1, 'vbl', 'vbl', 'vss', 'vss', 'bleeder diode 2/2, the unit of MKN and MKP')
+    s.res('RLP', 1, p['rl_l'], 'dp', 'vss', 'vss', 'load RL 72/1 (24 kOhm), res_high_po W=1 like RB: G = gm x RL is a resistor ratio; with the bleeders and sinks 8/0.35 the cold gain is 0.92 of the hot at ss (0.914 on the 144/0.35 cascode and 24/1 sinks), and the chain is 0.64-1.01 ns (noise bench)')
+    s.res('RLN', 1, p['rl_l'], 'dn', 'vss', 'vss', 'load RL 72/1 (24 kOhm), res_high_po W=1 like RB: G = gm x RL is a resistor ratio; with the bleeders and sinks 8/0.35 the cold gain is 0.92 of the hot at ss (0.914 on the 144/0.35 cascode and 24/1 sinks), and the chain is 0.64-1.01 ns (noise bench)')
+    s.mos('MSP', 'nfet_01v8', p['sink_w'], p['sink_l'], p['sink_nf'], 'dp', 'cmfb', 'vss', 'vss', 'DC sink beside RL, gate from the CMFB, 8/0.35 in two fingers (the W/L of 24/1): it carries 26-90 uA past the bleeder, so its Vdsat is small at a low dn (0.27 V at ss, -20 C) and a pile-up no longer puts it in triode; its output resistance falls hot with RL, which holds the gain over temperature; a third of the 24/1 drain junction on dn')
+    s.mos('MSN', 'nfet_01v8', p['sink_w'], p['sink_l'], p['sink_nf'], 'dn', 'cmfb', 'vss', 'vss', 'DC sink beside RL, gate from the CMFB, 8/0.35 in two fingers (the W/L of 24/1): it carries 26-90 uA past the bleeder, so its Vdsat is small at a low dn (0.27 V at ss, -20 C) and a pile-up no longer puts it in triode; its output resistance falls hot with RL, which holds the gain over temperature; a third of the 24/1 drain junction on dn')
     s.mos('MFP', 'pfet_01v8_lvt', p['fol_w'], 0.35, p['fol_nf'], 'vss', 'dp', 'outp', 'outp', 'PMOS source follower 36/0.35 lvt, body on its source: narrower than the pair for a larger Vgs, which lowers dn (0.47 V at ff, 85 C, 1.71 V) and leaves the pair and cascode room there; narrower still puts the sinks under 100 mV at ss, -20 C')
     s.mos('MFN', 'pfet_01v8_lvt', p['fol_w'], 0.35, p['fol_nf'], 'vss', 'dn', 'outn', 'outn', 'PMOS source follower 36/0.35 lvt, body on its source: narrower than the pair for a larger Vgs, which lowers dn (0.47 V at ff, 85 C, 1.71 V) and leaves the pair and cascode room there; narrower still puts the sinks under 100 mV at ss, -20 C')
     s.mos('MBP', 'pfet_01v8_lvt', u * p['fol_units'], l, p['fol_units'], 'outp', 'vbtail', 'vdd', 'vdd', 'follower bias, 12 reference units (0.15-0.2 mA over the corners)')

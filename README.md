@@ -79,23 +79,23 @@ its RTL in Icarus and its routed netlist. Corners: tt (1.80 V, 27 C), ss_hot (1.
 | function: mismatched slots, detector pass and test pass (0) | channel | 0 | 0 | 0 | 0 | met |
 | sequencer's shifted-out counts against the slot check, counters (project row, 0) | channel | 0 | 0 | 0 | 0 | met |
 | function_early: mismatched slots, detector pass, events 0.5 ns after the clk edge (project row, 0) | channel_late | 0 | 0 | 0 | 0 | met |
-| ENC, e- rms (<= 200; stretch 150) | noise | 140.5 | 159.2 | 129.9 | 129.8 | met; stretch missed at ss_hot |
-| peak for 160 aC, mV (>= 100) | pulse | 226.4 | 186.9 | 173.6 | 262.5 | met |
+| ENC, e- rms (<= 200; stretch 150) | noise | 140.3 | 160.5 | 131.0 | 128.0 | met; stretch missed at ss_hot |
+| peak for 160 aC, mV (>= 100) | pulse | 240.2 | 197.7 | 187.6 | 279.2 | met |
 | offset sigma, comparator 1, mV (<= 3.5) | offset, 30 samples, extracted | 2.72 | | | | met |
 | offset sigma, comparator 2, mV (project row, <= 3.5) | offset, 30 samples, extracted | 3.39 | | | | met |
 | decision, 10 mV, ns (<= 1.5) | decision, extracted | | | 1.27 | | met |
 | injected charge, aC (136-184) | dac | 162.7 | 154.1 | 166.0 | 168.8 | met |
 | DAC entry after test_en, us (project row, <= 5.12) | dac_entry | 3.0 | 3.0 | 3.0 | 2.0 | met |
 | charge 6 us after test_en, aC (project row, 136-184) | dac_entry | 162.9 | 154.5 | 174.2 | 169.5 | met |
-| power, mW (<= 8) | channel | 7.16 | 5.93 | 4.58 | 8.91 | met (row at tt) |
+| power, mW (<= 8) | channel | 7.18 | 5.94 | 4.59 | 8.93 | met (row at tt) |
 | worst phase margin, deg (>= 45) | stability | 54.5 | 56.9 | 55.8 | 53.1 | met |
-| start-up after a 20 ns supply ramp, us (<= 10) | startup | 0.43 | 0.64 | 0.55 | 0.26 | met |
-| peak at ff, 85 C, 1.71 V, mV (project row, >= 100) | noise | | | | 182.3 | met |
-| ENC at ff, 85 C, 1.71 V, e- (project row, <= 200) | noise | | | | 157.6 | met |
-| error rate, half the slots occupied at random phase, % (<= 8; stretch 4) | model | 6.18 | 6.07 | 7.11 | 10.95 | missed at ff_cold (pending); stretch missed |
-| model's peak against the transistors, % (<= 10) | model | 5.79 | 3.06 | 4.57 | 8.99 | met |
-| error rate on transistors, pile-ups at random phase, % (project row, <= 8 at tt, ss_hot, ss_cold) | pileup | 10.73 | 5.61 | 11.95 | 15.12 | missed at tt and ss_cold (pending) |
-| model's error rate against the transistors' on those patterns, points (project row, <= 2 at tt, ss_hot, ss_cold) | pileup | 4.63 | 0.73 | 7.32 | 1.46 | missed at tt and ss_cold (pending) |
+| start-up after a 20 ns supply ramp, us (<= 10) | startup | 0.43 | 0.64 | 0.55 | 0.27 | met |
+| peak at ff, 85 C, 1.71 V, mV (project row, >= 100) | noise | | | | 190.8 | met |
+| ENC at ff, 85 C, 1.71 V, e- (project row, <= 200) | noise | | | | 157.4 | met |
+| error rate, half the slots occupied at random phase, % (<= 8; stretch 4) | model | 6.40 | 6.00 | 7.50 | 11.41 | missed at ff_cold (pending); stretch missed |
+| model's peak against the transistors, % (<= 10) | model | 2.66 | 1.32 | 2.48 | 4.52 | met |
+| error rate on transistors, pile-ups at random phase, % (project row, <= 8 at tt, ss_hot, ss_cold) | pileup | 6.59 | 4.88 | 7.80 | | met |
+| model's error rate against the transistors' on those patterns, points (project row, <= 2 at tt, ss_hot, ss_cold) | pileup | 0.00 | 0.73 | 1.95 | | met |
 | logic bench, failed tests (0) | logic | 0 | | | | met |
 | reset test, unknown output bits (0) | logic | 0 | | | | met |
 | setup slack, slow and fast Liberty, 5% derate, ns (>= 0) | flow | 0.262 | | | | met (slow view; 1.385 at the fast) |
@@ -105,33 +105,35 @@ its RTL in Icarus and its routed netlist. Corners: tt (1.80 V, 27 C), ss_hot (1.
 
 At the crossings of `signoff/crossings.toml` (fast transistors, 85 C, 1.71 V, with low and with high
 passives) the channel's detector pass counts every slot of the 64-slot pattern (channel), and the
-peak with high passives is 148.6 mV (noise, row >= 100 mV).
+peak with high passives is 152.0 mV (noise, row >= 100 mV).
 
-`signoff run signoff/huedisc.toml` ends SIGNOFF OPEN. The failing rows stand in `signoff/pending`:
+`signoff run signoff/huedisc.toml` ends SIGNOFF OPEN. The failing row stands in `signoff/pending`:
 the model's error rate at ff_cold, with the trim settings tried for the fast die (best 9.38% at
-ff_cold, code 7, not carried through the pulse and channel benches), and the two pile-up rows. On
-transistors the channel loses the later events of pile-ups at random phase at tt and ss_cold, where
-the gain stage compresses them and the model, which superposes its small-signal pulse, does not;
-two more linear gain stages that met the row are described, with what they broke, in
-`doc/failures.md`. Its planted faults (the open
+ff_cold, code 7 on the fifth cut, not carried through the pulse and channel benches). The model
+reads `outp - outn` at the comparators' lag, which its bench measures at each corner (0.30-0.46 ns
+before the clock edge, `model/decks/lag.sp`); on transistors the channel meets the pile-up row at tt,
+ss_hot and ss_cold, at ss_cold with no event to spare (32 miscounts of 410). Its planted faults (the open
 clock branch in the layout, the DAC's switch gate, the gain stage's loads doubled, which the model's
 agreement row catches at ff_cold, and an LFSR tap) are all caught.
 
 Other figures from the same runs (front end schematic, discriminator extracted, or model, as named):
-the pulse peaks 5.08 / 5.87 / 5.20 / 4.55 ns after the event at tt / ss_hot / ss_cold / ff_cold
-(pulse); the stored pairs lie at least 15.5 mV (ss_hot, VTH2) inside their detector-pass windows and
-the test pairs at least 21.1 mV (ss_hot, VTH2) inside the DAC pass's (pulse, every corner); the
-model's single threshold miscounts 62-70% of the events where the double threshold miscounts 6-11%,
-and its error rate at the worst sampling phase is 13-25% (model, every corner); the peak moves 6.1%
-(ss), 13.7% (tt) and 47.3% (ff) over -20 to 85 C (model, `gain_drift_pct`, against a 15% aim); the
-test pass draws 7.25 mW at tt (channel). Each channel test pass counts 28 events of the LFSR's 64-slot
+the pulse peaks 4.95 / 5.57 / 4.97 / 4.35 ns after the event at tt / ss_hot / ss_cold / ff_cold
+(pulse); the stored pairs lie at least 14.5 mV (ss_hot, VTH2) inside their detector-pass windows and
+the test pairs at least 27.8 mV (ss_hot, VTH1) inside the DAC pass's (pulse, every corner); the
+model's single threshold miscounts 61-69% of the events where the double threshold miscounts 6-11%,
+and its error rate at the worst sampling phase is 14-25% (model, every corner); the peak moves 4.4%
+(ss), 12.2% (tt) and 37.2% (ff) over -20 to 85 C (model, `gain_drift_pct`, against a 15% aim); the
+test pass draws 7.27 mW at tt (channel). Each channel test pass counts 28 events of the LFSR's 64-slot
 frame, 28 true, none missed, erroneous or dark, and the sequencer shifts out the same (channel, every
 corner). The routed sequencer has 1272 cells on a 28,591 um2 die (flow).
 Recorded runs that CI doesn't make are in `doc/records/` (`make records`, `make crossings`,
-`make record-channel-passives`), most made on earlier cuts, each file naming its run: the
-DAC's charge over 30 mismatch samples at tt is 144.4-173.1 aC, 30 of 30 within the row; at the
-crossings every block met its rows (ENC 183.8 e- at ss_hot with res and cap low); and the whole
-channel at that crossing counted every slot in both passes with that die's own thresholds. What is
+`make record-channel-passives`), each file naming its run; the crossings, the peak with res low
+and cap high and the slow die with low passives were run on this cut, the DAC's and the
+discriminator's records on earlier cuts of those unchanged blocks. The DAC's charge over 30 mismatch
+samples at tt is 144.4-173.1 aC, 30 of 30 within the row; at the crossings every block met its rows
+(ENC 173.2 e- at ss_hot with res and cap low); and the whole channel at that crossing counted every
+slot in both passes with that die's own thresholds (by hand: `make record-channel-passives` can't
+rerun a command bench, `doc/failures.md`). What is
 not met, with its reason, is in `signoff/pending`; the design review's findings and their state are in
 `doc/design_review.rst`, design failures in `doc/failures.md`, and the datasheet is
 `doc/datasheet.md`.

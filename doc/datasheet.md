@@ -35,7 +35,7 @@ the kit's stock OpenROAD flow on sky130hd.
 
 A detector event pulls 90 nA out of `in` for 1.8 ns. The TIA (a cascoded common-source core with a
 13-segment poly RF and a MIM CF) turns the charge into a step of about Q/CF at `out` that decays with
-tau_F = RF x CF. The gain stage amplifies `out - vref` 15.5-17.9 times at the four corners (noise, schematic), and source followers drive the
+tau_F = RF x CF. The gain stage amplifies `out - vref` 15.7-17.9 times at the four corners (noise, schematic), and source followers drive the
 two comparators. Each comparator is a differential-difference preamp ahead of a StrongARM latch and an
 SR latch, and decides whether `outp - outn` exceeds its threshold at the rising clock edge.
 
@@ -56,10 +56,10 @@ tells from the die's measured resistor class:
 
 | die | rf_sel1:rf_sel0, cf_sel | tau_F at 27 C | VTH1 | VTH2 | VTH1, test mode | VTH2, test mode |
 |---|---|---|---|---|---|---|
-| ss | 00, 0 | 5.77 ns | 88.2 mV | 185.5 mV | 91.5 mV | 197.5 mV |
+| ss | 00, 0 | 5.77 ns | 91.8 mV | 187.0 mV | 99.5 mV | 213.5 mV |
 | ss, low passives | 00, 0 | | 45.8 mV | 108.6 mV | 45.8 mV | 108.6 mV |
-| tt | 11, 0 | 5.76 ns | 127.2 mV | 236.7 mV | 132.5 mV | 264.5 mV |
-| ff | 11, 0 | 4.12 ns | 128.5 mV | 192.6 mV | 127.5 mV | 244.0 mV |
+| tt | 11, 0 | 5.76 ns | 128.4 mV | 235.2 mV | 137.5 mV | 273.0 mV |
+| ff | 11, 0 | 4.12 ns | 128.7 mV | 188.7 mV | 132.0 mV | 248.0 mV |
 | ff, high passives | 00, 0 | 6.26 ns | 118.4 mV | 222.0 mV | 143.6 mV | 275.0 mV |
 
 tau_F is that of the TIA with the bias cell (schematic) at 27 C, with the process's own passives (ss
@@ -70,7 +70,7 @@ about its own measured level of `outp - outn`: mismatch moves that level from di
 the pairs' margins. The test program measures it at 27 C and 1.80 V with `test_en` low and no charge
 on `in`: it steps each threshold pair through zero and reads that comparator's decision on its test
 pad (`c1`, `c2`) over many slots. The threshold at which the pad reads high in half the slots is the
-die's level as that comparator sees it, offset included; the nominal die's is -14.9 mV (ss), +0.4 mV
+die's level as that comparator sees it, offset included; the nominal die's is -15.7 mV (ss), +0.4 mV
 (tt) and +16.0 mV (ff) for both comparators to within 0.1 mV (model bench, 27 C, 1.80 V, schematic
 front end, the extracted discriminator's systematic offsets). Each threshold of the table moves by
 the die's difference from that figure.
@@ -79,13 +79,13 @@ The error model (`model/`) places VTH1 on isolated events and VTH2 on a random, 
 each where missed and erroneous counts are equal, at 27 C and 1.80 V for each process. It then holds
 each VTH2 inside the span in which the noiseless model counts that pattern right with its events up to
 0.5 ns after the clock edge at every corner of the process; the slow die's VTH2 takes the foot of its
-span (185.5 .. 261.0 mV; model at ss_hot and ss_cold, schematic front end, extracted discriminator),
+span (187.0 .. 272.5 mV; model at ss_hot and ss_cold, schematic front end, extracted discriminator),
 because at 85 C its pulse is slowest and a pile-up's tail highest. In test mode
 every event comes at the strobe's fixed phase, and the DAC's event reaches its first sample later and
 lower than a detector's, so the tester applies a pair of its own. It is placed on the DAC's event at
 27 C, each threshold in the middle of the window in which every pattern is counted right. A die of
 the slow process with low passives takes one pair in both modes, because its pulse is shorter and
-undershoots, and its DAC pass's windows meet the nominal slow die's over 12 mV only. A die of the fast
+undershoots, and its DAC pass's windows met the nominal slow die's over 12 mV only (fifth cut). A die of the fast
 process with high passives has a pulse twice as long (tau_F 8.45 ns at code 3), for which no pair
 serves both -20 and 85 C; it takes the shortest code and a pair that the channel's detector pass
 counts right at -20 C, 1.89 V and at 85 C, 1.71 V (benches/channel.py --detector, front end
@@ -138,45 +138,47 @@ netlists at the same corner.
 | miscounted slots, detector pass and test pass | channel, schematic and extracted | 0 | 0 | 0 | 0 | 0 |
 | sequencer's counts against the slot check | channel, schematic and extracted, RTL in d_cosim | 0 | 0 | 0 | 0 | 0 |
 | miscounted slots, detector pass, events 0.5 ns after the `clk` edge | channel_late, schematic and extracted | 0 | 0 | 0 | 0 | 0 |
-| ENC, e- rms | noise, schematic | 200 | 140.5 | 159.2 | 129.9 | 129.8 |
-| peak for 160 aC, mV | pulse, schematic and extracted | >= 100 | 226.4 | 186.9 | 173.6 | 262.5 |
-| peak after the event's start, ns | pulse, schematic and extracted | | 5.08 | 5.87 | 5.20 | 4.55 |
+| ENC, e- rms | noise, schematic | 200 | 140.3 | 160.5 | 131.0 | 128.0 |
+| peak for 160 aC, mV | pulse, schematic and extracted | >= 100 | 240.2 | 197.7 | 187.6 | 279.2 |
+| peak after the event's start, ns | pulse, schematic and extracted | | 4.95 | 5.57 | 4.97 | 4.35 |
 | injected charge, aC | dac, schematic | 136-184 | 162.7 | 154.1 | 166.0 | 168.8 |
 | DAC settled after test_en, us | dac_entry, schematic | 5.12 | 3.0 | 3.0 | 3.0 | 2.0 |
-| power, mW | channel, schematic and extracted | 8 (tt) | 7.16 | 5.93 | 4.58 | 8.91 |
+| power, mW | channel, schematic and extracted | 8 (tt) | 7.18 | 5.94 | 4.59 | 8.93 |
 | worst loop phase margin, deg | stability, schematic and extracted | >= 45 | 54.5 | 56.9 | 55.8 | 53.1 |
-| bias start-up after a 20 ns supply ramp, us | startup, schematic | 10 | 0.43 | 0.64 | 0.55 | 0.26 |
-| error rate, half the slots occupied, random phase, % | model | 8 | 6.18 | 6.07 | 7.11 | **10.95** |
-| error rate with a single threshold, % | model | | 66.6 | 69.8 | 65.6 | 61.6 |
-| model's peak against the transistors, % | model | 10 | 5.79 | 3.06 | 4.57 | 8.99 |
-| error rate on transistors, pile-ups at random phase, % | pileup, schematic and extracted | 8 (tt, ss_hot, ss_cold) | **10.73** | 5.61 | **11.95** | 15.12 |
-| model's error rate against the transistors' on those patterns, points | pileup, model | 2 (tt, ss_hot, ss_cold) | **4.63** | 0.73 | **7.32** | 1.46 |
+| bias start-up after a 20 ns supply ramp, us | startup, schematic | 10 | 0.43 | 0.64 | 0.55 | 0.27 |
+| error rate, half the slots occupied, random phase, % | model | 8 | 6.40 | 6.00 | 7.50 | **11.41** |
+| error rate with a single threshold, % | model | | 66.0 | 68.7 | 64.4 | 61.1 |
+| model's peak against the transistors, % | model | 10 | 2.66 | 1.32 | 2.48 | 4.52 |
+| error rate on transistors, pile-ups at random phase, % | pileup, schematic and extracted | 8 (tt, ss_hot, ss_cold) | 6.59 | 4.88 | 7.80 | |
+| model's error rate against the transistors' on those patterns, points | pileup, model | 2 (tt, ss_hot, ss_cold) | 0.00 | 0.73 | 1.95 | |
 
 The start-up row holds for the benches' 20 ns supply ramp; after a 10 us ramp the bias nets settle
 0.10 / 0.24 / 0.20 / 0 us after its end at tt / ss_hot / ss_cold / ff_cold (startup, schematic). The
 comparators' offset sigma is 2.72 mV (comparator 1) and 3.39 mV (comparator 2) over 30 fixed-seed
 mismatch samples at tt, and the decision time with 10 mV overdrive is 1.27 ns at ss_cold (offset and
-decision, extracted). At fast transistors, 85 C and 1.71 V, the peak is 182.3 mV and the ENC 157.6 e-
+decision, extracted). At fast transistors, 85 C and 1.71 V, the peak is 190.8 mV and the ENC 157.4 e-
 (noise, schematic), and the channel's detector pass counts every slot of the 64-slot pattern with low
-and with high passives, where that die's peak is 148.6 mV (channel and noise, `signoff/crossings.toml`).
+and with high passives, where that die's peak is 152.0 mV (channel and noise, `signoff/crossings.toml`).
 The sequencer, routed by the stock OpenROAD flow on sky130hd at 5 ns, has 0.262 ns
 setup slack at the slow Liberty view and 0.153 ns hold slack with a 5% derate, with no routing
 violation; its cocotb bench and the Icarus reset test pass.
 
 The `pileup` bench runs the whole channel on five random half-occupied patterns of 160 slots at
 random phase and reads `outp - outn` where the comparators sample, with the model's noise and
-offsets. At tt and ss_cold it misses the error-rate limit: two events less than 2 ns apart drive the
-gain stage's sinks out of saturation, and the slots after the pile-up read low, so its later events
-are lost. The model's own figure does not show this, because it superposes the small-signal pulse.
+offsets. It meets the error-rate limit at tt, ss_hot and ss_cold, at ss_cold with no event to spare
+(32 miscounts of 410 events), and the model's figure on the same events lies within 1.95 points of
+it. The comparators read `outp - outn` 0.40 / 0.46 / 0.44 / 0.30 ns before the clock edge at tt /
+ss_hot / ss_cold / ff_cold, as the model bench measures on the channel's own pulse; the model, the
+pulse margins and this bench sample there.
 
-The fast die misses the error-rate limit. Its peak falls 30% from -20 to 85 C at 1.71 V (noise), so one
-threshold pair placed at room temperature can't serve both ends (9.38-13.28% at ff_cold over the trim codes
-tried, model). The ENC stretch aim (150 e-) is missed at ss_hot, and the error rate's stretch aim (4%)
+The fast die misses the error-rate limit. Its model peak moves 37.2% over -20 to 85 C at 1.89 V
+(model, `gain_drift_pct`), so one threshold pair placed at room temperature can't serve both ends (9.38-13.28% at ff_cold over the trim codes
+tried on the fifth cut, model). The ENC stretch aim (150 e-) is missed at ss_hot, and the error rate's stretch aim (4%)
 at every corner. `signoff/pending` lists these and the design aims not met, each with its reason.
 
 ## Curves
 
-The pulse and error curves come from the model bench at each corner in `make thresholds`, with the
+The pulse and error curves come from the model bench at each corner in `signoff run` (`make plots`), with the
 stored pairs (front end schematic, discriminator extracted).
 
 ![pulse at every corner](pulse_corners.png)

@@ -576,3 +576,49 @@ through `signoff sim` (bench and corner named); a fix that is still open says so
 - **`benches/rescap.sh` can't rerun a command bench whose deck runs in its own folder** (channel,
   high passives at ff_cold): it passes relative paths as SIGNOFF_DIR, and `benches/channel.py` runs
   ngspice with that folder as its working directory, so ngspice found no deck. Not fixed here.
+
+## Gain stage and error model, seventh cut (pile-ups, the comparators' lag)
+
+- **The model read `outp - outn` 0.25 ns before the clock edge; the comparators read it 0.30-0.46 ns
+  before it.** The 0.25 ns came from a 50 mV/ns ramp into the discriminator through 0.7 kOhm (an
+  earlier cut's note in `benches/pulse.sp`), not from the channel's own pulse at the pins that the
+  model's pulse describes. Fix: the model bench measures the
+  lag at each corner (`model/decks/lag.sp`). It clocks the discriminator on the model's own front end
+  and bisects the start of one event until comparator 1, at the stored VTH1, just decides high at
+  one edge. It then reads when the deck's own event, with the clock held low, rises through VTH1
+  plus the comparator's offset. The edge less that instant is the lag: 0.401 / 0.455 / 0.439 /
+  0.298 ns at tt / ss_hot / ss_cold / ff_cold, and 0.363 ns at ff, 85 C, 1.71 V (model, seventh
+  cut). The model, the pulse bench's margins and the pileup bench's sampled decisions all read vd
+  at that instant, and `make thresholds` placed every pair again.
+- **On a falling tail the comparators read vd later still, which one lag does not carry.** The same
+  bisection on the tail of a lone event, with comparator 1 deciding low after a high, gave 0.55 /
+  0.65 / 0.61 / 0.43 ns at tt / ss_hot / ss_cold / ff_cold. On the rising edge it gave 0.40 / 0.45 /
+  0.43 / 0.30 ns. These are scratch decks on the model bench's circuit, with the fifth cut's pairs;
+  the fifth cut's circuit gave 0.54 / 0.64 / 0.58 / 0.42 on the tail and 0.41 / 0.48 / 0.48 / 0.30
+  on the rise. The tail is 3-4 times slower than the rise. So at ss_hot either the comparator keeps
+  its last decision by about 5 mV, with a lag near 0.37 ns, or it trips about 3 mV above its static
+  trip point while the input moves, with a lag near 0.49 ns; these two runs can't tell which. The model takes the rising-edge lag and
+  carries neither; its agreement with the transistors on pile-ups (below) is the check. Not fixed.
+- **Pile-ups at random phase, third attempt: the second attempt's gain stage with the measured lag,
+  kept.** The circuit is the second attempt's: bleeders 14/2 at the cascodes' sources, cascode
+  96/0.35, sinks 8/0.35, RL 72/1. `make thresholds` placed the pairs at ss 91.8 / 187.0 mV, tt
+  128.4 / 235.2 and ff 128.7 / 188.7. The slow die's balance, 185.2 mV, lies under its early-event
+  span (187.0 .. 272.5 mV), so it takes the span's foot. `signoff run signoff/huedisc.toml` then gave:
+  - `pileup` 6.59 / 4.88 / 7.80% at tt / ss_hot / ss_cold, with the model 0.00 / 0.73 / 1.95 points
+    away. Both rows are met; they stood at 10.73 / 5.61 / 11.95% and 4.63 / 0.73 / 7.32 points;
+  - `function_early` 0 slots at every corner, where the second attempt counted a triple's tail
+    again at ss_hot with VTH2 182.4-186.0 mV;
+  - the 64-slot pattern in both passes and the sequencer's counts: 0 at every corner;
+  - the model's error rate 6.40 / 6.00 / 7.50%, and 11.41% at ff_cold, which stays pending (10.95%
+    before). At ff, 85 C, 1.71 V it is 8.72% (9.06% before);
+  - every other row held.
+  The crossings' detector pass counted every slot with low and with high passives, and the peak with
+  high passives is 152.0 mV (`signoff sim signoff/crossings.toml`). The special dies' pairs, kept from
+  the fifth cut, still count every slot: the slow die with low passives in both passes at ss_hot,
+  and the fast die with high passives in the detector pass at -20 C, 1.89 V (channel, by hand on
+  swapped headers; `doc/records/`). `make crossings` met every block's rows. At ss_cold the row holds
+  with no event to spare: 32 miscounts of 410 events (7.80%), where 33 would miss it.
+- **`make record-peak` failed once the pulse bench's post took the corner's lag.**
+  `benches/rescap.sh` ran `benches/pulse_margins.py` without `SIGNOFF_CORNER`, and the script
+  refuses to run without it. Fix: `benches/rescap.sh` and `benches/samples.sh` pass the corner to
+  the post and the command, as signoff does.

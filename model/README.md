@@ -23,8 +23,14 @@ clock held low, as the noise bench does. Nothing is fitted to the transient: the
 independent prediction of the transistor pulse, which the same deck runs as one event from the
 operating point.
 
-The differential output at the comparators' sampling instant of slot m (its rising clock edge less
-the comparators' lag of 0.25 ns, `benches/pulse.sp`) is
+The comparators decide on vd as it was t_lag before the rising clock edge. The bench measures t_lag
+at the corner (`model/decks/lag.sp`): the same front end with the discriminator clocked as at the clk
+pin (5 ns, 100 ps edges), and one event whose start is bisected (10 halvings, 4 ps) until comparator 1,
+at the stored VTH1, just decides high at one edge. On the deck's own event with the clock held low, vd
+rises through VTH1 + off1 at t_cross after the event's start; t_lag is the edge less (the bisected
+start + t_cross), `em.decision_lag`, printed as `lag_ns` and stored in the corner's figures. The
+pulse bench's margins and the pileup bench's sampled decisions read vd at the same instant. The
+differential output at the sampling instant of slot m is
 
     vd[m] = b + sum_k p(m T - t_lag - t_k) + n[m],     T = 5 ns,
 
@@ -95,9 +101,9 @@ with the placed VTH1, counts 2,000 events of the half-occupied pattern right wit
 phase, taken at each phase from 0 to 0.5 ns after the clock edge (the channel bench's 0.2 ns and
 0.3 ns more) and at every corner of the process, their common part. Below it a pile-up's tail counts
 again, above it a pile-up's later events are lost. A VTH2 outside its span is moved to its nearer
-edge, and that process's corners are run again. The slow die's balance at 27 C, 178.1 mV, lies under
-its span (185.5 .. 261.0 mV), because at ss_hot the pulse is slowest and its tail highest, so it
-takes 185.5 mV; tt (202.0 .. 366.5 mV) and ff (131.0 .. 388.0 mV) keep theirs. The spans go into
+edge, and that process's corners are run again. The slow die's balance at 27 C, 185.2 mV, lies under
+its span (187.0 .. 272.5 mV), because at ss_hot the pulse is slowest and its tail highest, so it
+takes 187.0 mV; tt (201.0 .. 375.0 mV) and ff (126.0 .. 388.0 mV) keep theirs. The spans go into
 `model/figures.json` as `early_vth2_span_mv`.
 
 ## The test pair
@@ -109,7 +115,7 @@ vd with the strobe low, and one DAC event through the AND gate, the strobe at it
 through a kit buffer, as `benches/rig.inc` drives them. The kit cells are cut from the PDK's library into the run folder, because a command bench
 gets none from signoff. The test pulse is that transistor event above its level. We take it rather
 than an inverse transform because the DAC's current is not the detector's trapezoid. At tt its samples
-at the 0.2 ns phase are 177.8, 131.8, 56.2 and 18.1 mV, against 177.9, 132.7, 56.6 and 18.2 mV in the
+at the 0.2 ns phase are 188.5, 135.4, 56.2 and 17.9 mV, against 188.4, 136.2, 56.6 and 17.9 mV in the
 pulse bench's DAC pass. The offsets are the normal pair's, since the trip points move by a fraction
 of a millivolt with the threshold.
 
